@@ -5,8 +5,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH      := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all netlist clean
-all: netlist
+.PHONY: all netlist clean test main
+all: netlist seq-netlist
+
+# The tests: the Python measurements' own tests, then the sign-off of every configuration in
+# signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in
+# signoff/pending, which is printed first).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	python3 -m pytest -q tests
+	@echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending
+	@for cfg in $(CONFIGS); do echo "---- signoff run $$cfg"; signoff run $$cfg || exit 1; done
+
+# The main job: the typical-corner function bench (checkerboard), printing each word written
+# and read back.
+main: all
+	signoff sim signoff/suksleep.toml function --corner tt --at pattern=1
 
 netlist: $(NETLISTS)
 

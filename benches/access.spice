@@ -1,0 +1,166 @@
+* suksleep access bench: the far row (15) and the far column (15, bit 3: the column beside the
+* replica, at the far end of the word lines), whole macro at transistor level.
+*   cycle 0 fast wake from the DC sleep operating point
+*   1 write word 63 = 1111      2 write word 0 = 0000     3 read word 0 (Q = 0000)
+*   4 read word 63: Q rises     5 write word 63 = 0000    6 read word 63: Q falls
+* Prints t_access_ns (CLK's rising 50% to the last Q bit's 50%, worst of the rise and the fall),
+* bl_diff_mv (the far column's bit-line difference at SAE's rise, the smaller of the two reads),
+* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, the worst
+* of the four accesses to row 15), and errors (words read wrong, of reads).
+
+.csparam vddc={vdd}
+
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/wake_seq.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/suksleep.spice
+.include $ROOT/benches/sleep_checkerboard.spice
+.include $ROOT/benches/lib/macro.spice
+
+.option gmin=1e-15
+.save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
+
+.control
+set noaskquit
+let tper = 20e-9
+let vh = vddc
+let w8 = vector(4)
+let w8[0] = 1
+let w8[1] = 2
+let w8[2] = 4
+let w8[3] = 8
+let errors = 0
+let reads = 0
+let bits = 0
+let expected_reads = 0
+let run = 1
+
+let ncyc = 7
+let ce = vector(ncyc) * 0 + 1
+let we = vector(ncyc) * 0
+let ad = vector(ncyc) * 0
+let dd = vector(ncyc) * 0
+let sl = vector(ncyc) * 0
+let fa = vector(ncyc) * 0 + 1
+let ex = vector(ncyc) * 0 - 1
+let ce[0] = 0
+let we[1] = 1
+let ad[1] = 63
+let dd[1] = 15
+let we[2] = 1
+let ad[2] = 0
+let ad[3] = 0
+let ex[3] = 0
+let ad[4] = 63
+let ex[4] = 15
+let we[5] = 1
+let ad[5] = 63
+let ad[6] = 63
+let ex[6] = 0
+source $ROOT/benches/lib/drive.ngs
+let tstop = (ncyc + 1) * tper + 1e-9
+tran 50p $&tstop
+if length(time) < 2
+  echo "access: the transient did not run"
+  quit 1
+end
+source $ROOT/benches/lib/readback.ngs
+linearize v(q3) v(q2) v(q1) v(q0) v(vdd) v("xdut.sae") v("xdut.wl[15]") v("xdut.bl[15]") v("xdut.blb[15]") v("xdut.xcol[15].vvdd")
+let lv = vh / 2
+
+* clock to Q: cycle 4 rising, cycle 6 falling
+let tacc = 0
+let found = 0
+let qv = vector(4)
+let cyc = 4
+let dir = 1
+while cyc <= 6
+  let t0 = (cyc + 1) * tper
+  let k = 0
+  while k < 4
+    if k = 0
+      let xv = v(q0)
+    end
+    if k = 1
+      let xv = v(q1)
+    end
+    if k = 2
+      let xv = v(q2)
+    end
+    if k = 3
+      let xv = v(q3)
+    end
+    source $ROOT/benches/lib/cross.ngs
+    if tx < 0
+      echo "access: Q$&k never crossed after the edge of cycle $&cyc"
+      quit 1
+    end
+    if tx - t0 > tacc
+      let tacc = tx - t0
+    end
+    let found = found + 1
+    let k = k + 1
+  end
+  let cyc = cyc + 2
+  let dir = -1
+end
+
+* bit-line difference at SAE's rise, reads of cycles 4 and 6
+let bld = 10
+let cyc = 4
+while cyc <= 6
+  let t0 = (cyc + 1) * tper
+  let xv = v("xdut.sae")
+  let dir = 1
+  source $ROOT/benches/lib/cross.ngs
+  if tx < 0
+    echo "access: SAE never rose in cycle $&cyc"
+    quit 1
+  end
+  let ix = floor(tx / 50e-12 + 0.5)
+  let d = abs(v("xdut.bl[15]")[ix] - v("xdut.blb[15]")[ix])
+  if d < bld
+    let bld = d
+  end
+  let cyc = cyc + 2
+end
+
+* VVDD of the far column when word line 15 rises, accesses of cycles 1, 4, 5, 6
+let drop = 0
+let nwl = 0
+let cyc = 1
+while cyc <= 6
+  if cyc <> 2
+    if cyc <> 3
+      let t0 = (cyc + 1) * tper
+      let xv = v("xdut.wl[15]")
+      let dir = 1
+      source $ROOT/benches/lib/cross.ngs
+      if tx < 0
+        echo "access: word line 15 never rose in cycle $&cyc"
+        quit 1
+      end
+      let ix = floor(tx / 50e-12 + 0.5)
+      let d = v(vdd)[ix] - v("xdut.xcol[15].vvdd")[ix]
+      if d > drop
+        let drop = d
+      end
+      let nwl = nwl + 1
+    end
+  end
+  let cyc = cyc + 1
+end
+
+let t_access_ns = tacc * 1e9
+let bl_diff_mv = bld * 1000
+let vvdd_wl_drop_mv = drop * 1000
+echo "edges_timed = $&found"
+echo "t_access_ns = $&t_access_ns"
+echo "bl_diff_mv = $&bl_diff_mv"
+echo "wl_rises = $&nwl"
+echo "vvdd_wl_drop_mv = $&vvdd_wl_drop_mv"
+echo "errors = $&errors"
+echo "reads = $&reads"
+.endc
+.end

@@ -1,0 +1,188 @@
+* suksleep function bench: the whole macro at transistor level writes and reads its 64 words.
+*   pattern 1  physical checkerboard (word w is 1111 where row + column is odd, else 0000)
+*   pattern 2  all ones;  pattern 3  all zeros
+*   pattern 4  retention: start asleep at the DC sleep operating point holding a checkerboard,
+*              fast wake and read all; a read on a SLEEP edge (Q sampled at the next rising
+*              edge); a write on a SLEEP edge, short sleep, fast wake, read back; then a second
+*              transient from the DC sleep operating point: soft wake and read all
+*   pattern 5  an address-sensitive pattern, D = A[3:0] xor {0,0,A[5:4]}: catches swapped data
+*              bits and aliased addresses
+* Supply through the package model; inputs from the bench's own supply through 50 ohm with
+* 100 ps edges, changing 0.3 ns after the rising edge; Q drives 10 fF. A read in cycle n is
+* sampled at the next rising edge, as a synchronous user would.
+* Prints errors (bits read wrong), reads (words compared) and bits (bits compared).
+
+.csparam pattern={pattern}
+.csparam vddc={vdd}
+
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/wake_seq.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/suksleep.spice
+.include $ROOT/benches/sleep_checkerboard.spice
+
+.include $ROOT/benches/lib/macro.spice
+
+.option gmin=1e-15
+.save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
+
+.control
+set noaskquit
+let tper = 20e-9
+let vh = vddc
+let w8 = vector(4)
+let w8[0] = 1
+let w8[1] = 2
+let w8[2] = 4
+let w8[3] = 8
+let errors = 0
+let reads = 0
+let bits = 0
+let expected_reads = 0
+
+* ---- schedules: one entry a cycle; exp = word expected at the next rising edge, -1 none
+let nmax = 160
+let ce = vector(nmax) * 0
+let we = vector(nmax) * 0
+let ad = vector(nmax) * 0
+let dd = vector(nmax) * 0
+let sl = vector(nmax) * 0
+let fa = vector(nmax) * 0 + 1
+let ex = vector(nmax) * 0 - 1
+* cb: the checkerboard word of each address
+let cb = vector(64) * 0
+let w = 0
+while w < 64
+  let cb[w] = 15 * ((floor(w / 4) + (w % 4)) % 2)
+  let w = w + 1
+end
+
+let run = 1
+let runs = 1
+if pattern = 4
+  let runs = 2
+end
+
+while run <= runs
+  let ce = ce * 0
+  let we = we * 0
+  let ad = ad * 0
+  let dd = dd * 0
+  let sl = sl * 0
+  let fa = fa * 0 + 1
+  let ex = ex * 0 - 1
+  let wr = vector(64) * 0 - 1
+  let ncyc = 0
+  if pattern = 4
+    if run = 1
+      * cycle 0 fast wake; 1-64 read all; 65 read word 5 on the SLEEP edge; 66 headers open;
+      * 67 fast wake; 68 write word 9 (inverted) on the SLEEP edge; 69 sleep; 70 fast wake;
+      * 71-73 read words 9, 8, 10
+      let w = 0
+      while w < 64
+        let ce[w + 1] = 1
+        let ad[w + 1] = w
+        let ex[w + 1] = cb[w]
+        let w = w + 1
+      end
+      let ce[65] = 1
+      let ad[65] = 5
+      let sl[65] = 1
+      let ex[65] = cb[5]
+      let sl[66] = 1
+      let ce[68] = 1
+      let we[68] = 1
+      let ad[68] = 9
+      let dd[68] = 15 - cb[9]
+      let sl[68] = 1
+      let sl[69] = 1
+      let ce[71] = 1
+      let ad[71] = 9
+      let ex[71] = 15 - cb[9]
+      let ce[72] = 1
+      let ad[72] = 8
+      let ex[72] = cb[8]
+      let ce[73] = 1
+      let ad[73] = 10
+      let ex[73] = cb[10]
+      let ncyc = 74
+    else
+      * soft wake from the DC sleep operating point: edges 0-3 stage the fingers, READY
+      * on the falling edge after edge 3; 4-67 read all
+      let fa = fa * 0
+      let w = 0
+      while w < 64
+        let ce[w + 4] = 1
+        let ad[w + 4] = w
+        let ex[w + 4] = cb[w]
+        let w = w + 1
+      end
+      let ncyc = 68
+    end
+  else
+    * cycle 0 fast wake; 1-64 write; 65-128 read
+    let w = 0
+    while w < 64
+      if pattern = 1
+        let dw = cb[w]
+      end
+      if pattern = 2
+        let dw = 15
+      end
+      if pattern = 3
+        let dw = 0
+      end
+      if pattern = 5
+        let lo = w % 16
+        let hi = floor(w / 16)
+        let dw = 0
+        let k = 0
+        while k < 4
+          let bl = floor(lo / w8[k]) % 2
+          let bh = 0
+          if k < 2
+            let bh = floor(hi / w8[k]) % 2
+          end
+          if bl <> bh
+            let dw = dw + w8[k]
+          end
+          let k = k + 1
+        end
+      end
+      let ce[w + 1] = 1
+      let we[w + 1] = 1
+      let ad[w + 1] = w
+      let dd[w + 1] = dw
+      let ce[w + 65] = 1
+      let ad[w + 65] = w
+      let ex[w + 65] = dw
+      let w = w + 1
+    end
+    let ncyc = 129
+  end
+
+  source $ROOT/benches/lib/drive.ngs
+  let tstop = (ncyc + 1) * tper + 1e-9
+  tran 50p $&tstop
+  if length(time) < 2
+    echo "function: the transient did not run"
+    quit 1
+  end
+
+  source $ROOT/benches/lib/readback.ngs
+  let run = run + 1
+end
+
+if reads <> expected_reads
+  echo "function: $&reads reads compared of $&expected_reads"
+  quit 1
+end
+if reads < 1
+  quit 1
+end
+echo "errors = $&errors"
+echo "reads = $&reads"
+echo "bits = $&bits"
+.endc
+.end

@@ -1,0 +1,84 @@
+* suksleep power bench: reads and writes alternating at 50 MHz, whole macro at transistor level,
+* supply through the package. Cycle 0 fast wake from the DC sleep operating point; cycles
+* 1-10 write (odd) and read (even) across rows, columns and data (0101 and 1010, changing
+* every address bit). The window is cycles 1-10 (from the rising edge of cycle 1 to that of
+* cycle 11), after the wake's charge has arrived.
+* Prints i_supply_ua (mean current from the bench's source over the window), droop_mv (the
+* deepest any column's VVDD falls below the die's VDD in the window) and points.
+
+.csparam vddc={vdd}
+
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/wake_seq.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/suksleep.spice
+.include $ROOT/benches/sleep_checkerboard.spice
+.include $ROOT/benches/lib/macro.spice
+
+.option gmin=1e-15
+.save i(vsup) v(vdd)
++ v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
++ v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
++ v(xdut.xcol[8].vvdd) v(xdut.xcol[9].vvdd) v(xdut.xcol[10].vvdd) v(xdut.xcol[11].vvdd)
++ v(xdut.xcol[12].vvdd) v(xdut.xcol[13].vvdd) v(xdut.xcol[14].vvdd) v(xdut.xcol[15].vvdd)
+
+.control
+set noaskquit
+let tper = 20e-9
+let vh = vddc
+let ncyc = 11
+let ce = vector(ncyc) * 0 + 1
+let we = vector(ncyc) * 0
+let ad = vector(ncyc) * 0
+let dd = vector(ncyc) * 0
+let sl = vector(ncyc) * 0
+let fa = vector(ncyc) * 0 + 1
+let ce[0] = 0
+let n = 1
+while n < ncyc
+  if n % 2 = 1
+    let we[n] = 1
+    let ad[n] = (21 * n) % 64
+    let dd[n] = 5
+    if n % 4 = 3
+      let dd[n] = 10
+    end
+  else
+    let ad[n] = (21 * n + 42) % 64
+  end
+  let n = n + 1
+end
+source $ROOT/benches/lib/drive.ngs
+let tstop = (ncyc + 1) * tper
+tran 50p $&tstop
+if length(time) < 2
+  echo "power: the transient did not run"
+  quit 1
+end
+linearize i(vsup) v(vdd) v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd")
+let i0 = floor(2 * tper / 50e-12 + 0.5)
+let i1 = floor(12 * tper / 50e-12 + 0.5) - 1
+if i1 > length(time) - 1
+  let i1 = length(time) - 1
+end
+let isup = -i(vsup)
+let iwin = isup[i0,i1]
+let i_supply_ua = mean(iwin) * 1e6
+let points = length(iwin)
+let droop = 0
+let c = 0
+while c < 16
+  let dv = v(vdd) - v("xdut.xcol[$&c].vvdd")
+  let dm = vecmax(dv[i0,i1])
+  if dm > droop
+    let droop = dm
+  end
+  let c = c + 1
+end
+let droop_mv = droop * 1000
+echo "points = $&points"
+echo "i_supply_ua = $&i_supply_ua"
+echo "droop_mv = $&droop_mv"
+.endc
+.end

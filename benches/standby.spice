@@ -1,0 +1,45 @@
+* suksleep standby bench: the macro asleep (headers and the periphery header open), clock
+* stopped, from the DC sleep operating point holding a checkerboard (DR-5), reset released.
+* Prints i_standby_ua (mean supply current from the bench's source over 20 to 60 ns of a
+* transient: idle current is taken from a transient, never from an operating point alone),
+* i_peri_ua (through the periphery header), vvdd_clamp_v (the far column's VVDD), vddp_v and
+* points (samples averaged).
+
+.csparam vddc={vdd}
+
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/wake_seq.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/suksleep.spice
+.include $ROOT/benches/sleep_checkerboard.spice
+.include $ROOT/benches/lib/macro.spice
+
+.option gmin=1e-15
+.save i(vsup) v(vdd) v(xdut.xcol[15].vvdd) v(xdut.vddp)
+
+.control
+set noaskquit
+let vh = vddc
+* clock stopped low; SLEEP held high; everything else idle (the sources' defaults)
+alter @vclk[pulse] = [ 0 0 1e-6 1e-10 1e-10 1e-6 2e-6 ]
+tran 50p 60n
+if length(time) < 2
+  echo "standby: the transient did not run"
+  quit 1
+end
+linearize i(vsup) v(vdd) v("xdut.xcol[15].vvdd") v("xdut.vddp")
+let i0 = floor(20e-9 / 50e-12)
+let i1 = length(time) - 1
+let isup = -i(vsup)
+let iwin = isup[i0,i1]
+let i_standby_ua = mean(iwin) * 1e6
+let points = length(iwin)
+let vvdd_clamp_v = v("xdut.xcol[15].vvdd")[i1]
+let vddp_v = v("xdut.vddp")[i1]
+echo "points = $&points"
+echo "i_standby_ua = $&i_standby_ua"
+echo "vvdd_clamp_v = $&vvdd_clamp_v"
+echo "vddp_v = $&vddp_v"
+.endc
+.end

@@ -1,0 +1,114 @@
+* suksleep wake bench: two transients from the DC sleep operating point holding a checkerboard
+* (DR-5), supply through the package (Q = 5): a fast wake (FAST = 1, every finger at the first
+* rising edge) and a soft wake (FAST = 0: periphery and trickle finger, then fingers 1, 2, 3 on
+* successive edges). No access.
+* Prints peak_fast_ma and peak_soft_ma (the largest supply current through the package
+* inductor from the wake's edge to the end of the run), peak_ratio_pct (soft over fast),
+* t_ready_fast_ns (from the fast wake's closing edge until every column's VVDD, the replica's,
+* and every bit line stays within 20 mV of the die's VDD), vvdd_start_v (the far column's VVDD
+* at the wake's start, beside the hold bench's clamped level) and nodes_ready (nodes judged).
+
+.csparam vddc={vdd}
+
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/wake_seq.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/suksleep.spice
+.include $ROOT/benches/sleep_checkerboard.spice
+.include $ROOT/benches/lib/macro.spice
+
+.option gmin=1e-15
+.save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
++ v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
++ v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
++ v(xdut.xcol[8].vvdd) v(xdut.xcol[9].vvdd) v(xdut.xcol[10].vvdd) v(xdut.xcol[11].vvdd)
++ v(xdut.xcol[12].vvdd) v(xdut.xcol[13].vvdd) v(xdut.xcol[14].vvdd) v(xdut.xcol[15].vvdd)
++ v(xdut.bl[0]) v(xdut.bl[1]) v(xdut.bl[2]) v(xdut.bl[3]) v(xdut.bl[4]) v(xdut.bl[5])
++ v(xdut.bl[6]) v(xdut.bl[7]) v(xdut.bl[8]) v(xdut.bl[9]) v(xdut.bl[10]) v(xdut.bl[11])
++ v(xdut.bl[12]) v(xdut.bl[13]) v(xdut.bl[14]) v(xdut.bl[15])
++ v(xdut.blb[0]) v(xdut.blb[1]) v(xdut.blb[2]) v(xdut.blb[3]) v(xdut.blb[4]) v(xdut.blb[5])
++ v(xdut.blb[6]) v(xdut.blb[7]) v(xdut.blb[8]) v(xdut.blb[9]) v(xdut.blb[10]) v(xdut.blb[11])
++ v(xdut.blb[12]) v(xdut.blb[13]) v(xdut.blb[14]) v(xdut.blb[15])
+
+.control
+set noaskquit
+let tper = 20e-9
+let vh = vddc
+let peak = vector(2)
+let run = 1
+while run <= 2
+  if run = 1
+    let ncyc = 3
+  else
+    let ncyc = 6
+  end
+  let ce = vector(ncyc) * 0
+  let we = vector(ncyc) * 0
+  let ad = vector(ncyc) * 0
+  let dd = vector(ncyc) * 0
+  let sl = vector(ncyc) * 0
+  let fa = vector(ncyc) * 0 + 2 - run
+  source $ROOT/benches/lib/drive.ngs
+  let tstop = (ncyc + 1) * tper
+  tran 50p $&tstop
+  if length(time) < 2
+    echo "wake: the transient did not run"
+    quit 1
+  end
+  * the wake's edge is tc(0) = tper; its window starts 0.5 ns before
+  let i0 = floor((tper - 0.5e-9) / 50e-12)
+  if run = 2
+    linearize i(lpkg)
+  else
+    linearize i(lpkg) v(vdd) v("xdut.rbl") v("xdut.xrep.vvdd") v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd") v("xdut.bl[0]") v("xdut.blb[0]") v("xdut.bl[1]") v("xdut.blb[1]") v("xdut.bl[2]") v("xdut.blb[2]") v("xdut.bl[3]") v("xdut.blb[3]") v("xdut.bl[4]") v("xdut.blb[4]") v("xdut.bl[5]") v("xdut.blb[5]") v("xdut.bl[6]") v("xdut.blb[6]") v("xdut.bl[7]") v("xdut.blb[7]") v("xdut.bl[8]") v("xdut.blb[8]") v("xdut.bl[9]") v("xdut.blb[9]") v("xdut.bl[10]") v("xdut.blb[10]") v("xdut.bl[11]") v("xdut.blb[11]") v("xdut.bl[12]") v("xdut.blb[12]") v("xdut.bl[13]") v("xdut.blb[13]") v("xdut.bl[14]") v("xdut.blb[14]") v("xdut.bl[15]") v("xdut.blb[15]")
+  end
+  let ip = abs(i(lpkg))
+  let i1 = length(ip) - 1
+  let peak[run - 1] = vecmax(ip[i0,i1])
+  if run = 1
+    let vvdd_start_v = v("xdut.xcol[15].vvdd")[0]
+    * read-ready: the last time after the edge that any node lies more than 20 mV from VDD
+    let dev = abs(v(vdd) - v("xdut.xrep.vvdd"))
+    let d1 = abs(v(vdd) - v("xdut.rbl"))
+    let dev = (dev + d1 + abs(dev - d1)) / 2
+    let nodes = 2
+    let c = 0
+    while c < 16
+      let d1 = abs(v(vdd) - v("xdut.xcol[$&c].vvdd"))
+      let d2 = abs(v(vdd) - v("xdut.bl[$&c]"))
+      let d3 = abs(v(vdd) - v("xdut.blb[$&c]"))
+      let dev = (dev + d1 + abs(dev - d1)) / 2
+      let dev = (dev + d2 + abs(dev - d2)) / 2
+      let dev = (dev + d3 + abs(dev - d3)) / 2
+      let nodes = nodes + 3
+      let c = c + 1
+    end
+    let ilast = -1
+    let ix = i0
+    while ix <= i1
+      if dev[ix] > 0.02
+        let ilast = ix
+      end
+      let ix = ix + 1
+    end
+    if ilast >= i1
+      echo "wake: the fast wake did not settle within the run"
+      let t_ready_fast_ns = (i1 * 50e-12 - tper) * 1e9
+    else
+      let t_ready_fast_ns = ((ilast + 1) * 50e-12 - tper) * 1e9
+    end
+  end
+  let run = run + 1
+end
+let peak_fast_ma = peak[0] * 1000
+let peak_soft_ma = peak[1] * 1000
+let peak_ratio_pct = 100 * peak[1] / peak[0]
+echo "vvdd_start_v = $&vvdd_start_v"
+echo "peak_fast_ma = $&peak_fast_ma"
+echo "peak_soft_ma = $&peak_soft_ma"
+echo "peak_ratio_pct = $&peak_ratio_pct"
+echo "nodes_ready = $&nodes"
+echo "t_ready_fast_ns = $&t_ready_fast_ns"
+.endc
+.end
