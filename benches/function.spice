@@ -19,6 +19,7 @@
 .include $ROOT/build/netlist/wake_seq.spice
 .include $ROOT/build/netlist/col_tile.spice
 .include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
 
@@ -164,7 +165,7 @@ while run <= runs
 
   source $ROOT/benches/lib/drive.ngs
   let tstop = (ncyc + 1) * tper + 1e-9
-  tran 50p $&tstop
+  tran 50p $&tstop 0 0.5n
   if length(time) < 2
     echo "function: the transient did not run"
     quit 1

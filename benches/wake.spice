@@ -14,6 +14,7 @@
 .include $ROOT/build/netlist/wake_seq.spice
 .include $ROOT/build/netlist/col_tile.spice
 .include $ROOT/build/netlist/replica_col.spice
+.include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice

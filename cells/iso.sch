@@ -50,7 +50,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=QEN}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
 T {MNQ0: 0.84/0.15, NAND bottom (QEN): off in sleep, so a floating DO draws nothing} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MPO0 L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MPO0 L=0.3 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1700 30 0 0 {name=l17 lab=Q[0]}
 C {lab_pin.sym} 1700 -30 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=QB0}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 lab=VDD}
-T {MPO0: 1.68/0.15, Q driver: 10 fF in about 100 ps at ss} 1660 50 0 0 0.2 0.2 {}
+T {MPO0: 1.68/0.3, Q driver: 10 fF in about 150 ps at ss; L 0.3 because it sits off with VDD across it in sleep (0.2 uA/um at L 0.15, ff 125 C)} 1660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNO0 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1280 290 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1240 260 0 0 {name=l39 lab=QEN}
 C {lab_pin.sym} 1280 260 0 0 {name=l40 lab=VSS}
 T {MNQ1: 0.84/0.15, NAND bottom (QEN): off in sleep, so a floating DO draws nothing} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 260 0 0 {name=MPO1 L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 260 0 0 {name=MPO1 L=0.3 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1700 290 0 0 {name=l41 lab=Q[1]}
 C {lab_pin.sym} 1700 230 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1660 260 0 0 {name=l43 lab=QB1}
 C {lab_pin.sym} 1700 260 0 0 {name=l44 lab=VDD}
-T {MPO1: 1.68/0.15, Q driver: 10 fF in about 100 ps at ss} 1660 310 0 0 0.2 0.2 {}
+T {MPO1: 1.68/0.3, Q driver: 10 fF in about 150 ps at ss; L 0.3 because it sits off with VDD across it in sleep (0.2 uA/um at L 0.15, ff 125 C)} 1660 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 260 0 0 {name=MNO1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1280 550 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1240 520 0 0 {name=l63 lab=QEN}
 C {lab_pin.sym} 1280 520 0 0 {name=l64 lab=VSS}
 T {MNQ2: 0.84/0.15, NAND bottom (QEN): off in sleep, so a floating DO draws nothing} 1240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=MPO2 L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=MPO2 L=0.3 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1700 550 0 0 {name=l65 lab=Q[2]}
 C {lab_pin.sym} 1700 490 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1660 520 0 0 {name=l67 lab=QB2}
 C {lab_pin.sym} 1700 520 0 0 {name=l68 lab=VDD}
-T {MPO2: 1.68/0.15, Q driver: 10 fF in about 100 ps at ss} 1660 570 0 0 0.2 0.2 {}
+T {MPO2: 1.68/0.3, Q driver: 10 fF in about 150 ps at ss; L 0.3 because it sits off with VDD across it in sleep (0.2 uA/um at L 0.15, ff 125 C)} 1660 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MNO2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1280 810 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1240 780 0 0 {name=l87 lab=QEN}
 C {lab_pin.sym} 1280 780 0 0 {name=l88 lab=VSS}
 T {MNQ3: 0.84/0.15, NAND bottom (QEN): off in sleep, so a floating DO draws nothing} 1240 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 780 0 0 {name=MPO3 L=0.15 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 780 0 0 {name=MPO3 L=0.3 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 1700 810 0 0 {name=l89 lab=Q[3]}
 C {lab_pin.sym} 1700 750 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 1660 780 0 0 {name=l91 lab=QB3}
 C {lab_pin.sym} 1700 780 0 0 {name=l92 lab=VDD}
-T {MPO3: 1.68/0.15, Q driver: 10 fF in about 100 ps at ss} 1660 830 0 0 0.2 0.2 {}
+T {MPO3: 1.68/0.3, Q driver: 10 fF in about 150 ps at ss; L 0.3 because it sits off with VDD across it in sleep (0.2 uA/um at L 0.15, ff 125 C)} 1660 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 780 0 0 {name=MNO3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -33,7 +33,7 @@ INSTANCES = [
                        "READY": "READY", "QEN": "QEN", "RBL": "RBL", "RWL": "RWL", "RA[3:0]": "RA[3:0]",
                        "WLEN": "WLEN", "PCH_B": "PCH_B", "SAE": "SAE", "CS[3:0]": "CS[3:0]",
                        "RDEN": "RDEN", "WEN": "WEN", "DI[3:0]": "DI[3:0]", "RST_B": "RST_B",
-                       "VDDP": "VDDP", "VSS": "VSS"}),
+                       "VDDP": "VDDP", "VDD": "VDD", "VSS": "VSS"}),
     ("xdec", "row_decoder", {"RA[3:0]": "RA[3:0]", "WLEN": "WLEN", "WL[15:0]": "WL[15:0]",
                              "RWL": "RWL", "VDDP": "VDDP", "VSS": "VSS"}),
     # Column c of bit i is 4*i + c: colmux xmux[i] takes BL[4i+3:4i].

@@ -23,8 +23,8 @@ from the precharged level and the other is held there; the smaller of the two si
 """
 from __future__ import annotations
 
-import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -174,6 +174,20 @@ def _dir() -> str:
     return d
 
 
+TRANSIENT_OP = re.compile(r"transient op\b", re.IGNORECASE)
+
+
+def check_log(path: str) -> None:
+    """Fail if the simulator's log is missing or shows that an operating point fell back to a
+    transient one (ngspice then reports success, but bistable nodes may have settled anywhere)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as f:
+        for n, line in enumerate(f, 1):
+            if TRANSIENT_OP.search(line):
+                raise MeasureError(f"{path}:{n}: the operating point fell back to a transient one")
+
+
 def butterfly_files(path_a: str, path_b: str) -> tuple[float, int]:
     """SNM (V) and the count of points compared, from the two sweeps of one cell.
 
@@ -189,14 +203,26 @@ def write_margin_files(path_l: str, path_r: str) -> tuple[float, int]:
 
     Each file: scale (the swept bit line), v(swept BL), v(node that starts high), v(other node).
     """
+    bl, blb, points = write_margin_sides(path_l, path_r)
+    return min(bl, blb), points
+
+
+def write_margin_sides(path_l: str, path_r: str) -> tuple[float, float, int]:
+    """Write margin of each side (V): BL swept (path_l), BLB swept (path_r); and the points.
+
+    Each file: scale, v(swept BL), v(node that starts high), v(other node). The cell must start
+    in the state that the sweep writes over (the node on the swept side high).
+    """
     margins, points = [], 0
     for p in (path_l, path_r):
         names, data = read_wrdata(p)
-        if data.shape[1] < 4:
+        if data.shape[1] != 4:
             raise MeasureError(f"{p}: {data.shape[1]} columns, needs 4")
+        if not data[0, 2] > data[0, 3]:
+            raise MeasureError(f"{p}: the cell does not start with the swept side's node high")
         margins.append(flip_point(data[:, 1], data[:, 2], data[:, 3]))
         points += data.shape[0]
-    return min(margins), points
+    return margins[0], margins[1], points
 
 
 def main(argv: list[str]) -> int:
@@ -205,12 +231,16 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         d = _dir()
+        check_log(os.path.join(d, "run.log"))
         if argv[0] == "cell":
             rsnm, n_r = butterfly_files(os.path.join(d, "rsnm_q.dat"), os.path.join(d, "rsnm_qb.dat"))
-            wm, n_w = write_margin_files(os.path.join(d, "wm_l.dat"), os.path.join(d, "wm_r.dat"))
+            wm_bl, wm_blb, n_w = write_margin_sides(os.path.join(d, "wm_l.dat"),
+                                                    os.path.join(d, "wm_r.dat"))
             print(f"rsnm_mv = {rsnm * 1e3:.2f}")
             print(f"rsnm_points = {n_r}")
-            print(f"wm_mv = {wm * 1e3:.2f}")
+            print(f"wm_bl_mv = {wm_bl * 1e3:.2f}")
+            print(f"wm_blb_mv = {wm_blb * 1e3:.2f}")
+            print(f"wm_mv = {min(wm_bl, wm_blb) * 1e3:.2f}")
             print(f"wm_points = {n_w}")
         else:
             hsnm, n_h = butterfly_files(os.path.join(d, "hsnm_q.dat"), os.path.join(d, "hsnm_qb.dat"))

@@ -158,6 +158,26 @@ def write_cell_case(d, gain=5.0):
     for name in ("wm_l.dat", "wm_r.dat"):
         write(d / name, ["v-sweep", "v(bl)", "v(x1.q)", "v(x1.qb)"],
               np.column_stack([bl, bl, np.where(bl > 0.3, V, 0), np.where(bl > 0.3, 0, V)]))
+    (d / "run.log").write_text(CLEAN_LOG)
+
+
+CLEAN_LOG = """Circuit: * run at tt, 1.8 v, 27 c
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 1
+Note: Simulation executed from .control section
+"""
+
+
+def write_hold_case(d, gain=5.0, shift=0.0):
+    # Hold butterfly: curve A shifted right by `shift`, curve B plain.
+    s = np.linspace(0, V, 201)
+    write(d / "hsnm_q.dat", ["v-sweep", "v(xh.q)", "v(xh.qb)"],
+          np.column_stack([s, s, pwl_inverter(s - shift, gain)]))
+    write(d / "hsnm_qb.dat", ["v-sweep", "v(xh.qb)", "v(xh.q)"],
+          np.column_stack([s, s, pwl_inverter(s, gain)]))
+    (d / "run.log").write_text(CLEAN_LOG)
 
 
 def run_cli(d, what="cell"):
@@ -174,6 +194,72 @@ def test_cli_prints_figures(tmp_path):
     assert float(got["rsnm_mv"]) == pytest.approx(400.0, abs=0.01)
     assert 295 <= float(got["wm_mv"]) <= 305
     assert int(got["rsnm_points"]) == 802 and int(got["wm_points"]) == 402
+
+
+def test_cli_hold_known_answer_and_smaller_lobe(tmp_path):
+    # Equal gain-5 inverters on a 1 V supply: 400 mV. Curve A shifted 0.1 V right: the lobes
+    # become unequal (gain 5: the knees move by 0.1 V); the CLI reports the smaller, as does
+    # snm() on the same curves whichever is given first.
+    write_hold_case(tmp_path)
+    r = run_cli(tmp_path, "hold")
+    assert r.returncode == 0, r.stderr
+    got = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert float(got["hsnm_mv"]) == pytest.approx(400.0, abs=0.01)
+    assert int(got["hsnm_points"]) == 402
+    write_hold_case(tmp_path, shift=0.1)
+    r = run_cli(tmp_path, "hold")
+    got = dict(line.split(" = ") for line in r.stdout.splitlines())
+    s = np.linspace(0, V, 201)
+    lobes = m.snm_lobes(s, pwl_inverter(s - 0.1, 5.0), s, pwl_inverter(s, 5.0))
+    assert lobes[0] - lobes[1] > 0.05
+    assert float(got["hsnm_mv"]) == pytest.approx(min(lobes) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("what", ["cell", "hold"])
+def test_cli_fails_on_transient_op(tmp_path, what):
+    # ngspice's fall-back to a transient operating point voids the run, in either bench.
+    write_cell_case(tmp_path)
+    write_hold_case(tmp_path)
+    (tmp_path / "run.log").write_text(CLEAN_LOG.replace(
+        "No. of Data Rows", "Note: Transient op started\nNote: Transient op finished successfully\nNo. of Data Rows"))
+    r = run_cli(tmp_path, what)
+    assert r.returncode != 0 and "_mv" not in r.stdout
+    assert "transient" in r.stderr
+
+
+@pytest.mark.parametrize("what", ["cell", "hold"])
+def test_cli_fails_without_log(tmp_path, what):
+    write_cell_case(tmp_path)
+    write_hold_case(tmp_path)
+    (tmp_path / "run.log").unlink()
+    r = run_cli(tmp_path, what)
+    assert r.returncode != 0 and "_mv" not in r.stdout
+
+
+def test_write_sweep_in_wrong_state_fails(tmp_path):
+    # A BLB sweep whose cell starts with QB low (the nodeset not turned over) writes nothing:
+    # it must fail, not report the BL side alone.
+    write_cell_case(tmp_path)
+    bl = np.linspace(V, 0, 201)
+    write(tmp_path / "wm_r.dat", ["v-sweep", "v(blb)", "v(x1.qb)", "v(x1.q)"],
+          np.column_stack([bl, bl, np.zeros_like(bl), np.full_like(bl, V)]))
+    r = run_cli(tmp_path)
+    assert r.returncode != 0 and "wm_mv" not in r.stdout
+
+
+def test_cli_write_sides_unequal_both_orders(tmp_path):
+    # BL side flips at 0.30 V, BLB side at 0.45 V: wm_mv is the BL side; swapped, the BLB side.
+    for first, second in ((0.30, 0.45), (0.45, 0.30)):
+        write_cell_case(tmp_path)
+        bl = np.linspace(V, 0, 201)
+        for name, trip in (("wm_l.dat", first), ("wm_r.dat", second)):
+            write(tmp_path / name, ["v-sweep", "v(bl)", "v(x1.q)", "v(x1.qb)"],
+                  np.column_stack([bl, bl, np.where(bl > trip, V, 0), np.where(bl > trip, 0, V)]))
+        r = run_cli(tmp_path)
+        got = dict(line.split(" = ") for line in r.stdout.splitlines())
+        assert 295 <= float(got["wm_mv"]) <= 305
+        assert 295 <= float(got["wm_bl_mv" if first < second else "wm_blb_mv"]) <= 305
+        assert 445 <= float(got["wm_blb_mv" if first < second else "wm_bl_mv"]) <= 455
 
 
 def test_cli_checked_in_case():

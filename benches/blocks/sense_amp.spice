@@ -44,38 +44,40 @@ meas tran r0 find v(do) at=0.9n
 let t_sae_do_rise_ns = tr*1e9
 let t_sae_do_fall_ns = tf*1e9
 let t_sae_do_ns = max(tr, tf)*1e9
-let reads_ok = (d1 > 0.9*vd) + (dh > 0.9*vd) + (d0 < 0.1*vd) + (r0 < 0.1*vd)
+let reads_ok = (d1 gt 0.9*vd) + (dh gt 0.9*vd) + (d0 lt 0.1*vd) + (r0 lt 0.1*vd)
 let reads_checked = 4
 print t_sae_do_rise_ns t_sae_do_fall_ns t_sae_do_ns reads_ok reads_checked
-* offset by bisection
-let lo = -0.06
-let hi = 0.06
-let ends = 0
+* offset by bisection; the numbers live in shell variables, since each tran makes a new plot
+* and the vectors of the last one are not seen from it
+set lo = -0.06
+set hi = 0.06
 alterparam dv = -0.06
 reset
 tran 5p 4.5n
 meas tran dlo find v(do2) at=4.4n
+let e1 = dlo lt 0.5*v(vdd)[0]
+set e1 = $&e1
 alterparam dv = 0.06
 reset
 tran 5p 4.5n
 meas tran dhi find v(do2) at=4.4n
-let ends = (dlo < 0.5*vd) + (dhi > 0.5*vd)
-let k = 0
-while k < 12
-  let mid = (lo + hi)/2
-  alterparam dv = $&mid
+let e2 = dhi gt 0.5*v(vdd)[0]
+set e2 = $&e2
+repeat 12
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  alterparam dv = $mid
   reset
   tran 5p 4.5n
   meas tran dm find v(do2) at=4.4n
-  if dm > 0.5*vd
-    let hi = mid
+  if dm gt 0.5*v(vdd)[0]
+    set hi = $mid
   else
-    let lo = mid
+    set lo = $mid
   end
-  let k = k + 1
 end
-let offset_mv = 1000*(lo + hi)/2
-let offset_ends_ok = ends
+let offset_mv = 1000*($lo + $hi)/2
+let offset_ends_ok = $e1 + $e2
 print offset_mv offset_ends_ok
 .endc
 .end

@@ -1,0 +1,148 @@
+* hold bench: one column tile asleep, its clamped virtual supply, and the hold SNM there
+* Supply: the bench's source {vdd} through the package (benches/package.spice; in DC its L is a
+* short and its C open) to die VDD. The tile (cells/col_tile.sch: 16 bit cells, precharge, header,
+* clamp; VVDD inside) sleeps: headers open (EN_B = VDD), WL[15:0] = 0 (held by the always-on WL
+* clamps in the macro), PCH_B = 0 (the bit lines follow VVDD_clamp), every control through 50 ohm.
+* Its bit lines carry the sleeping colmux_wd on input 0, CS[3:0] = 0; inputs 1-3 sit on a 50 ohm
+* source at 1.1 V, a tile-like level (the mux is off, so their level hardly moves input 0). The
+* gated periphery's RDEN, WEN and D are at 0 through 50 ohm, and VDDP hangs on the real per_hdr,
+* opened (ENP_B = VDD).
+* Operating point (DR-6): gmin 1e-19, every storage node given a checkerboard .nodeset (even rows
+* hold 1); rerun at gmin 1e-18 to show VVDD_clamp does not rest on gmin (gmin_shift_mv); the
+* least |Q - QB| over the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient
+* operating point voids the run (suksleep.measure hold reads run.log for it). Why 1e-19, not
+* 1e-15: at -40 C the cells, header and clamp leak femtoamperes, and at tt, -40 C, 1.62 V
+* VVDD_clamp read 1.240, 1.276, 1.286, 1.287 V at gmin 1e-15, 1e-16, 1e-17, 1e-18 (a 54 mV shift
+* from 1e-15 to 1e-14); at ss, -40 C, 1e-18 to 1e-17 still moved it 3.9 mV, 1e-19 to 1e-18 5 uV. itl1 = 2000: with the default 100 the direct Newton solve gave up at
+* -40 C and dynamic gmin stepping, which drops the nodeset, left all 16 cells metastable.
+* klu: ngspice in HSPICE-compatible mode solves a full operating point at every DC sweep point,
+* so the butterfly costs about 70 operating points of the whole tile; KLU halves that (checked
+* against the sparse solver at ff, 1.62 V, 125 C: the same VVDD_clamp, leakage and hsnm_mv).
+* Hold SNM: one more bit cell, xh, its VVDD and bit lines from 50 ohm sources set to the
+* VVDD_clamp just found, its n-well on die VDD, WL = 0; a butterfly with loop-breaking sources
+* as in the cell bench; suksleep.measure takes the smaller lobe (hsnm_mv). Its leakage at that
+* supply, VVDD pin and both bit lines (what the clamp supplies in sleep), is cell_leak_na, with
+* that cell's |Q - QB| over its supply beside it (leak_qqb_ratio: near 1 when it holds a state).
+* Butterfly steps of 20 mV, each a full operating point: against 5 mV steps the figure reads
+* about 5 mV low (fs, -40 C), on the safe side.
+.include $ROOT/benches/package.spice
+.include $ROOT/build/netlist/col_tile.spice
+.include $ROOT/build/netlist/colmux_wd.spice
+.include $ROOT/build/netlist/per_hdr.spice
+.option gmin=1e-19 itl1=2000 itl2=200 klu
+vsup vsrc 0 {vdd}
+
+* sleep controls
+vzero z_s 0 0
+vhi h_s 0 {vdd}
+rwl z_s wl 50
+rpch z_s pchb 50
+rcs z_s cs 50
+rctl z_s ctl 50
+ren h_s enb 50
+renp h_s enpb 50
+
+* the tile, asleep
+xt bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pchb enb enb enb enb vdd 0 col_tile
+
+* its load: the sleeping column mux and write driver, behind the opened periphery header
+vmux mux_s 0 1.1
+rmux mux_s blo 50
+rmuxb mux_s blbo 50
+xm blo blo blo bl blbo blbo blbo blb cs cs cs cs ctl ctl ctl pchb sbl sblb vddp vdd 0 colmux_wd
+xph vdd vddp enpb per_hdr
+
+* the hold-SNM cell, at a supply set to VVDD_clamp from the operating point
+vhold vh_s 0 1.1
+vihv vh_s vh_m 0
+rhv vh_m vvh 50
+vhbl vh_s hbl_m 0
+rhbl hbl_m hbl 50
+vhblb vh_s hblb_m 0
+rhblb hblb_m hblb 50
+rhwl z_s hwl 50
+xh hbl hblb hwl vvh vdd 0 bitcell
+vfq fq 0 0
+rfq fq xh.q 1e15
+vfqb fqb 0 0
+rfqb fqb xh.qb 1e15
+
+* pins for the butterfly sweeps only: once VVDD_clamp is known, the tile's VVDD and VDDP, whose
+* levels rest on femtoamperes at -40 C, are held at their operating-point values (1e25 ohm during
+* the operating points, 1 ohm during the sweeps), so that each sweep point converges quickly
+vpinv pinv_s 0 1.1
+rpinv pinv_s xt.vvdd 1e25
+vpinp pinp_s 0 0
+rpinp pinp_s vddp 1e25
+
+.nodeset v(xt.vvdd)={vdd - 0.5} v(xh.q)=1 v(xh.qb)=0
++ v(xt.xc[0].q)={vdd - 0.5} v(xt.xc[0].qb)=0
++ v(xt.xc[1].q)=0 v(xt.xc[1].qb)={vdd - 0.5}
++ v(xt.xc[2].q)={vdd - 0.5} v(xt.xc[2].qb)=0
++ v(xt.xc[3].q)=0 v(xt.xc[3].qb)={vdd - 0.5}
++ v(xt.xc[4].q)={vdd - 0.5} v(xt.xc[4].qb)=0
++ v(xt.xc[5].q)=0 v(xt.xc[5].qb)={vdd - 0.5}
++ v(xt.xc[6].q)={vdd - 0.5} v(xt.xc[6].qb)=0
++ v(xt.xc[7].q)=0 v(xt.xc[7].qb)={vdd - 0.5}
++ v(xt.xc[8].q)={vdd - 0.5} v(xt.xc[8].qb)=0
++ v(xt.xc[9].q)=0 v(xt.xc[9].qb)={vdd - 0.5}
++ v(xt.xc[10].q)={vdd - 0.5} v(xt.xc[10].qb)=0
++ v(xt.xc[11].q)=0 v(xt.xc[11].qb)={vdd - 0.5}
++ v(xt.xc[12].q)={vdd - 0.5} v(xt.xc[12].qb)=0
++ v(xt.xc[13].q)=0 v(xt.xc[13].qb)={vdd - 0.5}
++ v(xt.xc[14].q)={vdd - 0.5} v(xt.xc[14].qb)=0
++ v(xt.xc[15].q)=0 v(xt.xc[15].qb)={vdd - 0.5}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vc = v(xt.vvdd)
+let qqbv = vector(16)
+let qqbv[0] = abs(v("xt.xc[0].q") - v("xt.xc[0].qb"))
+let qqbv[1] = abs(v("xt.xc[1].q") - v("xt.xc[1].qb"))
+let qqbv[2] = abs(v("xt.xc[2].q") - v("xt.xc[2].qb"))
+let qqbv[3] = abs(v("xt.xc[3].q") - v("xt.xc[3].qb"))
+let qqbv[4] = abs(v("xt.xc[4].q") - v("xt.xc[4].qb"))
+let qqbv[5] = abs(v("xt.xc[5].q") - v("xt.xc[5].qb"))
+let qqbv[6] = abs(v("xt.xc[6].q") - v("xt.xc[6].qb"))
+let qqbv[7] = abs(v("xt.xc[7].q") - v("xt.xc[7].qb"))
+let qqbv[8] = abs(v("xt.xc[8].q") - v("xt.xc[8].qb"))
+let qqbv[9] = abs(v("xt.xc[9].q") - v("xt.xc[9].qb"))
+let qqbv[10] = abs(v("xt.xc[10].q") - v("xt.xc[10].qb"))
+let qqbv[11] = abs(v("xt.xc[11].q") - v("xt.xc[11].qb"))
+let qqbv[12] = abs(v("xt.xc[12].q") - v("xt.xc[12].qb"))
+let qqbv[13] = abs(v("xt.xc[13].q") - v("xt.xc[13].qb"))
+let qqbv[14] = abs(v("xt.xc[14].q") - v("xt.xc[14].qb"))
+let qqbv[15] = abs(v("xt.xc[15].q") - v("xt.xc[15].qb"))
+let qqb = vecmin(qqbv)
+set vcs = "$&vc"
+set qqbs = "$&qqb"
+option gmin=1e-18
+op
+let vc18 = v(xt.vvdd)
+option gmin=1e-19
+let vvdd_clamp_v = $vcs
+let gmin_shift_mv = abs(vc18 - $vcs) * 1000
+let min_qqb_ratio = $qqbs / $vcs
+print vvdd_clamp_v gmin_shift_mv min_qqb_ratio
+alter vhold = $vcs
+alter vpinv = $vcs
+let vp = v(vddp)
+set vps = "$&vp"
+alter vpinp = $vps
+op
+let cell_leak_na = (i(vihv) + i(vhbl) + i(vhblb)) * 1e9
+let leak_qqb_ratio = abs(v(xh.q) - v(xh.qb)) / $vcs
+print cell_leak_na leak_qqb_ratio
+alter rpinv = 1
+alter rpinp = 1
+alter rfq = 1e-3
+dc vfq 0 $vcs 20m
+wrdata hsnm_q.dat v(xh.q) v(xh.qb)
+alter rfq = 1e15
+alter rfqb = 1e-3
+dc vfqb 0 $vcs 20m
+wrdata hsnm_qb.dat v(xh.qb) v(xh.q)
+.endc
+.end
