@@ -19,7 +19,7 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15
+.option gmin=1e-15 gminsteps=0 klu bypass=1
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
 
 .control
@@ -31,10 +31,10 @@ let w8[0] = 1
 let w8[1] = 2
 let w8[2] = 4
 let w8[3] = 8
-let errors = 0
-let reads = 0
-let bits = 0
-let expected_reads = 0
+set acc_errors = 0
+set acc_reads = 0
+set acc_bits = 0
+set acc_expected = 0
 let run = 1
 
 let ncyc = 7
@@ -67,6 +67,11 @@ if length(time) < 2
   quit 1
 end
 source $ROOT/benches/lib/readback.ngs
+let reads = $acc_reads
+if reads <> 3
+  echo "access: $&reads reads compared of 3"
+  quit 1
+end
 linearize v(q3) v(q2) v(q1) v(q0) v(vdd) v("xdut.sae") v("xdut.wl[15]") v("xdut.bl[15]") v("xdut.blb[15]") v("xdut.xcol[15].vvdd")
 let lv = vh / 2
 
@@ -161,7 +166,7 @@ echo "t_access_ns = $&t_access_ns"
 echo "bl_diff_mv = $&bl_diff_mv"
 echo "wl_rises = $&nwl"
 echo "vvdd_wl_drop_mv = $&vvdd_wl_drop_mv"
-echo "errors = $&errors"
-echo "reads = $&reads"
+echo "errors = $acc_errors"
+echo "reads = $acc_reads"
 .endc
 .end

@@ -2,14 +2,16 @@
 *   pattern 1  physical checkerboard (word w is 1111 where row + column is odd, else 0000)
 *   pattern 2  all ones;  pattern 3  all zeros
 *   pattern 4  retention: start asleep at the DC sleep operating point holding a checkerboard,
-*              fast wake and read all; a read on a SLEEP edge (Q sampled at the next rising
-*              edge); a write on a SLEEP edge, short sleep, fast wake, read back; then a second
-*              transient from the DC sleep operating point: soft wake and read all
+*              fast wake and read all; a read on a SLEEP edge (Q sampled before the next
+*              rising edge, which opens the headers); a write on a SLEEP edge, short sleep,
+*              fast wake, read back; then a second transient from the DC sleep operating
+*              point: soft wake and read all
 *   pattern 5  an address-sensitive pattern, D = A[3:0] xor {0,0,A[5:4]}: catches swapped data
 *              bits and aliased addresses
 * Supply through the package model; inputs from the bench's own supply through 50 ohm with
 * 100 ps edges, changing 0.3 ns after the rising edge; Q drives 10 fF. A read in cycle n is
-* sampled at the next rising edge, as a synchronous user would.
+* sampled 0.25 ns before the next rising edge, as a synchronous user's register with 0.25 ns of
+* setup time takes it.
 * Prints errors (bits read wrong), reads (words compared) and bits (bits compared).
 
 .csparam pattern={pattern}
@@ -25,7 +27,9 @@
 
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15
+* KLU with device bypass, default tolerances: looser ones halve the run but let a sense amplifier
+* resolve the wrong way (docs/design-notes.md: bench costs); the operating point by source stepping
+.option gmin=1e-15 gminsteps=0 klu bypass=1
 .save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
 
 .control
@@ -37,10 +41,10 @@ let w8[0] = 1
 let w8[1] = 2
 let w8[2] = 4
 let w8[3] = 8
-let errors = 0
-let reads = 0
-let bits = 0
-let expected_reads = 0
+set acc_errors = 0
+set acc_reads = 0
+set acc_bits = 0
+set acc_expected = 0
 
 * ---- schedules: one entry a cycle; exp = word expected at the next rising edge, -1 none
 let nmax = 160
@@ -175,15 +179,18 @@ while run <= runs
   let run = run + 1
 end
 
+let reads = $acc_reads
+let expected_reads = $acc_expected
 if reads <> expected_reads
   echo "function: $&reads reads compared of $&expected_reads"
   quit 1
 end
 if reads < 1
+  echo "function: no word was read back"
   quit 1
 end
-echo "errors = $&errors"
-echo "reads = $&reads"
-echo "bits = $&bits"
+echo "errors = $acc_errors"
+echo "reads = $acc_reads"
+echo "bits = $acc_bits"
 .endc
 .end

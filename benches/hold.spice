@@ -7,14 +7,19 @@
 * source at 1.1 V, a tile-like level (the mux is off, so their level hardly moves input 0). The
 * gated periphery's RDEN, WEN and D are at 0 through 50 ohm, and VDDP hangs on the real per_hdr,
 * opened (ENP_B = VDD).
-* Operating point (DR-6): gmin 1e-19, every storage node given a checkerboard .nodeset (even rows
-* hold 1); rerun at gmin 1e-18 to show VVDD_clamp does not rest on gmin (gmin_shift_mv); the
+* Operating point (DR-6): gmin 1e-16, every storage node given a checkerboard .nodeset (even rows
+* hold 1); rerun at gmin 1e-15 to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
 * least |Q - QB| over the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient
-* operating point voids the run (suksleep.measure hold reads run.log for it). Why 1e-19, not
-* 1e-15: at -40 C the cells, header and clamp leak femtoamperes, and at tt, -40 C, 1.62 V
-* VVDD_clamp read 1.240, 1.276, 1.286, 1.287 V at gmin 1e-15, 1e-16, 1e-17, 1e-18 (a 54 mV shift
-* from 1e-15 to 1e-14); at ss, -40 C, 1e-18 to 1e-17 still moved it 3.9 mV, 1e-19 to 1e-18 5 uV. itl1 = 2000: with the default 100 the direct Newton solve gave up at
-* -40 C and dynamic gmin stepping, which drops the nodeset, left all 16 cells metastable.
+* operating point voids the run (suksleep.measure hold reads run.log for it).
+* At -40 C the cells, header and clamp leak femtoamperes and VVDD_clamp does rest on gmin: at tt,
+* 1.62 V it read 1.240, 1.276, 1.286, 1.287 V at gmin 1e-15, 1e-16, 1e-17, 1e-18. Below 1e-16
+* the direct solve fails for some mismatch samples at ss, -40 C (all five tried failed at 1e-17
+* and 1e-18, even with itl1 = 2000 and nodesets on VVDD, the bit lines and VDDP), and the
+* fall-backs lose the nodeset; at 1e-16 all five converged. So 1e-16: the cold VVDD_clamp reads
+* 40 to 50 mV low (a lower supply, so the hold SNM there errs on the safe side), and the
+* gmin_shift_mv row stays open at -40 C. At 125 C the shift is microvolts.
+* itl1 = 2000: with the default 100 the direct Newton solve gave up at -40 C even for the
+* nominal cell, and dynamic gmin stepping, which drops the nodeset, left all 16 cells metastable.
 * klu: ngspice in HSPICE-compatible mode solves a full operating point at every DC sweep point,
 * so the butterfly costs about 70 operating points of the whole tile; KLU halves that (checked
 * against the sparse solver at ff, 1.62 V, 125 C: the same VVDD_clamp, leakage and hsnm_mv).
@@ -29,7 +34,7 @@
 .include $ROOT/build/netlist/col_tile.spice
 .include $ROOT/build/netlist/colmux_wd.spice
 .include $ROOT/build/netlist/per_hdr.spice
-.option gmin=1e-19 itl1=2000 itl2=200 klu
+.option gmin=1e-16 itl1=2000 itl2=200 klu
 vsup vsrc 0 {vdd}
 
 * sleep controls
@@ -50,7 +55,7 @@ vmux mux_s 0 1.1
 rmux mux_s blo 50
 rmuxb mux_s blbo 50
 xm blo blo blo bl blbo blbo blbo blb cs cs cs cs ctl ctl ctl pchb sbl sblb vddp vdd 0 colmux_wd
-xph vdd vddp enpb per_hdr
+xph vdd vddp enpb enpb per_hdr
 
 * the hold-SNM cell, at a supply set to VVDD_clamp from the operating point
 vhold vh_s 0 1.1
@@ -118,12 +123,12 @@ let qqbv[15] = abs(v("xt.xc[15].q") - v("xt.xc[15].qb"))
 let qqb = vecmin(qqbv)
 set vcs = "$&vc"
 set qqbs = "$&qqb"
-option gmin=1e-18
+option gmin=1e-15
 op
-let vc18 = v(xt.vvdd)
-option gmin=1e-19
+let vc15 = v(xt.vvdd)
+option gmin=1e-16
 let vvdd_clamp_v = $vcs
-let gmin_shift_mv = abs(vc18 - $vcs) * 1000
+let gmin_shift_mv = abs(vc15 - $vcs) * 1000
 let min_qqb_ratio = $qqbs / $vcs
 print vvdd_clamp_v gmin_shift_mv min_qqb_ratio
 alter vhold = $vcs

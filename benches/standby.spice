@@ -16,7 +16,7 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15
+.option gmin=1e-15 gminsteps=0 klu bypass=1
 .save i(vsup) v(vdd) v(xdut.xcol[15].vvdd) v(xdut.vddp)
 
 .control

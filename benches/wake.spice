@@ -19,7 +19,7 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15
+.option gmin=1e-15 gminsteps=0 klu bypass=1
 .save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
 + v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
@@ -36,7 +36,8 @@
 set noaskquit
 let tper = 20e-9
 let vh = vddc
-let peak = vector(2)
+* each transient and each linearize makes a new plot, whose vectors the next one does not
+* see: the figures of the two runs are carried in variables
 let run = 1
 while run <= 2
   if run = 1
@@ -57,18 +58,20 @@ while run <= 2
     echo "wake: the transient did not run"
     quit 1
   end
-  * the wake's edge is tc(0) = tper; its window starts 0.5 ns before
-  let i0 = floor((tper - 0.5e-9) / 50e-12)
   if run = 2
     linearize i(lpkg)
   else
     linearize i(lpkg) v(vdd) v("xdut.rbl") v("xdut.xrep.vvdd") v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd") v("xdut.bl[0]") v("xdut.blb[0]") v("xdut.bl[1]") v("xdut.blb[1]") v("xdut.bl[2]") v("xdut.blb[2]") v("xdut.bl[3]") v("xdut.blb[3]") v("xdut.bl[4]") v("xdut.blb[4]") v("xdut.bl[5]") v("xdut.blb[5]") v("xdut.bl[6]") v("xdut.blb[6]") v("xdut.bl[7]") v("xdut.blb[7]") v("xdut.bl[8]") v("xdut.blb[8]") v("xdut.bl[9]") v("xdut.blb[9]") v("xdut.bl[10]") v("xdut.blb[10]") v("xdut.bl[11]") v("xdut.blb[11]") v("xdut.bl[12]") v("xdut.blb[12]") v("xdut.bl[13]") v("xdut.blb[13]") v("xdut.bl[14]") v("xdut.blb[14]") v("xdut.bl[15]") v("xdut.blb[15]")
   end
+  * the wake's edge is tc(0) = tper; its window starts 0.5 ns before
+  let i0 = floor((tper - 0.5e-9) / 50e-12)
   let ip = abs(i(lpkg))
   let i1 = length(ip) - 1
-  let peak[run - 1] = vecmax(ip[i0,i1])
+  let pk = vecmax(ip[i0,i1])
   if run = 1
-    let vvdd_start_v = v("xdut.xcol[15].vvdd")[0]
+    set peak_fast = "$&pk"
+    let vs = v("xdut.xcol[15].vvdd")[0]
+    set vvdd_start = "$&vs"
     * read-ready: the last time after the edge that any node lies more than 20 mV from VDD
     let dev = abs(v(vdd) - v("xdut.xrep.vvdd"))
     let d1 = abs(v(vdd) - v("xdut.rbl"))
@@ -85,6 +88,7 @@ while run <= 2
       let nodes = nodes + 3
       let c = c + 1
     end
+    set nodes_judged = "$&nodes"
     let ilast = -1
     let ix = i0
     while ix <= i1
@@ -95,21 +99,27 @@ while run <= 2
     end
     if ilast >= i1
       echo "wake: the fast wake did not settle within the run"
-      let t_ready_fast_ns = (i1 * 50e-12 - tper) * 1e9
-    else
-      let t_ready_fast_ns = ((ilast + 1) * 50e-12 - tper) * 1e9
+      quit 1
     end
+    let tr = ((ilast + 1) * 50e-12 - tper) * 1e9
+    set t_ready = "$&tr"
+  else
+    set peak_soft = "$&pk"
   end
   let run = run + 1
 end
-let peak_fast_ma = peak[0] * 1000
-let peak_soft_ma = peak[1] * 1000
-let peak_ratio_pct = 100 * peak[1] / peak[0]
-echo "vvdd_start_v = $&vvdd_start_v"
+let peak_fast_ma = $peak_fast * 1000
+let peak_soft_ma = $peak_soft * 1000
+if peak_fast_ma <= 0
+  echo "wake: no fast-wake current was seen"
+  quit 1
+end
+let peak_ratio_pct = 100 * peak_soft_ma / peak_fast_ma
+echo "vvdd_start_v = $vvdd_start"
 echo "peak_fast_ma = $&peak_fast_ma"
 echo "peak_soft_ma = $&peak_soft_ma"
 echo "peak_ratio_pct = $&peak_ratio_pct"
-echo "nodes_ready = $&nodes"
-echo "t_ready_fast_ns = $&t_ready_fast_ns"
+echo "nodes_ready = $nodes_judged"
+echo "t_ready_fast_ns = $t_ready"
 .endc
 .end

@@ -87,7 +87,7 @@ xrpd xr2 vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=0.84 nf=1 ad=0.2436 as=0.2436 p
 * ---- copy 2: sleep
 vmsl vdd vdd_sl 0
 renp vdd enpb_sl 50
-xph vdd_sl vddp_sl enpb_sl per_hdr
+xph vdd_sl vddp_sl enpb_sl enpb_sl per_hdr
 vbls bls_s 0 1.1
 rs0 bls_s zbl0 50
 rs1 bls_s zbl1 50

@@ -21,7 +21,7 @@ cw0 enb0 0 20f
 cw1 enb1 0 20f
 cw2 enb2 0 20f
 cw3 enb3 0 20f
-xph vddh vddp enpb per_hdr
+xph vddh vddp enpb enpb per_hdr
 cvddp vddp 0 1p
 xcl 0 qenb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=22
 cwq qenb 0 10f

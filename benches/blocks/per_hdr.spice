@@ -7,12 +7,12 @@ vsup vdd 0 {vdd}
 vgon gon 0 0
 rgon gon enb_on 50
 vmon vdd vdd_on 0
-xon vdd_on vddp_on enb_on per_hdr
+xon vdd_on vddp_on enb_on enb_on per_hdr
 iload vddp_on 0 1m
 cp1 vddp_on 0 1p
 rgoff vdd enb_off 50
 vmoff vdd vdd_off 0
-xoff vdd_off vddp_off enb_off per_hdr
+xoff vdd_off vddp_off enb_off enb_off per_hdr
 vcol vddp_off 0 0
 .option gmin=1e-15
 .op

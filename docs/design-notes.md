@@ -1,0 +1,99 @@
+# suksleep: design notes
+
+Each design failure met while building the macro, with its cause and fix, and what each bench
+costs. Figures name the run that made them; all are from schematics (no block is drawn yet).
+
+## Failures, causes and fixes
+
+### Array and control
+
+- **Precharge never came back on (ctrl).** Symptom: the first access worked, every later one
+  read garbage; RBL stayed at 0.2 V. Cause: PCH_B was built as NOR(WLEN, RWL) followed by two
+  inverters, i.e. NOT (WLEN OR RWL): precharge off whenever the pulse was *off*. Fix: three
+  inverters after the NOR, PCH_B = WLEN OR RWL (scripts/draw_ctrl.py).
+- **A write fired the sense amplifiers and failed (ctrl).** Symptom: Q changed during write
+  cycles, SBL pulled to 0.9 V, the written word read back wrong. Cause: the WE register's output
+  net was named `we`, and ngspice folds case, so it was the input port WE: register input and
+  output shorted, RDEN and WEN took the raw pin. Fix: the net is `we_q`; every generated
+  netlist was checked for nets equal to a port name but for case (none left).
+- **Bit-line read swing is full (open).** Seen in a private tt run of four accesses: from the
+  replica's trip to the word line's fall takes about 0.6 ns (latch, NAND3, WLEN driver,
+  predecoder, row NAND, WL driver), while a cell pulls its bit line at about 2 mV/ps, so the
+  read swing reaches the full supply instead of the architecture's <= 300 mV. Reads are still
+  right; the cost is bit-line energy (power bench). Listed in signoff/pending.
+- **The DC sleep operating point converged to a crowbarring mid-level solution.** Symptom: die
+  VDD 1.02 V, 389 mA, every logic node near 0.2-0.5 V. Cause: `.nodeset` on the 512 storage
+  nodes (to start from a checkerboard, DR-6) made dynamic gmin stepping fail; true gmin
+  stepping then settled on the circuit's symmetric, metastable solution; gmin stepping drops
+  nodesets. Weak bench current sinks on the low nodes changed nothing; sinks applied only in
+  the transient flipped the cells but pulled the columns' VVDD 0.2 V below the clamp level, from
+  which it recovers only in microseconds. Fix: `.ic` (without uic) holds each cell's low node at
+  0 V during the operating point and releases it at the transient's start, and the operating
+  point is solved by source stepping (`.option gminsteps=0`): tt, 1.8 V, 27 C gives VVDD =
+  1.5126 V, unchanged over the following 20 ns, with the checkerboard stored (private run,
+  schematic).
+- **Kit model bins (per_hdr).** per_hdr's fingers of 10 um lay outside the binned model set
+  that `.lib sky130.lib.spice` loads ("could not find a valid modelname"); signoff uses the
+  continuous models, where they are valid. Fix: 40 fingers of 6 um, valid in both; the
+  generated ctrl keeps fingers at or below 5 um.
+
+### Periphery (colmux_wd, row_decoder, iso)
+
+- **Read-mux lag.** With 1/0.15 read-mux PMOS, SBL had only 41 mV when a discharging cell had
+  put 150 mV on the bit-line pair (tt, colmux_wd bench): several kilohms into about 13 fF of
+  sense line lag a pair that moves about 1.3 mV/ps. Fix: 3/0.15; SBL now has 87 mV at that
+  moment and reaches 150 mV 30 ps after the bit lines (42 ps at ss).
+- **Sleep leakage of the always-on write-select inverter.** `i_vdd_sleep_na` was 1290 nA per
+  colmux at ff, 125 C (about 5 uA for four): its PMOS 1.68/0.15 sits off with VDD across it,
+  and pfet_01v8 at L = 0.15 leaks about 0.22 uA/um there. Fix: L = 0.3, 2.3 nA; the write slows
+  from 0.20 to 0.26 ns at tt.
+- **Q driver leakage in sleep (iso).** The same mechanism in iso's Q drivers (PMOS 1.68/0.15,
+  off in sleep with Q = 0): about 0.38 uA a bit, 1.5 uA for four at ff, 125 C, against 2 uA for
+  the whole macro (one-device estimate at ff). Fix: L = 0.3.
+- **Bench control code.** In ngspice `let` lines, `<` and `>` are redirections (`let x = (a > b)`
+  wrote a file named `-1)`); each `tran` starts a new plot, so vectors made before it vanish.
+  Fix: `gt`/`lt`, and values kept across runs in `set` variables (sense_amp and row_decoder
+  benches).
+
+### Bit cell and its benches
+
+- **Write-back sweep lost its state.** One DC sweep that wrote and then wrote back flipped back
+  at BL about 0.8 V, and the BLB side never flipped: in signoff's HSPICE-compatible mode ngspice
+  solves each DC point afresh from the nodeset, with no hysteresis. Fix: two sweeps, the nodeset
+  turned over by `alterparam` and `reset`.
+- **Hold cells metastable at -40 C.** min |Q - QB| about 1e-15: the direct Newton solve hit its
+  100 iterations and dynamic gmin stepping dropped the nodeset. Fix: `itl1=2000`.
+- **VVDD_clamp rests on gmin at -40 C (open).** At tt cold it read 1.240, 1.276, 1.286 and
+  1.287 V at gmin 1e-15 to 1e-18: cells, header and clamp leak femtoamperes there. gmin 1e-18
+  or 1e-19 left every mismatch sample tried at ss cold unsolvable; settled on gmin 1e-16 with
+  the check at 1e-15. The cold clamp reads 40-50 mV low, the safe side for hold SNM; the
+  project row hold_gmin stays open (signoff/pending).
+- **Hold bench slow.** 14 s a run at tt, 218 s at fs cold: every sweep point was an operating
+  point of the whole tile with high-impedance VVDD and VDDP. Fix: VVDD and VDDP held through
+  1 ohm at their operating-point values during the butterfly, KLU (same figures as the sparse
+  solver at ff 125 C), 20 mV steps: about 3 s.
+
+### Sequencer
+
+- **State register recoded.** Yosys' fsm pass recoded the state to one-hot, which breaks the
+  4-flop budget and QEN's glitch-free encoding. Fix: `(* fsm_encoding = "none" *)`, `synth
+  -nofsm` in the script and `SYNTH_ARGS = -nofsm` in the flow.
+- **Two ports on one net.** EN[0] and ENP are one function, so synthesis merged them, which a
+  SPICE subcircuit cannot express. Fix: `splitnets -ports; insbuf` adds one buf_1 driving ENP.
+- **Flop outputs undriven.** `check -assert` failed because the kit cells' pin directions were
+  unknown. Fix: `read_liberty -lib` before the RTL.
+- **Flow stopped after the clock tree.** A comment on a make assignment left trailing spaces in
+  the SDC path. Fix: comments on their own lines in flow/config.mk.
+- **False QEN glitch errors (bench).** The transistor bench's glitch windows began 0.5 ns after
+  an edge, inside the cells' own delay. Fix: windows start 2 ns after the edge.
+
+## Simulation set-up and bench costs
+
+- ngspice's subcircuit and parameter expansion took 222 s for the macro (about 3,200 devices)
+  without signoff's `.spiceinit` (`set ngbehavior=hsa`, `ng_nomodcheck`) and 6 s with it;
+  loading the binned `.lib` took 7 minutes where signoff's continuous models take seconds.
+- A full-macro transient at tt costs about 10.5 s a clock cycle with the default tolerances
+  and KLU with bypass (7 cycles, private run). Looser Newton tolerances (relative 2e-3,
+  100 uV, 1 nA) gave 5.5 s a cycle and the same bits; gear integration gained nothing;
+  `trtol=20` halved the steps but rang and read a word wrong, so it is not used. The package's
+  0.8 GHz ringing keeps the step near 35 ps through the whole cycle.
