@@ -1,0 +1,87 @@
+# suksleep
+
+suksleep is a 64-word by 4-bit six-transistor SRAM macro for SKY130 (16 rows by 16 columns,
+4:1 column mux) that keeps an automotive microcontroller's calibration words. It runs from
+1.62 to 1.98 V and keeps its data asleep from -40 to 125 C. Each column has its own virtual
+supply behind a PMOS header and a diode-connected PMOS retention clamp; the periphery has a
+header of its own. A replica column times sense enable and word-line reset. A small
+SystemVerilog sequencer brings the headers back either at once (FAST = 1) or in stages (soft
+wake), to cut inrush and supply bounce through the package.
+
+Every block is a transistor-level xschem schematic on the kit's nfet_01v8 and pfet_01v8 with
+junction areas and estimated wire loads; the sequencer is synthesised to the kit's standard
+cells and simulated from their SPICE. Nothing is drawn yet: every figure below comes from the
+schematic.
+
+## Block diagram
+
+```
+ always-on (VDD): wake_seq, hdr_drv, iso (Q = DO AND QEN, WL/CS/PCH_B clamps), clamps
+ SLEEP,FAST,RST_N,CLK -> wake_seq -- EN[3:0],ENP --> hdr_drv -- EN_B[3:0] --> 17 column headers
+                           |-- READY --> ctrl                |-- ENP_B, EN_B[1] --> per_hdr --> VDDP
+                           '-- QEN ----> iso, ctrl (reset, sense-amp DO reset)
+ gated periphery (VDDP): ctrl, row_decoder, colmux_wd x4 (select gates on VDD), sense_amp x4
+ A,D,WE,CE,CLK -> ctrl (registers) -- RA[3:0],WLEN --> row_decoder -- WL[15:0] --> array
+                  ctrl -- WLEN --> dummy decoder row -- RWL (far end) --> replica_col -- RBL --> ctrl
+                  ctrl -- PCH_B, CS[3:0], RDEN, WEN, SAE, DI[3:0], RST_B
+ array: col_tile x16 (16 bitcells, precharge, header, clamp on the column's VVDD) + replica_col
+ BL,BLB -> colmux_wd x4 (read mux, write driver, sense-line precharge) -> sense_amp x4 -> iso -> Q
+ VDD --[package R 2 ohm, L 2 nH, C 20 pF (Q = 5), in the benches]-- die VDD
+```
+
+## Results
+
+Figures from `signoff sim signoff/suksleep.toml BENCH --corner C` runs of the schematic
+(no extracted layout, no model yet); the last CI run's figures are in its log and its
+report (build/signoff/suksleep/report.json). Limits are the specification's.
+
+| row | figure | limit | corner | source | run |
+|---|---|---|---|---|---|
+| function_tt, patterns 1-4 | see below | 0 bits wrong | tt | schematic | function bench |
+| standby_ua | 0.138 uA | <= 2 uA | ff, 1.98 V, 125 C | schematic | standby bench |
+| wake_ratio_pct | 34.1 % | <= 40 % | tt | schematic | wake bench |
+| fast_wake_ready_ns (stretch) | 3.55 ns | <= 15 ns | tt | schematic | wake bench |
+| active_ua | 102 uA | <= 150 uA | tt | schematic | power bench, before the periphery header got its trickle device |
+| header_droop_mv (reported) | 50.2 mV | none | tt | schematic | power bench, same run |
+| read SNM, no mismatch | 373 mV tt, 304 mV sf | mean - 5 sigma >= 50 mV | | schematic | cell bench |
+| write margin, no mismatch | 758 mV tt, 543 mV fs | mean - 5 sigma >= 150 mV | | schematic | cell bench |
+| hold SNM, no mismatch | 464 / 578 mV tt cold / hot | mean - 5 sigma >= 80 mV | 1.62 V | schematic | hold bench |
+
+Figures at the other corners, with mismatch, and access time at ss come from CI's
+`signoff run`; what is still unmet or not built is listed in `signoff/pending`, which CI prints.
+
+## On a fresh machine
+
+The project needs `signoff`, the project's sign-off tool (with ngspice, xschem, Yosys,
+Icarus Verilog, Verilator, the OpenROAD flow in `$FLOW_HOME` and the SKY130 kit in
+`$PDK_ROOT`, all on this kind of machine). **Only SIGNOFF PASS is signed off**; SIGNOFF OPEN
+means every failure is on the pending list.
+
+The main job, the typical-corner function bench (checkerboard: every word written and read
+back, each printed):
+
+    make main
+
+The tests (what `.ci/run` calls after installing its packages): pytest on the Python
+measurements, then `signoff run` on every configuration in `signoff/`, after printing
+`signoff/pending`:
+
+    make test        # or: bash .ci/run
+
+## Layout of the repository
+
+- `cells/`: xschem schematics and symbols, one block a file. The array's and ctrl's schematics
+  are written by `scripts/draw_array.py` and `scripts/draw_ctrl.py` (through
+  `scripts/schlib.py`) and say so; the top `cells/suksleep.sch` by `scripts/place_top.py`.
+  `make netlist` writes `build/netlist/NAME.spice`.
+- `rtl/wake_seq.sv`, `tb/`, `flow/`: the sequencer, its self-checking bench (Icarus and
+  Verilator, against a model) and its OpenROAD flow script; `scripts/synth_wake_seq.sh`
+  builds its transistor netlist from the kit's cells (`make seq-netlist`, `mk/seq.mk`).
+- `benches/`: plain ngspice decks (macro benches, `benches/blocks/` for single blocks,
+  `benches/lib/` for the macro's stimulus and read-back), `benches/package.spice`.
+- `suksleep/measure.py`: butterfly SNM and write margin from the cell and hold benches' sweeps.
+- `signoff/`: the configuration (`suksleep.toml`, its parts, the locked limits' copy) and
+  `pending`.
+- `tests/`: pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (planted faults).
+- `docs/`: design notes (failures, causes, fixes, bench costs), the review table;
+  `doc/design_review.rst`: the review cases that held.
