@@ -97,3 +97,20 @@ costs. Figures name the run that made them; all are from schematics (no block is
   100 uV, 1 nA) gave 5.5 s a cycle and the same bits; gear integration gained nothing;
   `trtol=20` halved the steps but rang and read a word wrong, so it is not used. The package's
   0.8 GHz ringing keeps the step near 35 ps through the whole cycle.
+- Each full-macro ngspice run holds about 2.4 GB (the kit's model library and the expanded
+  netlist); 13 at once on this 24 GB machine had the kernel kill three of them. CI's signoff
+  runs one a core, 8 at once, about 19 GB.
+- The operating point: the macro's sleep operating point is solved by source stepping with
+  the cells held (see above). At ff, 125 C source stepping fails and ngspice falls back to its
+  transient operating point (signoff notes it); the standby figure there rests on that
+  fallback (listed in signoff/pending).
+
+### Wake
+
+- **Soft wake's peak equalled fast wake's.** Symptom: wake bench tt, 101.8 % (fast 1.57 mA,
+  soft 1.60 mA). Cause: the periphery header (240/0.3) closed in the soft wake's first stage,
+  together with the trickle finger, and charged VDDP (about 1 pF) through the package in about
+  a nanosecond whatever its gate's 10 ns edge; the column trickle fingers add little. Fix:
+  per_hdr has a 4/1 trickle device on ENP_B (first stage) and its main device on header finger
+  line 1 (second stage), so VDDP charges over about 12 ns before the main device closes. After:
+  34.1 % at tt (fast 3.50 mA, soft 1.19 mA), fast-wake read-ready 3.55 ns.
