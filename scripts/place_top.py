@@ -6,9 +6,10 @@ coordinates read from each block's symbol (cells/NAME.sym), so the schematic ope
 with every connection visible as a label. Edit the table here, then run
 `python3 scripts/place_top.py`; the schematic says in its header that it is generated.
 """
-import re
 import sys
 from pathlib import Path
+
+from schlib import sym_pins as pins
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -64,19 +65,6 @@ WIRES = [
     ("Cw_wlen", "WLEN", "5f", "ctrl to decoder"),
     ("Cw_sae", "SAE", "8f", "sense enable across 4 sense amps"),
 ]
-
-
-def pins(symbol):
-    """[(pin name, x, y)] of a symbol, in its port order."""
-    text = (CELLS / f"{symbol}.sym").read_text()
-    found = []
-    for match in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}", text, re.M):
-        x1, y1, x2, y2 = map(float, match.group(1, 2, 3, 4))
-        name = re.search(r"name=(\S+)", match.group(5)).group(1)
-        found.append((name, (x1 + x2) / 2, (y1 + y2) / 2))
-    if not found:
-        sys.exit(f"cells/{symbol}.sym has no pins")
-    return found
 
 
 def number(value):

@@ -94,9 +94,23 @@ costs. Figures name the run that made them; all are from schematics (no block is
   loading the binned `.lib` took 7 minutes where signoff's continuous models take seconds.
 - A full-macro transient at tt costs about 10.5 s a clock cycle with the default tolerances
   and KLU with bypass (7 cycles, private run). Looser Newton tolerances (relative 2e-3,
-  100 uV, 1 nA) gave 5.5 s a cycle and the same bits; gear integration gained nothing;
-  `trtol=20` halved the steps but rang and read a word wrong, so it is not used. The package's
-  0.8 GHz ringing keeps the step near 35 ps through the whole cycle.
+  100 uV, 1 nA) gave 5.5 s a cycle and the same bits on that short run, but in the function
+  bench they broke the source-stepped operating point (ngspice fell back to its transient
+  operating point, leaving VVDD at 1.29 V and VDDP at 1.42 V instead of 1.51 V and 9 mV), and
+  reltol = 2e-3 alone let sense amplifier 0 resolve the wrong way on the first read after a
+  fast wake (SA 270 mV below SAB at SAE's rise, yet SAB fell) where the default tolerances read
+  it right: the benches keep the default tolerances, and the sense amplifier's sensitivity is
+  listed in signoff/pending. Gear integration gained nothing; `trtol=20` halved the steps but
+  rang and read a word wrong. ngspice's `option` between `stop` and `resume` did not change the
+  tolerances of the running transient (same iteration count). The package's 0.8 GHz ringing
+  keeps the step near 35 ps through the whole cycle.
+- Function bench, tt, patterns 1, 3 and 5 (129 cycles each, five runs at once on 8 cores):
+  about 30 minutes each, 0 bits wrong of 256; pattern 4's first transient (74 cycles) read
+  68 words right in about 16 minutes (its second transient was killed by the memory limit).
+  The other macro benches: standby 2 minutes (60 ns), access about 3 minutes (7 cycles), wake
+  about 3 minutes (two transients, 9 cycles), power about 4 minutes (11 cycles). The cell bench
+  takes 0.41 s a sample (1,000 samples in CI) and the hold bench about 3 s (2,000 samples), about
+  100 core-minutes; the sequencer's bench 27 s and its flow about 50 s.
 - Each full-macro ngspice run holds about 2.4 GB (the kit's model library and the expanded
   netlist); 13 at once on this 24 GB machine had the kernel kill three of them. CI's signoff
   runs one a core, 8 at once, about 19 GB.
