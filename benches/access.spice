@@ -19,8 +19,9 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15 gminsteps=0 klu bypass=1
+.option gmin=1e-15 klu bypass=1
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
 
 .control
 set noaskquit
@@ -60,6 +61,19 @@ let ad[5] = 63
 let ad[6] = 63
 let ex[6] = 0
 source $ROOT/benches/lib/drive.ngs
+* the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
+option gminsteps=0
+let optry = 1
+source $ROOT/benches/lib/sleep_op.ngs
+if $sleep_op_ok = 0
+  option gminsteps=1
+  let optry = 2
+  source $ROOT/benches/lib/sleep_op.ngs
+end
+if $sleep_op_ok = 0
+  echo "access: no sleep operating point was found"
+  quit 1
+end
 let tstop = (ncyc + 1) * tper + 1e-9
 tran 50p $&tstop
 if length(time) < 2

@@ -28,9 +28,10 @@
 .include $ROOT/benches/lib/macro.spice
 
 * KLU with device bypass, default tolerances: looser ones halve the run but let a sense amplifier
-* resolve the wrong way (docs/design-notes.md: bench costs); the operating point by source stepping
-.option gmin=1e-15 gminsteps=0 klu bypass=1
+* resolve the wrong way (docs/design-notes.md: bench costs)
+.option gmin=1e-15 klu bypass=1
 .save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
 
 .control
 set noaskquit
@@ -168,6 +169,21 @@ while run <= runs
   end
 
   source $ROOT/benches/lib/drive.ngs
+  if run = 1
+    * the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
+    option gminsteps=0
+    let optry = 1
+    source $ROOT/benches/lib/sleep_op.ngs
+    if $sleep_op_ok = 0
+      option gminsteps=1
+      let optry = 2
+      source $ROOT/benches/lib/sleep_op.ngs
+    end
+    if $sleep_op_ok = 0
+      echo "function: no sleep operating point was found"
+      quit 1
+    end
+  end
   let tstop = (ncyc + 1) * tper + 1e-9
   tran 50p $&tstop 0 0.5n
   if length(time) < 2

@@ -16,14 +16,28 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15 gminsteps=0 klu bypass=1
+.option gmin=1e-15 klu bypass=1
 .save i(vsup) v(vdd) v(xdut.xcol[15].vvdd) v(xdut.vddp)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
 
 .control
 set noaskquit
 let vh = vddc
 * clock stopped low; SLEEP held high; everything else idle (the sources' defaults)
 alter @vclk[pulse] = [ 0 0 1e-6 1e-10 1e-10 1e-6 2e-6 ]
+* the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
+option gminsteps=0
+let optry = 1
+source $ROOT/benches/lib/sleep_op.ngs
+if $sleep_op_ok = 0
+  option gminsteps=1
+  let optry = 2
+  source $ROOT/benches/lib/sleep_op.ngs
+end
+if $sleep_op_ok = 0
+  echo "standby: no sleep operating point was found"
+  quit 1
+end
 tran 50p 60n
 if length(time) < 2
   echo "standby: the transient did not run"

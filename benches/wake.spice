@@ -19,8 +19,9 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15 gminsteps=0 klu bypass=1
+.option gmin=1e-15 klu bypass=1
 .save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
 + v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
 + v(xdut.xcol[8].vvdd) v(xdut.xcol[9].vvdd) v(xdut.xcol[10].vvdd) v(xdut.xcol[11].vvdd)
@@ -52,6 +53,21 @@ while run <= 2
   let sl = vector(ncyc) * 0
   let fa = vector(ncyc) * 0 + 2 - run
   source $ROOT/benches/lib/drive.ngs
+  if run = 1
+    * the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
+    option gminsteps=0
+    let optry = 1
+    source $ROOT/benches/lib/sleep_op.ngs
+    if $sleep_op_ok = 0
+      option gminsteps=1
+      let optry = 2
+      source $ROOT/benches/lib/sleep_op.ngs
+    end
+    if $sleep_op_ok = 0
+      echo "wake: no sleep operating point was found"
+      quit 1
+    end
+  end
   let tstop = (ncyc + 1) * tper
   tran 50p $&tstop
   if length(time) < 2

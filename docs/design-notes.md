@@ -114,10 +114,17 @@ costs. Figures name the run that made them; all are from schematics (no block is
 - Each full-macro ngspice run holds about 2.4 GB (the kit's model library and the expanded
   netlist); 13 at once on this 24 GB machine had the kernel kill three of them. CI's signoff
   runs one a core, 8 at once, about 19 GB.
-- The operating point: the macro's sleep operating point is solved by source stepping with
-  the cells held (see above). At ff, 125 C source stepping fails and ngspice falls back to its
-  transient operating point (signoff notes it); the standby figure there rests on that
-  fallback (listed in signoff/pending).
+- **The sleep operating point failed at hot corners.** Symptom: at ss, 125 C source stepping
+  failed and ngspice's transient fallback failed too ("timestep too small"), so the access run
+  gave no figure; at ff, 125 C the fallback converged (signoff noted it). Cause: source stepping
+  holds at tt and cold, gmin stepping at 125 C (it converged at ss, ff and fs, 125 C, with the
+  held cells), but gmin stepping settles the symmetric mid-level solution at tt and cold (VDD
+  1.0 V, VDDP 0.75 V). Fix: benches/lib/sleep_op.ngs tries the operating point with a 20 ps
+  transient and judges it (VDD at the supply, VDDP below 0.1 V, VVDD above 0.8 V, a stored 1 at
+  VVDD, a stored 0 at 0 V); the deck sets source stepping, and gmin stepping for a second try.
+  An `option` command inside the sourced file did not reach the analysis, and an `.option
+  gminsteps` line in the deck overrode later `option` commands, so the deck sets the method
+  itself before each try.
 
 ### Wake
 
