@@ -31,24 +31,29 @@ schematic.
 
 ## Results
 
-Figures from `signoff sim signoff/suksleep.toml BENCH --corner C` runs of the schematic
-(no extracted layout, no model yet); the last CI run's figures are in its log and its
-report (build/signoff/suksleep/report.json). Limits are the specification's.
+All figures come from the schematic (no block is drawn, no model yet), at the corner named,
+from the run named. "Partial CI run" is `signoff run signoff/suksleep.toml` on a clean clone of
+commit 4c62bf3, stopped after its cell bench and about 920 of the hold bench's 2,000 samples (fixed
+seeds; figures computed from the runs' own outputs); "sim" is `signoff sim signoff/suksleep.toml
+BENCH --corner C` on the schematic at that commit or the one before. Limits are the
+specification's; what is unmet or not built is in `signoff/pending`, which CI prints.
 
-| row | figure | limit | corner | source | run |
-|---|---|---|---|---|---|
-| function_tt, patterns 1-4 | see below | 0 bits wrong | tt | schematic | function bench |
-| standby_ua | 0.138 uA | <= 2 uA | ff, 1.98 V, 125 C | schematic | standby bench |
-| wake_ratio_pct | 34.1 % | <= 40 % | tt | schematic | wake bench |
-| fast_wake_ready_ns (stretch) | 3.55 ns | <= 15 ns | tt | schematic | wake bench |
-| active_ua | 102 uA | <= 150 uA | tt | schematic | power bench, before the periphery header got its trickle device |
-| header_droop_mv (reported) | 50.2 mV | none | tt | schematic | power bench, same run |
-| read SNM, no mismatch | 373 mV tt, 304 mV sf | mean - 5 sigma >= 50 mV | | schematic | cell bench |
-| write margin, no mismatch | 758 mV tt, 543 mV fs | mean - 5 sigma >= 150 mV | | schematic | cell bench |
-| hold SNM, no mismatch | 464 / 578 mV tt cold / hot | mean - 5 sigma >= 80 mV | 1.62 V | schematic | hold bench |
-
-Figures at the other corners, with mismatch, and access time at ss come from CI's
-`signoff run`; what is still unmet or not built is listed in `signoff/pending`, which CI prints.
+| row | figure | limit | corner | run |
+|---|---|---|---|---|
+| function_tt, pattern 1 (checkerboard) | 0 of 256 bits wrong | 0 | tt | sim |
+| function_tt, pattern 3 (all zeros) | 0 of 256 bits wrong | 0 | tt | sim |
+| function_address, pattern 5 | 0 of 256 bits wrong | 0 | tt | sim |
+| function_tt, pattern 4, fast wake from the DC sleep point, SLEEP-edge read and write | 68 of 68 words right (first transient) | 0 | tt | sim; the soft-wake transient: see the closing note |
+| read SNM, mean - 5 sigma (200 samples) | 318 tt, 325 ss, 271 ff, 253 sf, 323 fs mV | >= 50 mV | all five | partial CI run |
+| write margin, mean - 5 sigma (200 samples) | 645 tt, 510 ss, 754 ff, 645 sf, 429 fs mV | >= 150 mV | all five | partial CI run |
+| hold SNM, mean - 5 sigma (200 samples, 1.62 V) | 408 / 530 tt, 379 / 526 ss (-40 / 125 C); 44 at ff, -40 C from 112 samples, split by metastable operating points that the bench has since been mended for (3 samples after: mean 447 mV, sigma 13.7 mV) | >= 80 mV | tt, ss, ff | partial CI run; sim after the mend |
+| access_ns | 2.40 ns at 125 C; no figure at -40 C (no sleep operating point) | <= 5 ns | ss, 1.62 V | partial CI run |
+| standby_ua | 0.138 uA | <= 2 uA | ff, 1.98 V, 125 C | sim |
+| wake_ratio_pct | 34.1 % (fast 3.50 mA, soft 1.19 mA) | <= 40 % | tt | sim |
+| fast_wake_ready_ns (stretch) | 3.55 ns | <= 15 ns | tt | sim |
+| active_ua | 102 uA | <= 150 uA | tt | sim, before the periphery header got its trickle device |
+| header_droop_mv (reported) | 50.2 mV | none | tt | sim, same run |
+| sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | sim (seq_bench, seq_flow) |
 
 ## On a fresh machine
 

@@ -124,7 +124,21 @@ costs. Figures name the run that made them; all are from schematics (no block is
   VVDD, a stored 0 at 0 V); the deck sets source stepping, and gmin stepping for a second try.
   An `option` command inside the sourced file did not reach the analysis, and an `.option
   gminsteps` line in the deck overrode later `option` commands, so the deck sets the method
-  itself before each try.
+  itself before each try. Still open at -40 C (ss, sf): source stepping fails, the transient
+  fallback leaves VDDP at 0.66-0.76 V and the cells metastable or the VVDD low, and gmin
+  stepping finds the mid-level solution; holding the always-on outputs and VDDP with `.ic`
+  too did not change the source-stepping failure (private run at ss, -40 C). The macro
+  benches at -40 C therefore end without a figure (signoff/pending: cold_sleep_op).
+- **Hold bench metastable at ff, -40 C (open).** In the partial CI run, 64 of the first 112
+  samples at ff, -40 C left a cell of the tile metastable (min abs(Q - QB) near 0) with VVDD at
+  0.95 V instead of 1.27 V, so hsnm split into two groups (about 300 and 450 mV; mean - 5 sigma
+  44 mV) and each such sample took about 100 s instead of 2 s. Cause, as in the macro: the
+  nodeset does not survive gmin stepping at cold. Fix: the tile's operating point is a 20 ps
+  transient with each cell's low node held by `.ic`, by source stepping (the butterfly's points
+  keep dynamic gmin stepping). Sample 95 at ff, -40 C: VVDD_clamp 1.267 V instead of 0.956 V,
+  min ratio 1 instead of 0.0008, hsnm 433.8 instead of 304.3 mV (68 s, still slow: its sweep
+  points need gmin stepping); `signoff sim ... hold --corner ff --samples 3`: hold_qqb 1 at both
+  temperatures, hsnm mean 447 mV, sigma 13.7 mV cold. Not yet run at 200 samples.
 
 ### Wake
 
