@@ -43,7 +43,8 @@ specification's; what is unmet or not built is in `signoff/pending`, which CI pr
 | function_tt, pattern 1 (checkerboard) | 0 of 256 bits wrong | 0 | tt | sim |
 | function_tt, pattern 3 (all zeros) | 0 of 256 bits wrong | 0 | tt | sim |
 | function_address, pattern 5 | 0 of 256 bits wrong | 0 | tt | sim |
-| function_tt, pattern 4, fast wake from the DC sleep point, SLEEP-edge read and write | 68 of 68 words right (first transient) | 0 | tt | sim; the soft-wake transient: see the closing note |
+| function_tt, pattern 2 (all ones) | 0 of 256 bits wrong | 0 | tt | sim |
+| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; then from the DC sleep point again, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | sim |
 | read SNM, mean - 5 sigma (200 samples) | 318 tt, 325 ss, 271 ff, 253 sf, 323 fs mV | >= 50 mV | all five | partial CI run |
 | write margin, mean - 5 sigma (200 samples) | 645 tt, 510 ss, 754 ff, 645 sf, 429 fs mV | >= 150 mV | all five | partial CI run |
 | hold SNM, mean - 5 sigma (200 samples, 1.62 V) | 408 / 530 tt, 379 / 526 ss (-40 / 125 C); 44 at ff, -40 C from 112 samples, split by metastable operating points that the bench has since been mended for (3 samples after: mean 447 mV, sigma 13.7 mV) | >= 80 mV | tt, ss, ff | partial CI run; sim after the mend |
