@@ -61,12 +61,12 @@ let ad[5] = 63
 let ad[6] = 63
 let ex[6] = 0
 source $ROOT/benches/lib/drive.ngs
-* the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
-option gminsteps=0
+* the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
+option gminsteps=1
 let optry = 1
 source $ROOT/benches/lib/sleep_op.ngs
 if $sleep_op_ok = 0
-  option gminsteps=1
+  option gminsteps=0
   let optry = 2
   source $ROOT/benches/lib/sleep_op.ngs
 end

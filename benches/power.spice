@@ -52,12 +52,12 @@ while n < ncyc
   let n = n + 1
 end
 source $ROOT/benches/lib/drive.ngs
-* the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
-option gminsteps=0
+* the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
+option gminsteps=1
 let optry = 1
 source $ROOT/benches/lib/sleep_op.ngs
 if $sleep_op_ok = 0
-  option gminsteps=1
+  option gminsteps=0
   let optry = 2
   source $ROOT/benches/lib/sleep_op.ngs
 end

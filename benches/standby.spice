@@ -25,12 +25,12 @@ set noaskquit
 let vh = vddc
 * clock stopped low; SLEEP held high; everything else idle (the sources' defaults)
 alter @vclk[pulse] = [ 0 0 1e-6 1e-10 1e-10 1e-6 2e-6 ]
-* the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
-option gminsteps=0
+* the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
+option gminsteps=1
 let optry = 1
 source $ROOT/benches/lib/sleep_op.ngs
 if $sleep_op_ok = 0
-  option gminsteps=1
+  option gminsteps=0
   let optry = 2
   source $ROOT/benches/lib/sleep_op.ngs
 end

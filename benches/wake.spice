@@ -54,12 +54,12 @@ while run <= 2
   let fa = vector(ncyc) * 0 + 2 - run
   source $ROOT/benches/lib/drive.ngs
   if run = 1
-    * the DC sleep operating point: source stepping, else gmin stepping (benches/lib/sleep_op.ngs)
-    option gminsteps=0
+    * the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
+    option gminsteps=1
     let optry = 1
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
-      option gminsteps=1
+      option gminsteps=0
       let optry = 2
       source $ROOT/benches/lib/sleep_op.ngs
     end

@@ -124,7 +124,11 @@ costs. Figures name the run that made them; all are from schematics (no block is
   VVDD, a stored 0 at 0 V); the deck sets source stepping, and gmin stepping for a second try.
   An `option` command inside the sourced file did not reach the analysis, and an `.option
   gminsteps` line in the deck overrode later `option` commands, so the deck sets the method
-  itself before each try. Still open at -40 C (ss, sf): source stepping fails, the transient
+  itself before each try. Order: source stepping first failed at ff, 125 C in a second way:
+  its try was accepted from ngspice's transient fallback (the judged levels were right), but
+  the bench's own transient then repeated the fallback with its own time steps and failed
+  ("timestep too small"). So gmin stepping goes first (it holds at the hot corners and its
+  mid-level solution at tt and cold is refused), then source stepping. Still open at -40 C (ss, sf): source stepping fails, the transient
   fallback leaves VDDP at 0.66-0.76 V and the cells metastable or the VVDD low, and gmin
   stepping finds the mid-level solution; holding the always-on outputs and VDDP with `.ic`
   too did not change the source-stepping failure (private run at ss, -40 C). The macro
