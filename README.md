@@ -51,10 +51,10 @@ specification's; what is unmet or not built is in `signoff/pending`, which CI pr
 | write margin, mean - 5 sigma (200 samples) | 645 tt, 510 ss, 754 ff, 645 sf, 429 fs mV | >= 150 mV | all five | partial CI run |
 | hold SNM, mean - 5 sigma (200 samples, 1.62 V) | 408 / 530 tt, 379 / 526 ss (-40 / 125 C); 44 at ff, -40 C from 112 samples, split by metastable operating points that the bench has since been mended for (3 samples after: mean 447 mV, sigma 13.7 mV) | >= 80 mV | tt, ss, ff | partial CI run; sim after the mend |
 | access_ns | 2.40 ns at 125 C; no figure at -40 C (no sleep operating point) | <= 5 ns | ss, 1.62 V | partial CI run |
-| access project rows: far BL difference at SAE, VVDD drop at WL rise, words wrong | 714 mV, 0 mV, 0 (ff); 623 mV, 0 mV, 0 (ss, 125 C) | >= 120 mV, <= 20 mV, 0 | ff, ss | sim; partial CI run |
+| access project rows: far BL difference at SAE, VVDD drop at WL rise, words wrong | 714 mV, 0 mV, 0 (ff); 556 mV, 0 mV, 0 (fs); 623 mV, 0 mV, 0 (ss, 125 C) | >= 120 mV, <= 20 mV, 0 | ff, fs, ss | sim; partial CI run |
 | standby_ua | 0.138 uA | <= 2 uA | ff, 1.98 V, 125 C | sim |
-| wake_ratio_pct | 34.1 % (fast 3.50 mA, soft 1.19 mA) tt; 30.8 % (fast 5.01 mA, soft 1.54 mA) ff | <= 40 % | tt, ff | sim |
-| fast_wake_ready_ns (stretch) | 3.55 ns tt, 3.15 ns ff | <= 15 ns | ss (not yet run there) | sim |
+| wake_ratio_pct | 34.1 % tt (fast 3.50, soft 1.19 mA); 30.8 % ff (5.01, 1.54 mA); 44.2 % fs (2.91, 1.29 mA), missed | <= 40 % | tt, ff, fs | sim |
+| fast_wake_ready_ns (stretch) | 3.55 ns tt, 3.15 ns ff, 3.8 ns fs | <= 15 ns | ss (not yet run there) | sim |
 | active_ua | 103 uA | <= 150 uA | tt | sim |
 | header_droop_mv (reported) | 50.1 mV | none | tt | sim, same run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | sim (seq_bench, seq_flow) |

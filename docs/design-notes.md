@@ -152,4 +152,5 @@ costs. Figures name the run that made them; all are from schematics (no block is
   a nanosecond whatever its gate's 10 ns edge; the column trickle fingers add little. Fix:
   per_hdr has a 4/1 trickle device on ENP_B (first stage) and its main device on header finger
   line 1 (second stage), so VDDP charges over about 12 ns before the main device closes. After:
-  34.1 % at tt (fast 3.50 mA, soft 1.19 mA), fast-wake read-ready 3.55 ns.
+  34.1 % at tt (fast 3.50 mA, soft 1.19 mA), fast-wake read-ready 3.55 ns; 30.8 % at ff; but
+  44.2 % at fs (fast 2.91 mA, soft 1.29 mA): still missed there (attempt 1 of the row; listed).
