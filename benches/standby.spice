@@ -25,20 +25,36 @@ set noaskquit
 let vh = vddc
 * clock stopped low; SLEEP held high; everything else idle (the sources' defaults)
 alter @vclk[pulse] = [ 0 0 1e-6 1e-10 1e-10 1e-6 2e-6 ]
-* the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
-option gminsteps=1
+* the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
+* in and resumes once the point is accepted, so the point is solved once. First method by
+* temperature: gmin stepping when hot (source stepping fails there), source stepping
+* otherwise (gmin stepping settles a mid-level solution there, which is refused); then the other
+let tc = $temp
+stop when time > 2e-11
+if tc > 100
+  option gminsteps=1
+else
+  option gminsteps=0
+end
 let optry = 1
+tran 50p 60n
 source $ROOT/benches/lib/sleep_op.ngs
 if $sleep_op_ok = 0
-  option gminsteps=0
+  if tc > 100
+    option gminsteps=0
+  else
+    option gminsteps=1
+  end
   let optry = 2
+  tran 50p 60n
   source $ROOT/benches/lib/sleep_op.ngs
 end
 if $sleep_op_ok = 0
   echo "standby: no sleep operating point was found"
   quit 1
 end
-tran 50p 60n
+delete all
+resume
 if length(time) < 2
   echo "standby: the transient did not run"
   quit 1

@@ -53,23 +53,51 @@ while run <= 2
   let sl = vector(ncyc) * 0
   let fa = vector(ncyc) * 0 + 2 - run
   source $ROOT/benches/lib/drive.ngs
+  let tstop = (ncyc + 1) * tper
   if run = 1
-    * the DC sleep operating point: gmin stepping, else source stepping (benches/lib/sleep_op.ngs)
-    option gminsteps=1
+    * the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
+    * in and resumes once the point is accepted, so the point is solved once. First method by
+    * temperature: gmin stepping when hot (source stepping fails there), source stepping
+    * otherwise (gmin stepping settles a mid-level solution there, which is refused); then the other
+    let tc = $temp
+    stop when time > 2e-11
+    if tc > 100
+      option gminsteps=1
+    else
+      option gminsteps=0
+    end
     let optry = 1
+    tran 50p $&tstop
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
-      option gminsteps=0
+      if tc > 100
+        option gminsteps=0
+      else
+        option gminsteps=1
+      end
       let optry = 2
+      tran 50p $&tstop
       source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
       echo "wake: no sleep operating point was found"
       quit 1
     end
+    delete all
+    resume
+  else
+    * again from the DC sleep operating point, by the method accepted above, judged the same way
+    stop when time > 2e-11
+    let optry = 3
+    tran 50p $&tstop
+    source $ROOT/benches/lib/sleep_op.ngs
+    if $sleep_op_ok = 0
+      echo "wake: no sleep operating point was found for the second transient"
+      quit 1
+    end
+    delete all
+    resume
   end
-  let tstop = (ncyc + 1) * tper
-  tran 50p $&tstop
   if length(time) < 2
     echo "wake: the transient did not run"
     quit 1

@@ -133,6 +133,16 @@ costs. Figures name the run that made them; all are from schematics (no block is
   stepping finds the mid-level solution; holding the always-on outputs and VDDP with `.ic`
   too did not change the source-stepping failure (private run at ss, -40 C). The macro
   benches at -40 C therefore end without a figure (signoff/pending: cold_sleep_op).
+- **The sleep operating point cost more than the transient it started.** Symptom: the power
+  bench at tt took 10 minutes for 11 cycles (about 2 minutes of transient). Cause: ngspice's
+  dynamic gmin stepping spent about 7 minutes settling the refused mid-level solution at tt
+  before source stepping found the point (93 s), and the bench's own transient then solved
+  the same point a third time (82 s; private profile, tt). Fix: the bench's transient itself
+  halts 20 ps in (`stop when time > 2e-11`), benches/lib/sleep_op.ngs judges its first point,
+  and `resume` carries on, so the point is solved once; the first method follows the corner's
+  temperature (gmin stepping above 100 C, source stepping otherwise), the other is the second
+  try. Checked: access at tt (the same 1.71 ns, one try), wake at fs (gmin stepping accepted
+  first; the soft wake's own start judged the same way).
 - **Hold bench metastable at ff, -40 C (open).** In the partial CI run, 64 of the first 112
   samples at ff, -40 C left a cell of the tile metastable (min abs(Q - QB) near 0) with VVDD at
   0.95 V instead of 1.27 V, so hsnm split into two groups (about 300 and 450 mV; mean - 5 sigma
