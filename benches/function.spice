@@ -172,9 +172,9 @@ while run <= runs
   let tstop = (ncyc + 1) * tper + 1e-9
   if run = 1
     * the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
-    * in and resumes once the point is accepted, so the point is solved once. First method by
-    * temperature: gmin stepping when hot (source stepping fails there), source stepping
-    * otherwise (gmin stepping settles a mid-level solution there, which is refused); then the other
+    * in and resumes once the point is accepted, so the point is solved once. Above 100 C gmin
+    * stepping first, source stepping second; otherwise source stepping alone (gmin
+    * stepping settled a refused mid-level solution at 27 C and -40 C in every run, in minutes)
     let tc = $temp
     stop when time > 2e-11
     if tc > 100
@@ -188,12 +188,10 @@ while run <= runs
     if $sleep_op_ok = 0
       if tc > 100
         option gminsteps=0
-      else
-        option gminsteps=1
+        let optry = 2
+        tran 50p $&tstop 0 0.5n
+        source $ROOT/benches/lib/sleep_op.ngs
       end
-      let optry = 2
-      tran 50p $&tstop 0 0.5n
-      source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
       echo "function: no sleep operating point was found"

@@ -139,9 +139,9 @@ costs. Figures name the run that made them; all are from schematics (no block is
   before source stepping found the point (93 s), and the bench's own transient then solved
   the same point a third time (82 s; private profile, tt). Fix: the bench's transient itself
   halts 20 ps in (`stop when time > 2e-11`), benches/lib/sleep_op.ngs judges its first point,
-  and `resume` carries on, so the point is solved once; the first method follows the corner's
-  temperature (gmin stepping above 100 C, source stepping otherwise), the other is the second
-  try. Checked: access at tt (the same 1.71 ns, one try), wake at fs (gmin stepping accepted
+  and `resume` carries on, so the point is solved once. Above 100 C gmin stepping goes first
+  and source stepping second; at 27 C and -40 C source stepping alone, since gmin stepping
+  settled the refused mid-level solution there in every run, after minutes. Checked: access at tt (the same 1.71 ns, one try), wake at fs (gmin stepping accepted
   first; the soft wake's own start judged the same way).
 - **Hold bench metastable at ff, -40 C (open).** In the partial CI run, 64 of the first 112
   samples at ff, -40 C left a cell of the tile metastable (min abs(Q - QB) near 0) with VVDD at
