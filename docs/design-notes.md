@@ -133,6 +133,11 @@ costs. Figures name the run that made them; all are from schematics (no block is
   stepping finds the mid-level solution; holding the always-on outputs and VDDP with `.ic`
   too did not change the source-stepping failure (private run at ss, -40 C). The macro
   benches at -40 C therefore end without a figure (signoff/pending: cold_sleep_op).
+  Further tries, private runs of the access bench at tt, -40 C, source stepping: a shunt
+  resistance on every node (`.option rshunt` 1e12 and 1e13 ohm) and a discharge device on
+  VDDP (an NMOS 0.42/1 on ENP_B, so that the sleeping periphery would sit at 0 V whatever the
+  leakage) each left source stepping failing as before; neither is kept. The cause is not
+  found yet.
 - **The sleep operating point cost more than the transient it started.** Symptom: the power
   bench at tt took 10 minutes for 11 cycles (about 2 minutes of transient). Cause: ngspice's
   dynamic gmin stepping spent about 7 minutes settling the refused mid-level solution at tt
@@ -163,4 +168,12 @@ costs. Figures name the run that made them; all are from schematics (no block is
   per_hdr has a 4/1 trickle device on ENP_B (first stage) and its main device on header finger
   line 1 (second stage), so VDDP charges over about 12 ns before the main device closes. After:
   34.1 % at tt (fast 3.50 mA, soft 1.19 mA), fast-wake read-ready 3.55 ns; 30.8 % at ff; but
-  44.2 % at fs (fast 2.91 mA, soft 1.29 mA): still missed there (attempt 1 of the row; listed).
+  44.2 % at fs (fast 2.91 mA, soft 1.29 mA): still missed there (attempt 1 of the row).
+- **Soft wake's peak at fs came from per_hdr's main device (attempt 2).** Symptom: 44.2 % at
+  fs, 1.62 V, 125 C. Cause (private run of the wake bench at fs writing the soft wake's
+  waveforms): the peak, 1.29 mA at 41.6 ns, came at the second stage, when finger line 1
+  closed per_hdr's main device while the slow 4/1 trickle device had charged VDDP only to
+  1.13 V of 1.62 (0.85 V after 15 ns); the first stage drew at most 0.19 mA and the later
+  stages about 0.5 mA. Fix: the main device closes with the last finger line, EN_B[3], three
+  stages (60 ns) after the trickle device, still before READY. After: 20.1 % at fs (fast
+  3.07 mA, soft 0.62 mA; fast-wake read-ready 3.95 ns; wake bench, sim, fs).
