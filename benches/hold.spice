@@ -7,19 +7,21 @@
 * source at 1.1 V, a tile-like level (the mux is off, so their level hardly moves input 0). The
 * gated periphery's RDEN, WEN and D are at 0 through 50 ohm, and VDDP hangs on the real per_hdr,
 * opened (ENP_B = VDD).
-* Operating point (DR-6): gmin 1e-16, each cell's low storage node held by .ic (even rows hold 1)
-* while a 20 ps transient solves it by source stepping; rerun at gmin 1e-15 to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
+* Operating point (DR-6): gmin 1e-15, each cell's low storage node held by .ic (even rows hold 1)
+* while a 20 ps transient solves it by source stepping; rerun at gmin 1e-14 to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
 * least |Q - QB| over the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient
 * operating point voids the run (suksleep.measure hold reads run.log for it).
 * At -40 C the cells, header and clamp leak femtoamperes and VVDD_clamp does rest on gmin: at tt,
 * 1.62 V it read 1.240, 1.276, 1.286, 1.287 V at gmin 1e-15, 1e-16, 1e-17, 1e-18. Below 1e-16
 * the direct solve fails for some mismatch samples at ss, -40 C (all five tried failed at 1e-17
-* and 1e-18, even with itl1 = 2000 and nodesets on VVDD, the bit lines and VDDP), and the
-* fall-backs lose the nodeset; at 1e-16 all five converged. So 1e-16: the cold VVDD_clamp reads
-* 40 to 50 mV low (a lower supply, so the hold SNM there errs on the safe side), and the
+* and 1e-18, even with itl1 = 2000 and nodesets on VVDD, the bit lines and VDDP), and at 1e-16
+* source stepping failed for one sample in four at ss, -40 C (the transient fall-back left the
+* tile metastable at VVDD 0.91 V) where 1e-15 converged. So 1e-15: the cold VVDD_clamp reads
+* about 50 to 90 mV low (a lower supply, so the hold SNM there errs on the safe side), and the
 * gmin_shift_mv row stays open at -40 C. At 125 C the shift is microvolts.
 * itl1 = 2000: with the default 100 the direct Newton solve gave up at -40 C even for the
-* nominal cell, and dynamic gmin stepping, which drops the nodeset, left all 16 cells metastable.
+* nominal cell, and dynamic gmin stepping, which drops a nodeset, left all 16 cells metastable
+* (the cells are now held by .ic, which it keeps).
 * klu: ngspice in HSPICE-compatible mode solves a full operating point at every DC sweep point,
 * so the butterfly costs about 70 operating points of the whole tile; KLU halves that (checked
 * against the sparse solver at ff, 1.62 V, 125 C: the same VVDD_clamp, leakage and hsnm_mv).
@@ -34,7 +36,7 @@
 .include $ROOT/build/netlist/col_tile.spice
 .include $ROOT/build/netlist/colmux_wd.spice
 .include $ROOT/build/netlist/per_hdr.spice
-.option gmin=1e-16 itl1=2000 itl2=200 klu
+.option gmin=1e-15 itl1=2000 itl2=200 klu
 vsup vsrc 0 {vdd}
 
 * sleep controls
@@ -104,8 +106,12 @@ rpinp pinp_s vddp 1e25
 .control
 set wr_singlescale
 set wr_vecnames
-* the tile's operating point: a 20 ps transient (so that .ic holds the cells), by source stepping
-option gminsteps=0
+* the tile's operating point: a 20 ps transient (so that .ic holds the cells), by gmin stepping,
+* then source stepping in 40 steps if that fails, before ngspice's transient fall-back (which
+* voids the run): with source stepping alone (dynamic steps) 2 of 200 samples at ss, -40 C
+* fell back; both converged by either method here, to the same VVDD_clamp within 0.2 mV, with
+* every cell held (.ic survives gmin stepping, where a nodeset did not)
+option gminsteps=1 srcsteps=40
 tran 10p 20p
 let vc = v(xt.vvdd)[0]
 let qqbv = vector(16)
@@ -128,12 +134,12 @@ let qqbv[15] = abs(v("xt.xc[15].q")[0] - v("xt.xc[15].qb")[0])
 let qqb = vecmin(qqbv)
 set vcs = "$&vc"
 set qqbs = "$&qqb"
-option gmin=1e-15
+option gmin=1e-14
 tran 10p 20p
-let vc15 = v(xt.vvdd)[0]
-option gmin=1e-16
+let vc14 = v(xt.vvdd)[0]
+option gmin=1e-15
 let vvdd_clamp_v = $vcs
-let gmin_shift_mv = abs(vc15 - $vcs) * 1000
+let gmin_shift_mv = abs(vc14 - $vcs) * 1000
 let min_qqb_ratio = $qqbs / $vcs
 print vvdd_clamp_v gmin_shift_mv min_qqb_ratio
 alter vhold = $vcs
