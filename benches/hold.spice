@@ -30,8 +30,9 @@
 * as in the cell bench; suksleep.measure takes the smaller lobe (hsnm_mv). Its leakage at that
 * supply, VVDD pin and both bit lines (what the clamp supplies in sleep), is cell_leak_na, with
 * that cell's |Q - QB| over its supply beside it (leak_qqb_ratio: near 1 when it holds a state).
-* Butterfly steps of 20 mV, each a full operating point: against 5 mV steps the figure reads
-* about 5 mV low (fs, -40 C), on the safe side.
+* The butterfly's curves are slow ramps in a transient (below), 101 points 12.5 mV apart at
+* 1.25 V: a DC sweep in 20 mV steps met every point at -40 C with gmin stepping (about 100 s a
+* sample at ff, -40 C; the ramp takes about 6 s).
 .include $ROOT/benches/package.spice
 .include $ROOT/build/netlist/col_tile.spice
 .include $ROOT/build/netlist/colmux_wd.spice
@@ -69,9 +70,9 @@ vhblb vh_s hblb_m 0
 rhblb hblb_m hblb 50
 rhwl z_s hwl 50
 xh hbl hblb hwl vvh vdd 0 bitcell
-vfq fq 0 0
+vfq fq 0 PWL(0 0 1 0)
 rfq fq xh.q 1e15
-vfqb fqb 0 0
+vfqb fqb 0 PWL(0 0 1 0)
 rfqb fqb xh.qb 1e15
 
 * pins for the butterfly sweeps only: once VVDD_clamp is known, the tile's VVDD and VDDP, whose
@@ -151,16 +152,24 @@ op
 let cell_leak_na = (i(vihv) + i(vhbl) + i(vhblb)) * 1e9
 let leak_qqb_ratio = abs(v(xh.q) - v(xh.qb)) / $vcs
 print cell_leak_na leak_qqb_ratio
-* the butterfly's points by dynamic gmin stepping (the tile is pinned, one node forced)
+* the butterfly: one node of xh forced along a ramp from 0 to VVDD_clamp in 1 ms, a transient
+* from its operating point (the tile pinned), so that each point starts from the last. Slow
+* enough to be static: a 1 us ramp read 522 mV where a DC sweep in 5 mV steps read 448 mV (ff,
+* -40 C, sample 1; the inverters carry nanoamperes near their trip point there), the 1 ms ramp
+* 448.3 mV. linearize gives 101 points on the 10 us grid.
 option gminsteps=1
 alter rpinv = 1
 alter rpinp = 1
 alter rfq = 1e-3
-dc vfq 0 $vcs 20m
+alter @vfq[pwl] = [ 0 0 1e-3 $vcs ]
+tran 10u 1m 0 10u
+linearize v(xh.q) v(xh.qb)
 wrdata hsnm_q.dat v(xh.q) v(xh.qb)
 alter rfq = 1e15
 alter rfqb = 1e-3
-dc vfqb 0 $vcs 20m
+alter @vfqb[pwl] = [ 0 0 1e-3 $vcs ]
+tran 10u 1m 0 10u
+linearize v(xh.qb) v(xh.q)
 wrdata hsnm_qb.dat v(xh.qb) v(xh.q)
 .endc
 .end
