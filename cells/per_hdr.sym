@@ -17,8 +17,8 @@ T {VDDP} -35 -86 0 0 0.12 0.12 {}
 B 5 -62.5 -62.5 -57.5 -57.5 {name=ENP_B dir=in}
 L 4 -60 -60 -40 -60 {}
 T {ENP_B} -35 -66 0 0 0.12 0.12 {}
-B 5 -62.5 -42.5 -57.5 -37.5 {name=ENM_B dir=in}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=EN1_B dir=in}
 L 4 -60 -40 -40 -40 {}
-T {ENM_B} -35 -46 0 0 0.12 0.12 {}
+T {EN1_B} -35 -46 0 0 0.12 0.12 {}
 T {@symname} 0 -20 0 0 0.2 0.2 {}
 T {@name} 0 -130 0 0 0.2 0.2 {}

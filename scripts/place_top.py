@@ -26,7 +26,7 @@ INSTANCES = [
                            "VDD": "VDD", "VSS": "VSS"}),
     ("xhdrdrv", "hdr_drv", {"EN[3:0]": "EN[3:0]", "ENP": "ENP", "QEN": "QEN", "EN_B[3:0]": "EN_B[3:0]",
                             "ENP_B": "ENP_B", "QEN_B": "QEN_B", "VDD": "VDD", "VSS": "VSS"}),
-    ("xphdr", "per_hdr", {"VDD": "VDD", "VDDP": "VDDP", "ENP_B": "ENP_B", "ENM_B": "EN_B[3]"}),
+    ("xphdr", "per_hdr", {"VDD": "VDD", "VDDP": "VDDP", "ENP_B": "ENP_B", "EN1_B": "EN_B[1]"}),
     ("xiso", "iso", {"QEN": "QEN", "QEN_B": "QEN_B", "DO[3:0]": "DO[3:0]", "Q[3:0]": "Q[3:0]",
                      "WL[15:0]": "WL[15:0]", "RWL": "RWL", "PCH_B": "PCH_B", "CS[3:0]": "CS[3:0]",
                      "VDD": "VDD", "VSS": "VSS"}),

@@ -18,7 +18,7 @@ schematic.
 ```
  always-on (VDD): wake_seq, hdr_drv, iso (Q = DO AND QEN, WL/CS/PCH_B clamps), clamps
  SLEEP,FAST,RST_N,CLK -> wake_seq -- EN[3:0],ENP --> hdr_drv -- EN_B[3:0] --> 17 column headers
-                           |-- READY --> ctrl                |-- ENP_B, EN_B[3] --> per_hdr --> VDDP
+                           |-- READY --> ctrl                |-- ENP_B, EN_B[1] --> per_hdr --> VDDP
                            '-- QEN ----> iso, ctrl (reset, sense-amp DO reset)
  gated periphery (VDDP): ctrl, row_decoder, colmux_wd x4 (select gates on VDD), sense_amp x4
  A,D,WE,CE,CLK -> ctrl (registers) -- RA[3:0],WLEN --> row_decoder -- WL[15:0] --> array

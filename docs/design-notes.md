@@ -148,7 +148,7 @@ costs. Figures name the run that made them; all are from schematics (no block is
   and source stepping second; at 27 C and -40 C source stepping alone, since gmin stepping
   settled the refused mid-level solution there in every run, after minutes. Checked: access at tt (the same 1.71 ns, one try), wake at fs (gmin stepping accepted
   first; the soft wake's own start judged the same way).
-- **Hold bench metastable at ff, -40 C (open).** In the partial CI run, 64 of the first 112
+- **Hold bench metastable at ff, -40 C.** In the partial CI run, 64 of the first 112
   samples at ff, -40 C left a cell of the tile metastable (min abs(Q - QB) near 0) with VVDD at
   0.95 V instead of 1.27 V, so hsnm split into two groups (about 300 and 450 mV; mean - 5 sigma
   44 mV) and each such sample took about 100 s instead of 2 s. Cause, as in the macro: the
@@ -158,6 +158,25 @@ costs. Figures name the run that made them; all are from schematics (no block is
   min ratio 1 instead of 0.0008, hsnm 433.8 instead of 304.3 mV (68 s, still slow: its sweep
   points need gmin stepping); `signoff sim ... hold --corner ff --samples 3`: hold_qqb 1 at both
   temperatures, hsnm mean 447 mV, sigma 13.7 mV cold. Not yet run at 200 samples.
+- **Hold bench: source stepping fell back at ss, -40 C.** Symptom: 2 of 200 samples at ss,
+  -40 C (56 and 97) failed source stepping at gmin 1e-16; ngspice's transient fall-back left
+  the tile metastable (VVDD 0.91 V, least |Q - QB| 0.1 % of it) and suksleep.measure voided
+  the runs, so every cold hold row had no figure. Fix: the operating point is taken at gmin
+  1e-15 (the shift check goes to 1e-14), by dynamic gmin stepping with source stepping in 40
+  steps behind it; `.ic` holds the cells through gmin stepping, where a nodeset did not. Both
+  failed samples then converged by either method to the same VVDD_clamp within 0.2 mV, and the
+  200-sample runs at every corner converged with no fall-back (signoff sim, hold, each corner).
+  The cold VVDD_clamp now reads about 50 mV lower than at 1e-16: the hold SNM is taken at a
+  lower supply, on the safe side.
+- **Hold butterfly: a DC sweep point cost a second at cold, and a fast ramp lied.** Symptom:
+  at ff, -40 C each sample took about 100 s, since every point of the 20 mV DC sweeps failed
+  direct Newton and went through gmin stepping. First fix tried: the forced node ramped in a
+  1 us transient from the operating point. It read 522 mV where a DC sweep in 5 mV steps read
+  448 mV (ff, -40 C, sample 1): near their trip point the cold inverters carry nanoamperes and
+  the read node lagged the ramp (and overshot VVDD through the gate-drain capacitance). Fix: a
+  1 ms ramp, 101 points on a 10 us grid: 448.3 mV against 448.2 mV cold, 552.5 mV against
+  555.4 mV at ff, 125 C (the grid reads about 3 mV low, on the safe side); about 6 s a sample
+  at every corner, and the whole hold bench (2,000 samples) about 10 minutes on 8 cores.
 
 ### Wake
 
@@ -169,11 +188,23 @@ costs. Figures name the run that made them; all are from schematics (no block is
   line 1 (second stage), so VDDP charges over about 12 ns before the main device closes. After:
   34.1 % at tt (fast 3.50 mA, soft 1.19 mA), fast-wake read-ready 3.55 ns; 30.8 % at ff; but
   44.2 % at fs (fast 2.91 mA, soft 1.29 mA): still missed there (attempt 1 of the row).
-- **Soft wake's peak at fs came from per_hdr's main device (attempt 2).** Symptom: 44.2 % at
-  fs, 1.62 V, 125 C. Cause (private run of the wake bench at fs writing the soft wake's
-  waveforms): the peak, 1.29 mA at 41.6 ns, came at the second stage, when finger line 1
+- **Soft wake's peak at fs came from per_hdr's main device (attempt 2, withdrawn).** Symptom:
+  44.2 % at fs, 1.62 V, 125 C. Cause (private run of the wake bench at fs writing the soft
+  wake's waveforms): the peak, 1.29 mA at 41.6 ns, came at the second stage, when finger line 1
   closed per_hdr's main device while the slow 4/1 trickle device had charged VDDP only to
   1.13 V of 1.62 (0.85 V after 15 ns); the first stage drew at most 0.19 mA and the later
-  stages about 0.5 mA. Fix: the main device closes with the last finger line, EN_B[3], three
-  stages (60 ns) after the trickle device, still before READY. After: 20.1 % at fs (fast
-  3.07 mA, soft 0.62 mA; fast-wake read-ready 3.95 ns; wake bench, sim, fs).
+  stages about 0.5 mA. Tried: the main device on the last finger line, EN_B[3], three stages
+  (60 ns) after the trickle device: 20.1 % at fs (fast 3.07 mA, soft 0.62 mA; fast-wake
+  read-ready 3.95 ns; wake bench, sim, fs). But with it source stepping no longer found the
+  sleep operating point at tt (CI run on a clean clone: all four function runs at tt ended
+  with VDDP 0.70 V and the cells at 0 V, refused), where the same netlist with EN_B[1]
+  converges (private runs of the access bench's operating point at tt; `.ic` on VDDP and
+  source stepping in 40 fixed steps did not help). The change is withdrawn until the
+  operating point's fragility (cold_sleep_op) is understood.
+- **Soft wake at fs, attempt 3: a stronger periphery trickle device.** Same cause as above;
+  instead of a later stage, per_hdr's trickle device is 8/1 instead of 4/1, so VDDP is near
+  VDD when finger line 1 closes the main device even at fs. Checked first that the sleep
+  operating point still converges at tt by source stepping (private run of the access bench's
+  operating point: VDDP 9.6 mV, VVDD 1.5126 V, accepted). After: 20.7 % at fs (fast 2.93 mA,
+  soft 0.61 mA; fast-wake read-ready 3.8 ns; wake bench, sim, fs); standby at ff, 125 C
+  0.132 uA (standby bench, sim).

@@ -17,6 +17,6 @@ corners; its figures are in the CI log.
 | DR-8 | CI needed 300 to 500 core-minutes | bench costs in docs/design-notes.md; KLU with bypass in the macro benches; pattern 4 starts from an operating point; the planted fault aims at the standby row (ff only) | not met: a full-macro cycle costs about 10 s, so a function run takes 20-30 minutes (limit `minutes = 50`), over the 15-minute aim; the hold bench's metastable cold samples take about 100 s each; no full CI run finished within the session. Listed in signoff/pending |
 | DR-9 | mismatch taken as 20 mV | bit cell at L = 0.30 (sigma(Vt) about 26 mV); cell bench rows rsnm_*, wm_* with 200 fixed-seed samples at every corner | partial CI run, 200 samples: RSNM mean 365.7 mV, sigma 9.4 mV at tt (mean - 5 sigma 318 mV; least 253 mV at sf); write margin 746.8 mV, sigma 20.4 mV (least mean - 5 sigma 429 mV at fs). The model (model_rsnm_error) is not built yet |
 | DR-10 | periphery alone leaked 1.6 to 2.5 uA | per_hdr, opened in sleep; always-on are wake_seq, hdr_drv, iso; standby bench | standby 0.138 uA at ff, 125 C; planted fault tests/faults/per_hdr_gate_vss.patch (periphery header left on) gives 27.8 uA |
-| DR-11 | soft wake's 40% not reachable with equal fingers | trickle finger 0.42/2 (1/48 of fingers 1-3), driven by a long-L inverter (hdr_drv: 2.2 ns closing edge); the periphery header closes through a 4/1 trickle device first and its main device a stage later (per_hdr); wake bench at every corner | wake tt: 34.1 % (fast 3.50 mA, soft 1.19 mA) |
+| DR-11 | soft wake's 40% not reachable with equal fingers | trickle finger 0.42/2 (1/48 of fingers 1-3), driven by a long-L inverter (hdr_drv: 2.2 ns closing edge); the periphery header closes through an 8/1 trickle device first and its main device a stage later (per_hdr); wake bench at every corner | wake tt: 34.1 % (fast 3.50 mA, soft 1.19 mA) |
 | DR-12 | READY raced ctrl's registers; a stopped clock left headers closed | READY from a falling-edge flop; QEN falls at the edge that opens the headers; function pattern 4 reads and writes on a SLEEP edge; the sequencer bench checks clock stop after the second edge | seq_bench: 0 failures, 0 unknown outputs (Icarus, Verilator, gate level); pattern 4 at tt: the write on the SLEEP edge read back right, 0 of 528 bits wrong (signoff sim) |
 | DR-13 | header sized for the precharge surge broke standby | precharge at L = 1 um; header fingers 1-3 0.6/0.18 (1.8 um a column); project row access_vvdd_wl (VVDD within 20 mV at WL rise) | header_droop_mv 50.2 mV (power bench, tt); access_vvdd_wl: CI |
