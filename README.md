@@ -32,32 +32,36 @@ schematic.
 ## Results
 
 All figures come from the schematic (no block is drawn, no model yet), at the corner named,
-from the run named. "Partial CI run" is `signoff run signoff/suksleep.toml` on a clean clone of
-commit 4c62bf3, stopped after its cell bench and about 920 of the hold bench's 2,000 samples (fixed
-seeds; figures computed from the runs' own outputs); "sim" is `signoff sim signoff/suksleep.toml
-BENCH --corner C` on the schematic, run between commits 6f13753 and 1c734e3 (the benches' way
-of finding the sleep operating point changed in between; the tt operating point did not move).
-Limits are the
+from the run named. "CI run" is `bash .ci/run` (pytest, then `signoff run
+signoff/suksleep.toml`) on a clean clone of commit 0b645ac with an empty HOME: 92.7 minutes,
+verdict SIGNOFF FAIL on the planted fault alone (the spec group OPEN: every failure listed in
+`signoff/pending`; goals and lock passed). The fault's miss came from the bench's judge of the
+sleep operating point, which refused the faulted macro's true operating point; it is mended in
+the next commit. Checked after the mend: `signoff run signoff/suksleep.toml --only faults` on a
+clean clone ran the faulted standby bench (27.2 uA at ff, 125 C, against 0.132 uA unfaulted
+and the 2 uA limit), but that check's clean baseline is a whole spec run, and it was stopped
+for time: neither it nor the whole CI run has been repeated on the mended commit. "sim" is `signoff sim signoff/suksleep.toml BENCH --corner C`. Limits are the
 specification's; what is unmet or not built is in `signoff/pending`, which CI prints.
 
 | row | figure | limit | corner | run |
 |---|---|---|---|---|
-| function_tt, pattern 1 (checkerboard) | 0 of 256 bits wrong | 0 | tt | sim |
-| function_tt, pattern 3 (all zeros) | 0 of 256 bits wrong | 0 | tt | sim |
-| function_address, pattern 5 | 0 of 256 bits wrong | 0 | tt | sim |
-| function_tt, pattern 2 (all ones) | 0 of 256 bits wrong | 0 | tt | sim |
-| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; then from the DC sleep point again, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | sim |
-| read SNM, mean - 5 sigma (200 samples) | 318 tt, 325 ss, 271 ff, 253 sf, 323 fs mV | >= 50 mV | all five | partial CI run |
-| write margin, mean - 5 sigma (200 samples) | 645 tt, 510 ss, 754 ff, 645 sf, 429 fs mV | >= 150 mV | all five | partial CI run |
-| hold SNM, mean - 5 sigma (200 samples, 1.62 V) | 408 / 530 tt, 379 / 526 ss (-40 / 125 C); 44 at ff, -40 C from 112 samples, split by metastable operating points that the bench has since been mended for (3 samples after: mean 447 mV, sigma 13.7 mV) | >= 80 mV | tt, ss, ff | partial CI run; sim after the mend |
-| access_ns | 2.40 ns at 125 C; no figure at -40 C (no sleep operating point) | <= 5 ns | ss, 1.62 V | partial CI run |
-| access project rows: far BL difference at SAE, VVDD drop at WL rise, words wrong | 714 mV, 0 mV, 0 (ff); 556 mV, 0 mV, 0 (fs); 623 mV, 0 mV, 0 (ss, 125 C) | >= 120 mV, <= 20 mV, 0 | ff, fs, ss | sim; partial CI run |
-| standby_ua | 0.138 uA | <= 2 uA | ff, 1.98 V, 125 C | sim |
-| wake_ratio_pct | 34.1 % tt (fast 3.50, soft 1.19 mA); 30.8 % ff (5.01, 1.54 mA); 44.2 % fs (2.91, 1.29 mA), missed | <= 40 % | tt, ff, fs | sim |
-| fast_wake_ready_ns (stretch) | 3.55 ns tt, 3.15 ns ff, 3.8 ns fs | <= 15 ns | ss (not yet run there) | sim |
-| active_ua | 103 uA | <= 150 uA | tt | sim |
-| header_droop_mv (reported) | 50.1 mV | none | tt | sim, same run |
-| sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | sim (seq_bench, seq_flow) |
+| function_tt, patterns 1, 2, 3 (checkerboard, all ones, all zeros) | 0 of 256 bits wrong each | 0 | tt | CI run |
+| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; then from the DC sleep point again, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | CI run |
+| function_address, pattern 5 (D = A[3:0] xor {0,0,A[5:4]}) | 0 of 256 bits wrong | 0 | tt | CI run |
+| function_all, patterns 1 and 4 | 0 bits wrong at tt, ff, fs; no figure at ss and sf (-40 C: no sleep operating point, listed) | 0 | all five | CI run |
+| read SNM, mean - 5 sigma (200 samples) | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | CI run |
+| write margin, mean - 5 sigma (200 samples) | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | CI run |
+| hold SNM, mean - 5 sigma (200 samples, 1.62 V), -40 / 125 C | 400.3 / 530.4 tt, 402.2 / 525.4 ss, 397.7 / 512.1 ff, 304.8 / 364.0 sf, 497.1 / 592.2 fs mV | >= 80 mV | all five | CI run |
+| hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more in every sample | >= 0.8 | all five, both ends | CI run |
+| hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | within 5 mV at 125 C; 36 to 172 mV at -40 C, missed (listed) | <= 5 mV | all five, both ends | CI run |
+| access_ns | 2.40 ns at 125 C; no figure at -40 C (listed) | <= 5 ns | ss, 1.62 V | CI run |
+| access at the other corners (project rows: far BL difference at SAE, VVDD drop at WL rise, words wrong) | tt 1.71 ns, 815 mV, 0 mV, 0; ff 1.38 ns, 714 mV, 0, 0; fs 2.08 ns, 556 mV, 0, 0; ss 125 C 623 mV, 0, 0; no figure at sf (listed) | >= 120 mV, <= 20 mV, 0 | every corner | CI run |
+| standby_ua | 0.132 uA | <= 2 uA | ff, 1.98 V, 125 C | CI run |
+| wake_ratio_pct | 24.5 % tt (fast 3.57, soft 0.88 mA); 25.9 % ff (5.04, 1.30 mA); 20.7 % fs (2.93, 0.61 mA); no figure at ss and sf (listed) | <= 40 % | every corner | CI run |
+| fast_wake_ready_ns (stretch) | 3.55 ns tt, 3.15 ns ff, 3.8 ns fs; no figure at ss (listed with the cold operating point) | <= 15 ns | ss | CI run |
+| active_ua | 103.3 uA | <= 150 uA | tt | CI run |
+| header_droop_mv (reported) | 50.1 mV tt, 61.8 mV ff, 44.0 mV fs | none | every corner | CI run |
+| sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
 
 ## On a fresh machine
 

@@ -111,6 +111,15 @@ costs. Figures name the run that made them; all are from schematics (no block is
   about 3 minutes (two transients, 9 cycles), power about 4 minutes (11 cycles). The cell bench
   takes 0.41 s a sample (1,000 samples in CI) and the hold bench about 3 s (2,000 samples), about
   100 core-minutes; the sequencer's bench 27 s and its flow about 50 s.
+- Whole CI run on a clean clone of 0b645ac (8 cores, empty HOME): 92.7 minutes from `.ci/run`
+  to the verdict, signoff's spec group 88.8 minutes, about 540 core-minutes of simulation
+  (from the runs' file times): function 327 (13 runs; at tt 34.5-35.5 minutes for patterns
+  1-3, 43.3 for pattern 4, 26.0 for pattern 5 run nearly alone; ff and fs 31-36 minutes; the
+  four cold runs 2-9 minutes, ending at the refused operating point), hold 76 (2,000 samples),
+  access 38 (7 runs), wake 37 (5), power 33 (5), cell 26 (1,000 samples), standby 3, and the
+  planted fault 4. The function runs start last (signoff queues the locked rows in their
+  order), and nine long ones on eight cores make two waves: over DR-8's 240 core-minutes and
+  15 minutes a run, listed in signoff/pending (ci_budget).
 - Each full-macro ngspice run holds about 2.4 GB (the kit's model library and the expanded
   netlist); 13 at once on this 24 GB machine had the kernel kill three of them. CI's signoff
   runs one a core, 8 at once, about 19 GB.
@@ -138,6 +147,18 @@ costs. Figures name the run that made them; all are from schematics (no block is
   VDDP (an NMOS 0.42/1 on ENP_B, so that the sleeping periphery would sit at 0 V whatever the
   leakage) each left source stepping failing as before; neither is kept. The cause is not
   found yet.
+- **The planted fault went uncaught: the judge refused its operating point.** Symptom (CI run
+  on a clean clone of 0b645ac): the fault check of tests/faults/per_hdr_gate_vss.patch failed,
+  "no item of spec:standby_ua went from pass to fail", since the faulted standby run ended with
+  no figure. Cause: benches/lib/sleep_op.ngs refused any operating point with VDDP above
+  0.1 V, and the fault (the periphery header's main device always on) holds VDDP at VDD in a
+  true operating point (VDD 1.98 V, VDDP 1.979 V, the cells holding). The check mixed a state
+  of the design with a failure of the solver. Fix: VDDP is printed, not judged; every refused
+  solution seen (gmin stepping's mid-level one, the cold fall-backs) fails the other checks
+  too (VDD off the supply, or a stored 1 away from VVDD, or a stored 0 above 50 mV). After:
+  the faulted standby run at ff, 125 C accepted its operating point (VDDP 1.979 V) and read
+  27.2 uA (`signoff run ... --only faults` on a clean clone, stopped before its clean
+  baseline, a whole spec run, could finish).
 - **The sleep operating point cost more than the transient it started.** Symptom: the power
   bench at tt took 10 minutes for 11 cycles (about 2 minutes of transient). Cause: ngspice's
   dynamic gmin stepping spent about 7 minutes settling the refused mid-level solution at tt
