@@ -96,5 +96,7 @@ measurements, then `signoff run` on every configuration in `signoff/`, after pri
 - `signoff/`: the configuration (`suksleep.toml`, its parts, the locked limits' copy) and
   `pending`.
 - `tests/`: pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (planted faults).
-- `docs/`: design notes (failures, causes, fixes, bench costs), the review table;
+- `docs/`: the datasheet (`docs/datasheet.md`, its plots in `docs/img/` written by
+  `scripts/plot_datasheet.py` from the runs it names), design notes (failures, causes, fixes,
+  bench costs), the review table;
   `doc/design_review.rst`: the review cases that held.
