@@ -8,7 +8,8 @@
 * gated periphery's RDEN, WEN and D are at 0 through 50 ohm, and VDDP hangs on the real per_hdr,
 * opened (ENP_B = VDD).
 * Operating point (DR-6): gmin 1e-15, each cell's low storage node held by .ic (even rows hold 1)
-* while a 20 ps transient solves it by source stepping; rerun at gmin 1e-14 to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
+* while a 20 ps transient solves it (gmin stepping, then source stepping); rerun at gmin 1e-14
+* to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
 * least |Q - QB| over the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient
 * operating point voids the run (suksleep.measure hold reads run.log for it).
 * At -40 C the cells, header and clamp leak femtoamperes and VVDD_clamp does rest on gmin: at tt,
@@ -22,9 +23,10 @@
 * itl1 = 2000: with the default 100 the direct Newton solve gave up at -40 C even for the
 * nominal cell, and dynamic gmin stepping, which drops a nodeset, left all 16 cells metastable
 * (the cells are now held by .ic, which it keeps).
-* klu: ngspice in HSPICE-compatible mode solves a full operating point at every DC sweep point,
-* so the butterfly costs about 70 operating points of the whole tile; KLU halves that (checked
-* against the sparse solver at ff, 1.62 V, 125 C: the same VVDD_clamp, leakage and hsnm_mv).
+* klu: chosen when the butterfly was a DC sweep, each point a full operating point of the tile,
+* which KLU halved (checked against the sparse solver at ff, 1.62 V, 125 C: the same
+* VVDD_clamp, leakage and hsnm_mv); kept for the operating points and the ramps, not timed
+* again without it.
 * Hold SNM: one more bit cell, xh, its VVDD and bit lines from 50 ohm sources set to the
 * VVDD_clamp just found, its n-well on die VDD, WL = 0; a butterfly with loop-breaking sources
 * as in the cell bench; suksleep.measure takes the smaller lobe (hsnm_mv). Its leakage at that
@@ -75,9 +77,9 @@ rfq fq xh.q 1e15
 vfqb fqb 0 PWL(0 0 1 0)
 rfqb fqb xh.qb 1e15
 
-* pins for the butterfly sweeps only: once VVDD_clamp is known, the tile's VVDD and VDDP, whose
+* pins for the butterfly ramps only: once VVDD_clamp is known, the tile's VVDD and VDDP, whose
 * levels rest on femtoamperes at -40 C, are held at their operating-point values (1e25 ohm during
-* the operating points, 1 ohm during the sweeps), so that each sweep point converges quickly
+* the operating points, 1 ohm during the ramps), so that each time point converges quickly
 vpinv pinv_s 0 1.1
 rpinv pinv_s xt.vvdd 1e25
 vpinp pinp_s 0 0
