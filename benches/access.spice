@@ -6,7 +6,11 @@
 * Prints t_access_ns (CLK's rising 50% to the last Q bit's 50%, worst of the rise and the fall),
 * bl_diff_mv (the far column's bit-line difference at SAE's rise, the smaller of the two reads),
 * vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, the worst
-* of the four accesses to row 15), and errors (words read wrong, of reads).
+* of the four accesses to row 15), errors (words read wrong, of reads), do_before_sae (reads in
+* which a sense amplifier's DO moved more than a tenth of the supply between the clock edge and
+* SAE's rise, of sae_rises) and far_swing_wl_fall_mv (the far pair's difference as word line 15
+* falls, the smaller of the two reads of row 15). Every figure is read on the transient's own
+* time points; a time outside the run, or a vector of the wrong length, ends the run (DR-21).
 
 .csparam vddc={vdd}
 
@@ -20,6 +24,7 @@
 .include $ROOT/benches/lib/macro.spice
 
 .option gmin=1e-15 klu bypass=1
+.save v(xdut.do[3]) v(xdut.do[2]) v(xdut.do[1]) v(xdut.do[0]) v(xdut.rbl) v(xdut.wlen)
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
 
@@ -100,13 +105,13 @@ if reads <> 3
   echo "access: $&reads reads compared of 3"
   quit 1
 end
-linearize v(q3) v(q2) v(q1) v(q0) v(vdd) v("xdut.sae") v("xdut.wl[15]") v("xdut.bl[15]") v("xdut.blb[15]") v("xdut.xcol[15].vvdd")
+* every figure below is read on the transient's own time points (benches/lib/cross.ngs and
+* at.ngs interpolate between them; no grid is assumed, DR-21)
 let lv = vh / 2
 
 * clock to Q: cycle 4 rising, cycle 6 falling
 let tacc = 0
 let found = 0
-let qv = vector(4)
 let cyc = 4
 let dir = 1
 while cyc <= 6
@@ -140,23 +145,93 @@ while cyc <= 6
   let dir = -1
 end
 
-* bit-line difference at SAE's rise, reads of cycles 4 and 6
+* at SAE's rise in each read (cycles 3, 4, 6): the far column's bit-line difference (reads of
+* cycles 4 and 6, the far row), and whether any sense amplifier's DO had already moved more
+* than a tenth of the supply since the clock edge (DR-14: the decision belongs to SAE)
 let bld = 10
+let early = 0
+let nsae = 0
+let cyc = 3
+while cyc <= 6
+  if cyc <> 5
+    let t0 = (cyc + 1) * tper
+    let xv = v("xdut.sae")
+    let dir = 1
+    source $ROOT/benches/lib/cross.ngs
+    if tx < 0
+      echo "access: SAE never rose in cycle $&cyc"
+      quit 1
+    end
+    let tsae = tx
+    let nsae = nsae + 1
+    if cyc > 3
+      let ih = 1
+      let ts = tsae
+      let xv = v("xdut.bl[15]") - v("xdut.blb[15]")
+      source $ROOT/benches/lib/at.ngs
+      if abs(xs) < bld
+        let bld = abs(xs)
+      end
+    end
+    let moved = 0
+    let k = 0
+    while k < 4
+      if k = 0
+        let xv = v("xdut.do[0]")
+      end
+      if k = 1
+        let xv = v("xdut.do[1]")
+      end
+      if k = 2
+        let xv = v("xdut.do[2]")
+      end
+      if k = 3
+        let xv = v("xdut.do[3]")
+      end
+      let ih = 1
+      let ts = t0
+      source $ROOT/benches/lib/at.ngs
+      let xd0 = xs
+      let ts = tsae
+      source $ROOT/benches/lib/at.ngs
+      if abs(xs - xd0) > vh / 10
+        let moved = 1
+      end
+      let k = k + 1
+    end
+    let early = early + moved
+  end
+  let cyc = cyc + 1
+end
+
+* the far pair's swing as word line 15 falls, reads of cycles 4 and 6 (reported: DR-15)
+let swing = 10
+let nwf = 0
 let cyc = 4
 while cyc <= 6
   let t0 = (cyc + 1) * tper
-  let xv = v("xdut.sae")
+  let xv = v("xdut.wl[15]")
   let dir = 1
   source $ROOT/benches/lib/cross.ngs
   if tx < 0
-    echo "access: SAE never rose in cycle $&cyc"
+    echo "access: word line 15 never rose in cycle $&cyc"
     quit 1
   end
-  let ix = floor(tx / 50e-12 + 0.5)
-  let d = abs(v("xdut.bl[15]")[ix] - v("xdut.blb[15]")[ix])
-  if d < bld
-    let bld = d
+  let t0 = tx
+  let dir = -1
+  source $ROOT/benches/lib/cross.ngs
+  if tx < 0
+    echo "access: word line 15 never fell in cycle $&cyc"
+    quit 1
   end
+  let ih = 1
+  let ts = tx
+  let xv = v("xdut.bl[15]") - v("xdut.blb[15]")
+  source $ROOT/benches/lib/at.ngs
+  if abs(xs) < swing
+    let swing = abs(xs)
+  end
+  let nwf = nwf + 1
   let cyc = cyc + 2
 end
 
@@ -175,10 +250,12 @@ while cyc <= 6
         echo "access: word line 15 never rose in cycle $&cyc"
         quit 1
       end
-      let ix = floor(tx / 50e-12 + 0.5)
-      let d = v(vdd)[ix] - v("xdut.xcol[15].vvdd")[ix]
-      if d > drop
-        let drop = d
+      let ih = 1
+      let ts = tx
+      let xv = v(vdd) - v("xdut.xcol[15].vvdd")
+      source $ROOT/benches/lib/at.ngs
+      if xs > drop
+        let drop = xs
       end
       let nwl = nwl + 1
     end
@@ -194,6 +271,11 @@ echo "t_access_ns = $&t_access_ns"
 echo "bl_diff_mv = $&bl_diff_mv"
 echo "wl_rises = $&nwl"
 echo "vvdd_wl_drop_mv = $&vvdd_wl_drop_mv"
+let far_swing_wl_fall_mv = swing * 1000
+echo "sae_rises = $&nsae"
+echo "do_before_sae = $&early"
+echo "wl_falls = $&nwf"
+echo "far_swing_wl_fall_mv = $&far_swing_wl_fall_mv"
 echo "errors = $acc_errors"
 echo "reads = $acc_reads"
 .endc

@@ -4,7 +4,8 @@
 * every address bit). The window is cycles 1-10 (from the rising edge of cycle 1 to that of
 * cycle 11), after the wake's charge has arrived.
 * Prints i_supply_ua (mean current from the bench's source over the window), droop_mv (the
-* deepest any column's VVDD falls below the die's VDD in the window) and points.
+* deepest any column's VVDD falls below the die's VDD in the window) and points (the
+* transient's time points in the window). Figures are read on the transient's own time points.
 
 .csparam vddc={vdd}
 
@@ -85,23 +86,21 @@ if length(time) < 2
   echo "power: the transient did not run"
   quit 1
 end
-linearize i(vsup) v(vdd) v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd")
-let i0 = floor(2 * tper / 50e-12 + 0.5)
-let i1 = floor(12 * tper / 50e-12 + 0.5) - 1
-if i1 > length(time) - 1
-  let i1 = length(time) - 1
-end
-let isup = -i(vsup)
-let iwin = isup[i0,i1]
-let i_supply_ua = mean(iwin) * 1e6
-let points = length(iwin)
+* the window's figures on the transient's own time points (benches/lib/mean.ngs; no grid is
+* assumed, DR-21)
+let ta = 2 * tper
+let tb = 12 * tper
+let xv = -i(vsup)
+source $ROOT/benches/lib/mean.ngs
+let i_supply_ua = xm * 1e6
+let points = npw
 let droop = 0
 let c = 0
 while c < 16
-  let dv = v(vdd) - v("xdut.xcol[$&c].vvdd")
-  let dm = vecmax(dv[i0,i1])
-  if dm > droop
-    let droop = dm
+  let xv = v(vdd) - v("xdut.xcol[$&c].vvdd")
+  source $ROOT/benches/lib/mean.ngs
+  if xp > droop
+    let droop = xp
   end
   let c = c + 1
 end

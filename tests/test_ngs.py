@@ -1,0 +1,59 @@
+"""Tests of the macro benches' ngspice measurement scripts (benches/lib/at.ngs, cross.ngs and
+mean.ngs): a known-answer signal on an uneven time step, both edge directions, and garbled
+inputs that must end the run with an error."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "ngs"
+
+
+def run_deck(name, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    # the scripts are sourced by paths relative to the project's root, as signoff's sourcepath holds
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\nsetcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
+    deck = tmp_path / name
+    deck.write_text((CASES / name).read_text())
+    env = dict(os.environ, HOME=str(tmp_path))
+    p = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, env=env,
+                       capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in (p.stdout + p.stderr).splitlines():
+        m = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return p.returncode, figures, p.stdout + p.stderr
+
+
+def test_known_answers(tmp_path):
+    rc, f, log = run_deck("known.sp", tmp_path)
+    assert rc == 0, log
+    assert f["at_0p4"] == pytest.approx(0.4, abs=1e-3)
+    assert f["at_3p2"] == pytest.approx(0.6, abs=1e-3)
+    # rising 0.55 V at 0.55 ns; falling 0.25 V at 3.375 ns: a swapped edge gives the other
+    assert f["rise_0p55"] == pytest.approx(0.55e-9, abs=1e-12)
+    assert f["fall_0p25"] == pytest.approx(3.375e-9, abs=1e-12)
+    # no rising crossing of 0.25 V after 1.5 ns
+    assert f["rise_after"] == -1
+    # mean over 0-4 ns: (0.5 + 2 + 0.25) / 4
+    assert f["mean"] == pytest.approx(0.6875, abs=1e-3)
+    assert f["peak"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_time_after_the_run_fails(tmp_path):
+    rc, f, log = run_deck("outside.sp", tmp_path)
+    assert rc != 0
+    assert "at_2n" not in f
+
+
+def test_vector_of_wrong_length_fails(tmp_path):
+    rc, f, log = run_deck("short.sp", tmp_path)
+    assert rc != 0
+    assert "tx" not in f
