@@ -18,9 +18,9 @@ test: all
 	@for cfg in $(CONFIGS); do echo "---- signoff run $$cfg"; signoff run $$cfg || exit 1; done
 
 # The main job: the typical-corner function bench (checkerboard), printing each word written
-# and read back.
+# and read back as the run reaches it (scripts/main.sh follows the bench's log).
 main: all
-	signoff sim signoff/suksleep.toml function --corner tt --at pattern=1
+	sh scripts/main.sh
 
 netlist: $(NETLISTS)
 
@@ -36,3 +36,9 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 clean:
 	rm -rf build
 -include mk/*.mk
+
+# The crossings of the specification's ranges (outside CI): each block's shortest bench at the
+# corners of crossings/crossings.toml; results, failures too, in docs/crossings.md.
+.PHONY: crossings
+crossings: all
+	sh scripts/crossings.sh

@@ -99,6 +99,8 @@ if length(time) < 2
   echo "access: the transient did not run"
   quit 1
 end
+let rb0 = 0
+let rb1 = ncyc
 source $ROOT/benches/lib/readback.ngs
 let reads = $acc_reads
 if reads <> 3

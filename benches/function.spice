@@ -197,8 +197,6 @@ while run <= runs
       echo "function: no sleep operating point was found"
       quit 1
     end
-    delete all
-    resume
   else
     * again from the DC sleep operating point, by the method accepted above, judged the same way
     stop when time > 2e-11
@@ -209,15 +207,37 @@ while run <= runs
       echo "function: no sleep operating point was found for the second transient"
       quit 1
     end
-    delete all
-    resume
-  end
-  if length(time) < 2
-    echo "function: the transient did not run"
-    quit 1
   end
 
-  source $ROOT/benches/lib/readback.ngs
+  * the transient resumes in stretches of eight cycles; after each stretch the words written
+  * and read back in it are printed, so a run shows its progress (DR-20). A halt is a check
+  * after an accepted time point, not a break point: the time steps are those of one run.
+  let rb0 = 0
+  while rb0 < ncyc
+    let rb1 = rb0 + 8
+    if rb1 > ncyc
+      let rb1 = ncyc
+    end
+    delete all
+    if rb1 < ncyc
+      * the last read of the stretch is sampled 0.25 ns before edge rb1 + 1
+      let thalt = (rb1 + 1) * tper
+      stop when time > $&thalt
+    end
+    resume
+    if length(time) < 2
+      echo "function: the transient did not run"
+      quit 1
+    end
+    let tnow = time[length(time) - 1]
+    echo "progress: run $&run, cycles $&rb0 to $&rb1 of $&ncyc, simulated to $&tnow s"
+    source $ROOT/benches/lib/readback.ngs
+    let rb0 = rb1
+  end
+  if time[length(time) - 1] < tstop - 1e-12
+    echo "function: the transient ended before its stop time"
+    quit 1
+  end
   let run = run + 1
 end
 

@@ -176,16 +176,40 @@ def _dir() -> str:
 
 TRANSIENT_OP = re.compile(r"transient op\b", re.IGNORECASE)
 
+# What ngspice prints when a measurement did not measure (DR-21): a `meas` that found no
+# crossing or whose time lies outside the run ("meas tran t1 when ... failed!", "Error: measure
+# t2 find(AT) : out of interval"), a `linearize` that made nothing ("Can't get transient
+# parameters from circuit"), and a figure echoed from a variable that was never set ("Error:
+# &t1: no such variable"). ngspice goes on after each of them, printing an old or empty value.
+FAILED_MEASURE = [
+    (re.compile(r"^\s*meas(ure)?\b.*\bfailed!?\s*$", re.IGNORECASE), "a meas failed"),
+    (re.compile(r"^\s*Error: measure\b", re.IGNORECASE), "a meas failed"),
+    (re.compile(r"can't get transient parameters", re.IGNORECASE), "linearize made nothing"),
+    (re.compile(r"\blinearize\b.*\b(error|warning|can't|cannot)\b", re.IGNORECASE),
+     "linearize warned"),
+    (re.compile(r"^\s*Error: &?\S+: no such variable", re.IGNORECASE),
+     "a figure's variable was never set"),
+]
 
-def check_log(path: str) -> None:
-    """Fail if the simulator's log is missing or shows that an operating point fell back to a
-    transient one (ngspice then reports success, but bistable nodes may have settled anywhere)."""
+
+def check_log(path: str) -> int:
+    """Fail if the simulator's log is missing or empty, shows that an operating point fell back
+    to a transient one (ngspice then reports success, but bistable nodes may have settled
+    anywhere), or shows a measurement that did not measure (FAILED_MEASURE). Returns the count of
+    lines read."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
+    n = 0
     with open(path, errors="replace") as f:
         for n, line in enumerate(f, 1):
             if TRANSIENT_OP.search(line):
                 raise MeasureError(f"{path}:{n}: the operating point fell back to a transient one")
+            for pattern, what in FAILED_MEASURE:
+                if pattern.search(line):
+                    raise MeasureError(f"{path}:{n}: {what}: {line.strip()}")
+    if n == 0:
+        raise MeasureError(f"{path}: empty")
+    return n
 
 
 def butterfly_files(path_a: str, path_b: str) -> tuple[float, int]:
@@ -226,13 +250,16 @@ def write_margin_sides(path_l: str, path_r: str) -> tuple[float, float, int]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("cell", "hold"):
-        print("usage: python3 -m suksleep.measure cell|hold", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("cell", "hold", "log"):
+        print("usage: python3 -m suksleep.measure cell|hold|log", file=sys.stderr)
         return 2
     try:
         d = _dir()
-        check_log(os.path.join(d, "run.log"))
-        if argv[0] == "cell":
+        lines = check_log(os.path.join(d, "run.log"))
+        if argv[0] == "log":
+            # the benches whose figures ngspice prints itself: only their log is judged here
+            print(f"log_lines_checked = {lines}")
+        elif argv[0] == "cell":
             rsnm, n_r = butterfly_files(os.path.join(d, "rsnm_q.dat"), os.path.join(d, "rsnm_qb.dat"))
             wm_bl, wm_blb, n_w = write_margin_sides(os.path.join(d, "wm_l.dat"),
                                                     os.path.join(d, "wm_r.dat"))

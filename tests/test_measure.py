@@ -303,3 +303,49 @@ def test_cli_fails_without_run_folder(tmp_path):
 def test_cli_hold_missing_file_fails(tmp_path):
     r = run_cli(tmp_path, "hold")
     assert r.returncode != 0 and "hsnm_mv" not in r.stdout
+
+
+# ---- the log check of every bench (DR-21) ----------------------------------------------------
+# The lines below are what ngspice 45 printed here for a `meas` with no crossing, a `meas` at a
+# time outside the run, and an echo of a variable that the failed `meas` never set; and the
+# line quoted in the review for a `linearize` after a second transient.
+FAILED_LINES = [
+    " meas tran t1 when v(a)=5 rise=1 failed!",
+    "Error: measure  t2  find(AT) : out of interval",
+    "Error: &t1: no such variable.",
+    "linearize: Can't get transient parameters from circuit",
+]
+
+
+def test_cli_log_counts_clean_log(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    r = run_cli(tmp_path, "log")
+    assert r.returncode == 0, r.stderr
+    got = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert int(got["log_lines_checked"]) == len(CLEAN_LOG.splitlines())
+
+
+@pytest.mark.parametrize("bad", FAILED_LINES)
+@pytest.mark.parametrize("what", ["log", "cell", "hold"])
+def test_cli_fails_on_failed_measure(tmp_path, what, bad):
+    write_cell_case(tmp_path)
+    write_hold_case(tmp_path)
+    (tmp_path / "run.log").write_text(CLEAN_LOG + bad + "\nt1 = 1.5e-09\n")
+    r = run_cli(tmp_path, what)
+    assert r.returncode != 0
+    assert "_mv" not in r.stdout and "log_lines_checked" not in r.stdout
+
+
+def test_cli_log_fails_on_missing_or_empty_log(tmp_path):
+    r = run_cli(tmp_path, "log")
+    assert r.returncode != 0 and "missing" in r.stderr
+    (tmp_path / "run.log").write_text("")
+    r = run_cli(tmp_path, "log")
+    assert r.returncode != 0 and "empty" in r.stderr
+
+
+def test_cli_log_passes_a_figure_named_like_an_error(tmp_path):
+    # A figure whose name holds "errors" or "meas" is not a failed measurement.
+    (tmp_path / "run.log").write_text(CLEAN_LOG + "errors = 0\nmeas_count = 3\n")
+    r = run_cli(tmp_path, "log")
+    assert r.returncode == 0, r.stderr
