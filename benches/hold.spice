@@ -158,7 +158,8 @@ print cell_leak_na leak_qqb_ratio
 * from its operating point (the tile pinned), so that each point starts from the last. Slow
 * enough to be static: a 1 us ramp read 522 mV where a DC sweep in 5 mV steps read 448 mV (ff,
 * -40 C, sample 1; the inverters carry nanoamperes near their trip point there), the 1 ms ramp
-* 448.3 mV. linearize gives 101 points on the 10 us grid.
+* 448.3 mV. linearize gives 101 points on the 10 us grid, checked by benches/lib/grid.ngs
+* (a linearize that made nothing ends the run, DR-21; tg and tend are set in each new plot).
 option gminsteps=1
 alter rpinv = 1
 alter rpinp = 1
@@ -166,12 +167,18 @@ alter rfq = 1e-3
 alter @vfq[pwl] = [ 0 0 1e-3 $vcs ]
 tran 10u 1m 0 10u
 linearize v(xh.q) v(xh.qb)
+let tg = 10e-6
+let tend = 1e-3
+source $ROOT/benches/lib/grid.ngs
 wrdata hsnm_q.dat v(xh.q) v(xh.qb)
 alter rfq = 1e15
 alter rfqb = 1e-3
 alter @vfqb[pwl] = [ 0 0 1e-3 $vcs ]
 tran 10u 1m 0 10u
 linearize v(xh.qb) v(xh.q)
+let tg = 10e-6
+let tend = 1e-3
+source $ROOT/benches/lib/grid.ngs
 wrdata hsnm_qb.dat v(xh.qb) v(xh.q)
 .endc
 .end

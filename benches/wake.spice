@@ -105,6 +105,11 @@ while run <= 2
   else
     linearize i(lpkg) v(vdd) v("xdut.rbl") v("xdut.xrep.vvdd") v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd") v("xdut.bl[0]") v("xdut.blb[0]") v("xdut.bl[1]") v("xdut.blb[1]") v("xdut.bl[2]") v("xdut.blb[2]") v("xdut.bl[3]") v("xdut.blb[3]") v("xdut.bl[4]") v("xdut.blb[4]") v("xdut.bl[5]") v("xdut.blb[5]") v("xdut.bl[6]") v("xdut.blb[6]") v("xdut.bl[7]") v("xdut.blb[7]") v("xdut.bl[8]") v("xdut.blb[8]") v("xdut.bl[9]") v("xdut.blb[9]") v("xdut.bl[10]") v("xdut.blb[10]") v("xdut.bl[11]") v("xdut.blb[11]") v("xdut.bl[12]") v("xdut.blb[12]") v("xdut.bl[13]") v("xdut.blb[13]") v("xdut.bl[14]") v("xdut.blb[14]") v("xdut.bl[15]") v("xdut.blb[15]")
   end
+  * the peak and read-ready below index the linearized plot as a 50 ps grid: check that it is
+  * one (benches/lib/grid.ngs ends the run otherwise, DR-21)
+  let tg = 50e-12
+  let tend = tstop
+  source $ROOT/benches/lib/grid.ngs
   * the wake's edge is tc(0) = tper; its window starts 0.5 ns before
   let i0 = floor((tper - 0.5e-9) / 50e-12)
   let ip = abs(i(lpkg))
