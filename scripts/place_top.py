@@ -64,6 +64,11 @@ WIRES = [
     ("Cw_qenb", "QEN_B", "10f", "clamp gate line along the decoder and muxes"),
     ("Cw_wlen", "WLEN", "5f", "ctrl to decoder"),
     ("Cw_sae", "SAE", "8f", "sense enable across 4 sense amps"),
+    # The bit lines' loads were in col_tile and replica_col until they were drawn: LVS takes no
+    # ideal element in a drawn block's schematic, so they wait here for the extracted tiles.
+    ("Cw_bl[15:0]", "BL[15:0]", "6f", "bit line, metal 2 over 16 cells, about 52 um (the drawn figure: docs/notes-layout.md)"),
+    ("Cw_blb[15:0]", "BLB[15:0]", "6f", "bit line bar, metal 2 over 16 cells, about 52 um"),
+    ("Cw_rbl", "RBL", "6f", "replica bit line, as a column's"),
 ]
 
 

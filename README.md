@@ -83,10 +83,14 @@ measurements, then `signoff run` on every configuration in `signoff/`, after pri
 
 ## Layout of the repository
 
-- `cells/`: xschem schematics and symbols, one block a file. The array's and ctrl's schematics
-  are written by `scripts/draw_array.py` and `scripts/draw_ctrl.py` (through
-  `scripts/schlib.py`) and say so; the top `cells/suksleep.sch` by `scripts/place_top.py`.
-  `make netlist` writes `build/netlist/NAME.spice`.
+- `cells/`: xschem schematics and symbols, one block a file. The array's cells are kept by
+  hand (LVS compares the drawing with them); ctrl's are written by `scripts/draw_ctrl.py`
+  (through `scripts/schlib.py`) and say so, the top `cells/suksleep.sch` by
+  `scripts/place_top.py`. `make netlist` writes `build/netlist/NAME.spice`.
+- `layout/`: Magic Tcl, one script a cell: the bit cell, precharge, header, clamp, replica cell,
+  the column tile, the replica column and the array. `make layout` draws them into
+  `build/layout/` (`mk/layout.mk`); `signoff run signoff/tiles.toml` checks col_tile and
+  replica_col (DRC, LVS, extraction, one bench each on the extracted netlist).
 - `rtl/wake_seq.sv`, `tb/`, `flow/`: the sequencer, its self-checking bench (Icarus and
   Verilator, against a model) and its OpenROAD flow script; `scripts/synth_wake_seq.sh`
   builds its transistor netlist from the kit's cells (`make seq-netlist`, `mk/seq.mk`).
