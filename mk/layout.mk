@@ -23,3 +23,21 @@ build/lvs/col_tile.spice: build/netlist/col_tile.spice build/netlist/bitcell.spi
 build/lvs/replica_col.spice: build/netlist/replica_col.spice build/netlist/replica_cell.spice build/netlist/precharge.spice build/netlist/header.spice build/netlist/clamp.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
+
+# The drawn array's extracted wiring capacitance on its long lines (Magic, every coupling kept),
+# for docs/notes-layout.md: build/array/caps.txt.
+ARRAY_NETS := WL[0] WL[15] RWL BL[0] BLB[0] BL[15] BLB[15] RBL PCH_B EN_B[0] EN_B[1] VVDD[0] VVDD_R
+.PHONY: array-caps
+array-caps: build/array/caps.txt
+build/array/caps.txt: build/layout/array.mag scripts/extract_array.tcl suksleep/netcap.py
+	mkdir -p build/array
+	cd build/array && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/extract_array.tcl </dev/null > extract.log 2>&1
+	python3 -m suksleep.netcap build/array/array.spice $(foreach n,$(ARRAY_NETS),'$(n)') > $@
+	cat $@
+
+# The docs' layout pictures (committed): Magic writes build/layout/array.gds, KLayout draws it.
+layout-png: build/layout/array.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/array.gds docs/img
+build/layout/array.gds: build/layout/array.mag scripts/write_gds.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/write_gds.tcl </dev/null > gds.log 2>&1
+	@test -f $@ || { echo "Magic wrote no $@ (build/layout/gds.log)"; exit 1; }
