@@ -10,8 +10,9 @@ wake), to cut inrush and supply bounce through the package.
 
 Every block is a transistor-level xschem schematic on the kit's nfet_01v8 and pfet_01v8 with
 junction areas and estimated wire loads; the sequencer is synthesised to the kit's standard
-cells and simulated from their SPICE. Nothing is drawn yet: every figure below comes from the
-schematic.
+cells and simulated from their SPICE. The column tile and the replica column are drawn (Magic
+Tcl in `layout/`, signed off alone by `signoff/tiles.toml`), but the macro's runs still use the
+schematic: every figure below comes from the schematic.
 
 ## Block diagram
 
