@@ -34,8 +34,11 @@ the same netlists as before for every cell except one change that the layout for
   loads left col_tile and replica_col. The bit lines' (Cw_bl[15:0], Cw_blb[15:0], Cw_rbl, 6 fF
   each) moved to the top (`scripts/place_top.py`, `cells/suksleep.sch`), so the schematic
   macro keeps them; Cw_vvdd (8 fF a column) and Cw_rblb (6 fF) sit on nets inside the tiles and
-  were dropped: the schematic macro's VVDD and RBLB now carry only their devices. The
-  access bench at tt (schematic, below) was run after the change.
+  were dropped: the schematic macro's VVDD and RBLB now carry only their devices. Effect, access
+  bench at tt, 27 C, schematic (`signoff sim signoff/suksleep.toml access --corner tt`):
+  t_access_ns 1.7066 on this branch against 1.7063 on c68b43a (a clean clone, same command with
+  `--at temp=27`), far BL difference at SAE 892.1 against 865.8 mV, 0 words wrong in both. The
+  branch's run at tt, -40 C ends without a figure, as on main (cold_sleep_op, listed).
 
 ## Checks
 
