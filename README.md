@@ -10,8 +10,9 @@ wake), to cut inrush and supply bounce through the package.
 
 Every block is a transistor-level xschem schematic on the kit's nfet_01v8 and pfet_01v8 with
 junction areas and estimated wire loads; the sequencer is synthesised to the kit's standard
-cells and simulated from their SPICE. Nothing is drawn yet: every figure below comes from the
-schematic.
+cells and simulated from their SPICE. The column tile and the replica column are drawn (Magic
+Tcl in `layout/`, signed off alone by `signoff/tiles.toml`), but the macro's runs still use the
+schematic: every figure below comes from the schematic.
 
 ## Block diagram
 
@@ -83,10 +84,14 @@ measurements, then `signoff run` on every configuration in `signoff/`, after pri
 
 ## Layout of the repository
 
-- `cells/`: xschem schematics and symbols, one block a file. The array's and ctrl's schematics
-  are written by `scripts/draw_array.py` and `scripts/draw_ctrl.py` (through
-  `scripts/schlib.py`) and say so; the top `cells/suksleep.sch` by `scripts/place_top.py`.
-  `make netlist` writes `build/netlist/NAME.spice`.
+- `cells/`: xschem schematics and symbols, one block a file. The array's cells are kept by
+  hand (LVS compares the drawing with them); ctrl's are written by `scripts/draw_ctrl.py`
+  (through `scripts/schlib.py`) and say so, the top `cells/suksleep.sch` by
+  `scripts/place_top.py`. `make netlist` writes `build/netlist/NAME.spice`.
+- `layout/`: Magic Tcl, one script a cell: the bit cell, precharge, header, clamp, replica cell,
+  the column tile, the replica column and the array. `make layout` draws them into
+  `build/layout/` (`mk/layout.mk`); `signoff run signoff/tiles.toml` checks col_tile and
+  replica_col (DRC, LVS, extraction, one bench each on the extracted netlist).
 - `rtl/wake_seq.sv`, `tb/`, `flow/`: the sequencer, its self-checking bench (Icarus and
   Verilator, against a model) and its OpenROAD flow script; `scripts/synth_wake_seq.sh`
   builds its transistor netlist from the kit's cells (`make seq-netlist`, `mk/seq.mk`).
