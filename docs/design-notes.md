@@ -229,3 +229,50 @@ costs. Figures name the run that made them; all are from schematics (no block is
   operating point: VDDP 9.6 mV, VVDD 1.5126 V, accepted). After: 20.7 % at fs (fast 2.93 mA,
   soft 0.61 mA; fast-wake read-ready 3.8 ns; wake bench, sim, fs); standby at ff, 125 C
   0.132 uA (standby bench, sim).
+
+### Measures, progress and CI time (DR-17, DR-20, DR-21)
+
+- **Measures read a raw grid as a 50 ps one (DR-21).** Cause: the macro benches' scripts took
+  index x 50 ps as time after `linearize`, and a `linearize` that made nothing (after a second
+  transient) left the raw time points current. Fix: benches/lib/at.ngs (a value at a time,
+  interpolated between the two time points that bracket it), cross.ngs (a crossing, interpolated
+  on the real time vector) and mean.ngs (trapezoid mean and peak over a window) read the
+  transient's own time points, and quit on a time outside the run or a vector of another length
+  (tests/test_ngs.py runs each on a known waveform and on both bad inputs). readback.ngs samples
+  Q through at.ngs; the access and power benches no longer linearize. The wake and hold benches
+  still index a linearized plot, and benches/lib/grid.ngs now ends the run unless that plot is
+  the grid assumed (length, first and last step, start). Every bench's log is read after its
+  run (`post = python3 -m suksleep.measure log`): a `meas` that failed, a `linearize` that made
+  nothing, an echoed variable that was never set, or an operating point that fell back to a
+  transient one fails the run (tests in tests/test_measure.py use the lines ngspice 45 printed
+  here). After: access at tt, 27 C, 1.7063 ns, the same as before the change (signoff sim,
+  c68b43a), every block bench's log passes at tt (signoff sim, each bench).
+- **The main job showed nothing for 18 minutes (DR-20).** Fix: the function bench resumes its
+  transient in stretches of eight cycles (`stop when time > t`, then `resume`), and after each
+  prints a progress line and each word written and read back in it; scripts/main.sh follows the
+  run's log while signoff runs. A halt is a check after an accepted time point: 24 cycles of
+  pattern 4 at tt read all 23 words right with the halts (private run of the generated deck).
+- **Where a function cycle's time goes (DR-17).** Private runs of the generated function deck
+  (pattern 1, its first 25 cycles: fast wake and 24 writes; tt; signoff's `.spiceinit`; `rusage`
+  after the transient), with other runs on the machine:
+  | setting | accepted points | rejected | iterations | transient |
+  |---|---|---|---|---|
+  | as in CI: TMAX 0.5 ns, reltol 1e-3 | 3,970 | 1,471 | 19,695 | 198 s (7.9 s a cycle) |
+  | TMAX 2 ns, reltol 2e-3 | 2,788 | 877 | 14,113 | 138 s (5.5 s a cycle) |
+  | as in CI, package L 2 pH (diagnostic only) | 2,487 | 339 | 12,834 | 122 s |
+  About 3.6 Newton iterations a time point, 70% of the time in device evaluation (about 7 ms an
+  iteration for the macro's devices). The package's 0.8 GHz ring costs about 40% of the points
+  and three quarters of the rejected ones: its inductor's truncation error is judged relative to
+  its current, so the ring is followed until it has decayed by about 1e-3, most of a 20 ns
+  cycle. Looser tolerance and a longer TMAX take most of that back. The access, wake, power and
+  standby benches step at TSTEP (50 ps) throughout: reltol 2e-3 alone moved their figures by
+  0.2% or less and their points by 1% (power tt: 103.25 against 103.37 uA, droop 50.17 against
+  50.19 mV; wake tt: fast 3.5715 against 3.5709 mA, ratio 24.52 against 24.48 %, read-ready
+  3.55 ns both; private runs), so it buys nothing there; a TMAX of 0.5 ns with reltol 2e-3 cut
+  the wake bench's points fourfold but moved its fast peak from 3.57 to 3.09 mA (-13%), and
+  TMAX 1 ns moved the access time by 1.9% (design review's runs). Those benches keep their
+  settings: their figures are edges and peaks that the step resolves.
+  With the first-cut sense amplifier, reltol 2e-3 with TMAX 2 ns read word 5 wrong in 24 cycles
+  of pattern 4 at tt, where the same deck at the CI's settings read all 23 words right (private
+  runs): the race of DR-14, kept here as the reason the tolerance waited for the new sense
+  amplifier.
