@@ -27,6 +27,7 @@
 .save v(xdut.do[3]) v(xdut.do[2]) v(xdut.do[1]) v(xdut.do[0]) v(xdut.rbl) v(xdut.wlen)
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
+.save v(xdut.pch_b) v(xdut.sbl[3]) v(xdut.sblb[3]) v(xdut.xsa[3].sa) v(xdut.xsa[3].sab) v(xdut.xsa[3].t) v(xdut.xsa[3].lb)
 
 .control
 set noaskquit
