@@ -17,12 +17,12 @@
 * after SAE).
 * PCH_B: read A's precharge is released at 1.0 ns and back at 2.6 ns. In read B the release
 * (PCH_B's rise) sits tpr after SAE's rise (50% to 50%) and the return (PCH_B's fall) tret
-* after it. As in the macro (PCH_B = WLEN OR RWL): release with the word line, about 0.7 ns
-* before SAE; return once the far word line is low, after SAE (tret = 0.6 ns here).
+* after it. As in the macro (access bench, tt: PCH_B rises 0.28 ns before SAE's rise and falls
+* 0.6 ns after it): nominal tpr = -0.3 ns, tret = 0.6 ns.
 * Least input: for each sign, a check of the 128 mV end, then 8 bisection steps on |dv|
 * between 0 and 128 mV (0.5 mV, the figure's floor). Cases:
-*   nom    tpr = -0.7 ns, reltol 1e-3 (the decks' tolerance)
-*   rt2    tpr = -0.7 ns, reltol 2e-3
+*   nom    tpr = -0.3 ns, reltol 1e-3 (the decks' tolerance)
+*   rt2    tpr = -0.3 ns, reltol 2e-3
 *   pm200  tpr = -0.2 ns            p0  tpr = 0            pp200  tpr = +0.2 ns
 * With the release after SAE the precharge and equaliser still pull the sense lines together
 * at SAE, and the amp must decide on what is there at SAE, whatever comes later: pp200's figure
@@ -38,7 +38,7 @@
 .param dv = 0.1
 .param dva = -0.3
 .param tsb = 5
-.param tpr = -0.7
+.param tpr = -0.3
 .param tret = 0.6
 .param dtp = 0
 .csparam vddc={vdd}
@@ -99,7 +99,7 @@ set vh = "$&vh"
 * ---- SAE's delay from TRIP, and SAE to DO in the nominal case (read A of 0, read B of 1, and back)
 alterparam dv = 0.3
 alterparam dva = -0.3
-alterparam tpr = -0.7
+alterparam tpr = -0.3
 reset
 tran 5p 7.2n 0 20p
 meas tran tsae find time when v(sae)=$vh rise=2
@@ -130,7 +130,7 @@ set nok = 0
 * ---- least input: case c (1 nom, 2 rt2, 3 pm200, 4 p0, 5 pp200), sign s (1: dv > 0, 2: dv < 0);
 * a check of the 128 mV end, then 8 bisection steps on |dv| (0.5 mV)
 foreach c 1 2 3 4 5
-  set tp = -0.7
+  set tp = -0.3
   set rt = 1e-3
   if $c = 2
     set rt = 2e-3
@@ -210,7 +210,7 @@ repeat 7
   set mid = "$&mid"
   alterparam dv = $mid
   alterparam dva = -0.3
-  alterparam tpr = -0.7
+  alterparam tpr = -0.3
   reset
   tran 5p 7.2n 0 20p
   meas tran dm find v(do) at=$ta
