@@ -172,26 +172,20 @@ while run <= runs
   let tstop = (ncyc + 1) * tper + 1e-9
   if run = 1
     * the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
-    * in and resumes once the point is accepted, so the point is solved once. Above 100 C gmin
-    * stepping first, source stepping second; otherwise source stepping alone (gmin
-    * stepping settled a refused mid-level solution at 27 C and -40 C in every run, in minutes)
-    let tc = $temp
+    * in and resumes once the point is accepted, so the point is solved once. Gmin stepping first,
+    * source stepping second, at every temperature: since the gated periphery has a DC level in
+    * sleep (cells/sleep_hold.sch, periphery n-wells on VDDP; DR-16) gmin stepping finds the point
+    * at 27 C and -40 C too, where it used to settle a refused mid-level solution
     stop when time > 2e-11
-    if tc > 100
-      option gminsteps=1
-    else
-      option gminsteps=0
-    end
+    option gminsteps=1
     let optry = 1
     tran 50p $&tstop 0 0.5n
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
-      if tc > 100
-        option gminsteps=0
-        let optry = 2
-        tran 50p $&tstop 0 0.5n
-        source $ROOT/benches/lib/sleep_op.ngs
-      end
+      option gminsteps=0
+      let optry = 2
+      tran 50p $&tstop 0 0.5n
+      source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
       echo "function: no sleep operating point was found"

@@ -22,7 +22,9 @@ T {Write: WS[c] = CS[c] AND WEN turns on the NMOS pair BL[c] -> WD, BLB[c] -> WD
 T {Sleep: the select gates run on VDD (always-on) with CS at the bottom of each NMOS stack. CS[3:0] is clamped low in sleep,} -900 -325 0 0 0.2 0.2 {}
 T {so RSB = VDD (read PMOS off) and WS = 0 (write NMOS off) whatever RDEN, WEN and D float to, and a floating RDEN or WEN} -900 -300 0 0 0.2 0.2 {}
 T {draws no crowbar current: the bit lines at the clamped VVDD cannot reach SBL, VDDP or the write driver.} -900 -275 0 0 0.2 0.2 {}
-T {Write driver and SBL precharge run on VDDP (gated). Every PMOS n-well is on VDD.} -900 -250 0 0 0.2 0.2 {}
+T {Write driver and SBL precharge run on VDDP (gated). The mux and select PMOS n-wells are on VDD (the mux's BL side sits at VVDD in sleep);} -900 -250 0 0 0.2 0.2 {}
+T {the write driver's (MPDI, MPWD, MPWDB) on VDDP: on VDD their drain junctions fed DI_B, WD and WDB in sleep while only off NMOS drained them (DR-16).} -900 -225 0 0 0.2 0.2 {}
+T {SBL and SBLB are held at 0 in sleep by cells/sleep_hold.sch.} -900 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPRA0 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -534,8 +536,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3150 0 0 {name=l225 lab=DI_B}
 C {lab_pin.sym} 20 3090 0 0 {name=l226 lab=VDDP}
 C {lab_pin.sym} -20 3120 0 0 {name=l227 lab=D}
-C {lab_pin.sym} 20 3120 0 0 {name=l228 lab=VDD}
-T {MPDI: 0.84/0.15, data inverter: drives only the WD inverter (4.5 um of gate)} -20 3170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3120 0 0 {name=l228 lab=VDDP}
+T {MPDI: 0.84/0.15, data inverter: drives only the WD inverter (4.5 um of gate); n-well on VDDP} -20 3170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 3120 0 0 {name=MNDI L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -552,8 +554,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 3150 0 0 {name=l233 lab=WD}
 C {lab_pin.sym} 860 3090 0 0 {name=l234 lab=VDDP}
 C {lab_pin.sym} 820 3120 0 0 {name=l235 lab=DI_B}
-C {lab_pin.sym} 860 3120 0 0 {name=l236 lab=VDD}
-T {MPWD: 1.5/0.15, write driver high side: only holds WD high (the precharged BL is already high)} 820 3170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 3120 0 0 {name=l236 lab=VDDP}
+T {MPWD: 1.5/0.15, write driver high side: only holds WD high (the precharged BL is already high); n-well on VDDP} 820 3170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 3120 0 0 {name=MNWD L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -570,8 +572,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3150 0 0 {name=l241 lab=WDB}
 C {lab_pin.sym} 1700 3090 0 0 {name=l242 lab=VDDP}
 C {lab_pin.sym} 1660 3120 0 0 {name=l243 lab=D}
-C {lab_pin.sym} 1700 3120 0 0 {name=l244 lab=VDD}
-T {MPWDB: 1.5/0.15, write driver high side for WDB, matched to MPWD} 1660 3170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 3120 0 0 {name=l244 lab=VDDP}
+T {MPWDB: 1.5/0.15, write driver high side for WDB, matched to MPWD; n-well on VDDP} 1660 3170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 3120 0 0 {name=MNWDB L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

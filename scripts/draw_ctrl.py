@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write ctrl's schematics (cells/dffr.sch, cells/ctrl.sch and their symbols).
 
-ctrl, on the gated periphery supply VDDP (n-wells on VDD):
+ctrl, on the gated periphery supply VDDP (n-wells on VDDP too, DR-16):
   (net names differ from port names in more than case: ngspice folds case)
   registers   A[5:0], D[3:0], WE and GO = CE AND READY, on CLK's rising edge (DR-1), reset
               (all 0) while QEN = 0 (DR-4), so CS, WLEN, RDEN, WEN, SAE and PCH_B rest low in sleep
@@ -24,7 +24,12 @@ WN, WP = 0.42, 0.84  # minimum inverter: PMOS 2x for equal edges
 
 
 class Gates:
-    """Static CMOS gates as transistors on VDDP (wells on VDD)."""
+    """Static CMOS gates as transistors on VDDP, n-wells on VDDP.
+
+    The wells were on VDD (always on): in sleep, with VDDP at 0 V, each PMOS drain's junction
+    to that well fed its node while only an off NMOS drained it, so every node sat at a ratio
+    of leakages (0.26 to 0.52 V at ss, -40 C) and no sleep operating point was found (DR-16).
+    On VDDP every node of ctrl sits at 0 V in sleep."""
 
     def __init__(self, s):
         self.s = s
@@ -37,14 +42,14 @@ class Gates:
     def inv(self, a, y, wn=WN, wp=WP, l=0.15, why="minimum inverter"):
         i = self._id()
         nf = 2 if wp > 5 else 1  # fingers of at most 5 um (the kit's model bins)
-        self.s.pmos(f"MP{i}", y, a, P, wp, l, why, nf=nf)
+        self.s.pmos(f"MP{i}", y, a, P, wp, l, why, b=P, nf=nf)
         self.s.nmos(f"MN{i}", y, a, N, wn, l, why, nf=nf)
 
     def nand(self, ins, y, why="NAND"):
         i = self._id()
         k = len(ins)
         for j, a in enumerate(ins):
-            self.s.pmos(f"MP{i}_{j}", y, a, P, WP, 0.15, f"{why}: parallel pull-up")
+            self.s.pmos(f"MP{i}_{j}", y, a, P, WP, 0.15, f"{why}: parallel pull-up", b=P)
         mid = [y] + [f"n{i}_{j}" for j in range(k - 1)] + [N]
         for j, a in enumerate(ins):
             self.s.nmos(f"MN{i}_{j}", mid[j], a, mid[j + 1], WN * k, 0.15, f"{why}: {k} in series, {k}x wide")
@@ -54,14 +59,14 @@ class Gates:
         k = len(ins)
         mid = [P] + [f"p{i}_{j}" for j in range(k - 1)] + [y]
         for j, a in enumerate(ins):
-            self.s.pmos(f"MP{i}_{j}", mid[j + 1], a, mid[j], WP * k, 0.15, f"{why}: {k} in series, {k}x wide")
+            self.s.pmos(f"MP{i}_{j}", mid[j + 1], a, mid[j], WP * k, 0.15, f"{why}: {k} in series, {k}x wide", b=P)
         for j, a in enumerate(ins):
             self.s.nmos(f"MN{i}_{j}", y, a, N, WN, 0.15, f"{why}: parallel pull-down")
 
     def tg(self, a, y, on, on_b, why):
         i = self._id()
         self.s.nmos(f"MT{i}n", y, on, a, WN, 0.15, why)
-        self.s.pmos(f"MT{i}p", y, on_b, a, WN, 0.15, why)
+        self.s.pmos(f"MT{i}p", y, on_b, a, WN, 0.15, why, b=P)
 
 
 def dffr():

@@ -49,6 +49,10 @@ INSTANCES = [
                                 "VSS": "VSS"}),
     ("xsa[3:0]", "sense_amp", {"SBL": "SBL[3:0]", "SBLB": "SBLB[3:0]", "SAE": "SAE", "RST_B": "RST_B",
                                "DO": "DO[3:0]", "VDDP": "VDDP", "VSS": "VSS"}),
+    # Always-on pull-downs of VDDP and the sense lines, on ENP_B (high while the periphery
+    # header is open): the gated periphery's DC level in sleep (DR-16).
+    ("xhold", "sleep_hold", {"SLP": "ENP_B", "VDDP": "VDDP", "SBL[3:0]": "SBL[3:0]",
+                             "SBLB[3:0]": "SBLB[3:0]", "VSS": "VSS"}),
 ]
 
 # Estimated wire loads (fF), to be removed as the blocks are drawn: (name, net, value, reason).

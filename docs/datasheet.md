@@ -14,7 +14,7 @@ estimated wire loads, from the run named. "CI run" is `bash .ci/run` on a clean 
 
 | pin | dir | function |
 |---|---|---|
-| VDD, VSS | supply | one supply; every n-well on VDD |
+| VDD, VSS | supply | one supply; n-wells of the array and the always-on cells on VDD, of the gated periphery on VDDP |
 | CLK | in | the rising edge samples CE, WE, A, D and SLEEP into registers |
 | CE, WE | in | access enable (taken only while READY = 1); WE 1 write, 0 read |
 | A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column |
