@@ -16,11 +16,13 @@ schematic.
 ## Block diagram
 
 ```
- always-on (VDD): wake_seq, hdr_drv, iso (Q = DO AND QEN, WL/CS/PCH_B clamps), clamps
+ always-on (VDD): wake_seq, hdr_drv, iso (Q = DO AND QEN, WL/CS/PCH_B clamps), clamps,
+                  sleep_hold (VDDP, SBL[3:0], SBLB[3:0] held at 0 while ENP_B is high)
  SLEEP,FAST,RST_N,CLK -> wake_seq -- EN[3:0],ENP --> hdr_drv -- EN_B[3:0] --> 17 column headers
                            |-- READY --> ctrl                |-- ENP_B, EN_B[1] --> per_hdr --> VDDP
                            '-- QEN ----> iso, ctrl (reset, sense-amp DO reset)
- gated periphery (VDDP): ctrl, row_decoder, colmux_wd x4 (select gates on VDD), sense_amp x4
+ gated periphery (VDDP, n-wells on VDDP): ctrl, row_decoder, colmux_wd x4 (mux and select gates
+                  on VDD), sense_amp x4
  A,D,WE,CE,CLK -> ctrl (registers) -- RA[3:0],WLEN --> row_decoder -- WL[15:0] --> array
                   ctrl -- WLEN --> dummy decoder row -- RWL (far end) --> replica_col -- RBL --> ctrl
                   ctrl -- PCH_B, CS[3:0], RDEN, WEN, SAE, DI[3:0], RST_B
