@@ -15,9 +15,8 @@
 .csparam vddc={vdd}
 
 .include $ROOT/benches/package.spice
+* col_tile and replica_col come extracted from their layout, in signoff's cells.spice
 .include $ROOT/build/netlist/wake_seq.spice
-.include $ROOT/build/netlist/col_tile.spice
-.include $ROOT/build/netlist/replica_col.spice
 .include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
@@ -26,7 +25,7 @@
 .option gmin=1e-15 klu bypass=1
 .save v(xdut.do[3]) v(xdut.do[2]) v(xdut.do[1]) v(xdut.do[0]) v(xdut.rbl) v(xdut.wlen)
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
-.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 
 .control
 set noaskquit

@@ -36,7 +36,7 @@
 * 1.25 V: a DC sweep in 20 mV steps met every point at -40 C with gmin stepping (about 100 s a
 * sample at ff, -40 C; the ramp takes about 6 s).
 .include $ROOT/benches/package.spice
-.include $ROOT/build/netlist/col_tile.spice
+* col_tile and replica_col come extracted from their layout, in signoff's cells.spice
 .include $ROOT/build/netlist/colmux_wd.spice
 .include $ROOT/build/netlist/per_hdr.spice
 .option gmin=1e-15 itl1=2000 itl2=200 klu
@@ -89,22 +89,22 @@ rpinp pinp_s vddp 1e25
 * the tile's cells: each low storage node held at 0 V while the tile's operating point is solved
 * (.ic without uic, released at the 20 ps transient's start), even rows holding 1; the nodeset
 * alone did not survive gmin stepping at -40 C and left cells metastable (docs/design-notes.md)
-.ic v(xt.xc[0].qb)=0
-.ic v(xt.xc[1].q)=0
-.ic v(xt.xc[2].qb)=0
-.ic v(xt.xc[3].q)=0
-.ic v(xt.xc[4].qb)=0
-.ic v(xt.xc[5].q)=0
-.ic v(xt.xc[6].qb)=0
-.ic v(xt.xc[7].q)=0
-.ic v(xt.xc[8].qb)=0
-.ic v(xt.xc[9].q)=0
-.ic v(xt.xc[10].qb)=0
-.ic v(xt.xc[11].q)=0
-.ic v(xt.xc[12].qb)=0
-.ic v(xt.xc[13].q)=0
-.ic v(xt.xc[14].qb)=0
-.ic v(xt.xc[15].q)=0
+.ic v(xt.xc[0]_qb)=0
+.ic v(xt.xc[1]_q)=0
+.ic v(xt.xc[2]_qb)=0
+.ic v(xt.xc[3]_q)=0
+.ic v(xt.xc[4]_qb)=0
+.ic v(xt.xc[5]_q)=0
+.ic v(xt.xc[6]_qb)=0
+.ic v(xt.xc[7]_q)=0
+.ic v(xt.xc[8]_qb)=0
+.ic v(xt.xc[9]_q)=0
+.ic v(xt.xc[10]_qb)=0
+.ic v(xt.xc[11]_q)=0
+.ic v(xt.xc[12]_qb)=0
+.ic v(xt.xc[13]_q)=0
+.ic v(xt.xc[14]_qb)=0
+.ic v(xt.xc[15]_q)=0
 
 .control
 set wr_singlescale
@@ -118,22 +118,22 @@ option gminsteps=1 srcsteps=40
 tran 10p 20p
 let vc = v(xt.vvdd)[0]
 let qqbv = vector(16)
-let qqbv[0] = abs(v("xt.xc[0].q")[0] - v("xt.xc[0].qb")[0])
-let qqbv[1] = abs(v("xt.xc[1].q")[0] - v("xt.xc[1].qb")[0])
-let qqbv[2] = abs(v("xt.xc[2].q")[0] - v("xt.xc[2].qb")[0])
-let qqbv[3] = abs(v("xt.xc[3].q")[0] - v("xt.xc[3].qb")[0])
-let qqbv[4] = abs(v("xt.xc[4].q")[0] - v("xt.xc[4].qb")[0])
-let qqbv[5] = abs(v("xt.xc[5].q")[0] - v("xt.xc[5].qb")[0])
-let qqbv[6] = abs(v("xt.xc[6].q")[0] - v("xt.xc[6].qb")[0])
-let qqbv[7] = abs(v("xt.xc[7].q")[0] - v("xt.xc[7].qb")[0])
-let qqbv[8] = abs(v("xt.xc[8].q")[0] - v("xt.xc[8].qb")[0])
-let qqbv[9] = abs(v("xt.xc[9].q")[0] - v("xt.xc[9].qb")[0])
-let qqbv[10] = abs(v("xt.xc[10].q")[0] - v("xt.xc[10].qb")[0])
-let qqbv[11] = abs(v("xt.xc[11].q")[0] - v("xt.xc[11].qb")[0])
-let qqbv[12] = abs(v("xt.xc[12].q")[0] - v("xt.xc[12].qb")[0])
-let qqbv[13] = abs(v("xt.xc[13].q")[0] - v("xt.xc[13].qb")[0])
-let qqbv[14] = abs(v("xt.xc[14].q")[0] - v("xt.xc[14].qb")[0])
-let qqbv[15] = abs(v("xt.xc[15].q")[0] - v("xt.xc[15].qb")[0])
+let qqbv[0] = abs(v("xt.xc[0]_q")[0] - v("xt.xc[0]_qb")[0])
+let qqbv[1] = abs(v("xt.xc[1]_q")[0] - v("xt.xc[1]_qb")[0])
+let qqbv[2] = abs(v("xt.xc[2]_q")[0] - v("xt.xc[2]_qb")[0])
+let qqbv[3] = abs(v("xt.xc[3]_q")[0] - v("xt.xc[3]_qb")[0])
+let qqbv[4] = abs(v("xt.xc[4]_q")[0] - v("xt.xc[4]_qb")[0])
+let qqbv[5] = abs(v("xt.xc[5]_q")[0] - v("xt.xc[5]_qb")[0])
+let qqbv[6] = abs(v("xt.xc[6]_q")[0] - v("xt.xc[6]_qb")[0])
+let qqbv[7] = abs(v("xt.xc[7]_q")[0] - v("xt.xc[7]_qb")[0])
+let qqbv[8] = abs(v("xt.xc[8]_q")[0] - v("xt.xc[8]_qb")[0])
+let qqbv[9] = abs(v("xt.xc[9]_q")[0] - v("xt.xc[9]_qb")[0])
+let qqbv[10] = abs(v("xt.xc[10]_q")[0] - v("xt.xc[10]_qb")[0])
+let qqbv[11] = abs(v("xt.xc[11]_q")[0] - v("xt.xc[11]_qb")[0])
+let qqbv[12] = abs(v("xt.xc[12]_q")[0] - v("xt.xc[12]_qb")[0])
+let qqbv[13] = abs(v("xt.xc[13]_q")[0] - v("xt.xc[13]_qb")[0])
+let qqbv[14] = abs(v("xt.xc[14]_q")[0] - v("xt.xc[14]_qb")[0])
+let qqbv[15] = abs(v("xt.xc[15]_q")[0] - v("xt.xc[15]_qb")[0])
 let qqb = vecmin(qqbv)
 set vcs = "$&vc"
 set qqbs = "$&qqb"

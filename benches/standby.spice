@@ -8,9 +8,8 @@
 .csparam vddc={vdd}
 
 .include $ROOT/benches/package.spice
+* col_tile and replica_col come extracted from their layout, in signoff's cells.spice
 .include $ROOT/build/netlist/wake_seq.spice
-.include $ROOT/build/netlist/col_tile.spice
-.include $ROOT/build/netlist/replica_col.spice
 .include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
@@ -18,7 +17,7 @@
 
 .option gmin=1e-15 klu bypass=1
 .save i(vsup) v(vdd) v(xdut.xcol[15].vvdd) v(xdut.vddp)
-.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 
 .control
 set noaskquit

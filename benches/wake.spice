@@ -11,9 +11,8 @@
 .csparam vddc={vdd}
 
 .include $ROOT/benches/package.spice
+* col_tile and replica_col come extracted from their layout, in signoff's cells.spice
 .include $ROOT/build/netlist/wake_seq.spice
-.include $ROOT/build/netlist/col_tile.spice
-.include $ROOT/build/netlist/replica_col.spice
 .include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
@@ -21,7 +20,7 @@
 
 .option gmin=1e-15 klu bypass=1
 .save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
-.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1].q) v(xdut.xcol[0].xc[0].q)
+.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
 + v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
 + v(xdut.xcol[8].vvdd) v(xdut.xcol[9].vvdd) v(xdut.xcol[10].vvdd) v(xdut.xcol[11].vvdd)

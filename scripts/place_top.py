@@ -53,10 +53,10 @@ INSTANCES = [
 
 # Estimated wire loads (fF), to be removed as the blocks are drawn: (name, net, value, reason).
 WIRES = [
-    ("Cw_wl[15:0]", "WL[15:0]", "15f", "word line across 17 columns, about 50 um of poly and metal 1"),
-    ("Cw_rwl", "RWL", "15f", "dummy word line, routed as long as a word line"),
-    ("Cw_pchb", "PCH_B", "15f", "precharge line across 17 columns and 4 muxes, about 70 um"),
-    ("Cw_enb[3:0]", "EN_B[3:0]", "20f", "header finger line across 17 columns"),
+    # The drawn tiles (col_tile, replica_col; signoff/tiles.toml) carry their own extracted word
+    # line, bit line, header gate and precharge segments; what lies outside them stays here.
+    ("Cw_rwl", "RWL", "12f", "dummy word line's return along the array's bottom edge (layout/array.tcl, in no tile)"),
+    ("Cw_pchb", "PCH_B", "5f", "precharge line from the array's edge to the 4 muxes (not drawn)"),
     ("Cw_enpb", "ENP_B", "5f", "periphery header gate line"),
     ("Cw_cs[3:0]", "CS[3:0]", "10f", "column select across 4 muxes, about 50 um"),
     ("Cw_do[3:0]", "DO[3:0]", "3f", "sense amp to isolation gate"),
@@ -64,11 +64,6 @@ WIRES = [
     ("Cw_qenb", "QEN_B", "10f", "clamp gate line along the decoder and muxes"),
     ("Cw_wlen", "WLEN", "5f", "ctrl to decoder"),
     ("Cw_sae", "SAE", "8f", "sense enable across 4 sense amps"),
-    # The bit lines' loads were in col_tile and replica_col until they were drawn: LVS takes no
-    # ideal element in a drawn block's schematic, so they wait here for the extracted tiles.
-    ("Cw_bl[15:0]", "BL[15:0]", "6f", "bit line, metal 2 over 16 cells, about 52 um (the drawn figure: docs/notes-layout.md)"),
-    ("Cw_blb[15:0]", "BLB[15:0]", "6f", "bit line bar, metal 2 over 16 cells, about 52 um"),
-    ("Cw_rbl", "RBL", "6f", "replica bit line, as a column's"),
 ]
 
 
