@@ -22,7 +22,10 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-.option gmin=1e-15 klu bypass=1
+* gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
+* default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
+* and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
+.option gmin=1e-15 klu bypass=1 gminfactor=2
 .save v(xdut.do[3]) v(xdut.do[2]) v(xdut.do[1]) v(xdut.do[0]) v(xdut.rbl) v(xdut.wlen)
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)

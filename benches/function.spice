@@ -26,9 +26,14 @@
 
 .include $ROOT/benches/lib/macro.spice
 
-* KLU with device bypass, default tolerances: looser ones halve the run but let a sense amplifier
-* resolve the wrong way (docs/design-notes.md: bench costs)
-.option gmin=1e-15 klu bypass=1
+* KLU with device bypass; reltol 2e-3 and a 2 ns step cap (DR-17): a clock cycle took 7.9 s at
+* reltol 1e-3 and a 0.5 ns cap, 5.5 s here (docs/design-notes.md: where a cycle's time goes). The
+* old sense amplifier read a word wrong at these settings; the one that decides at SAE did not
+* (tt and fs, pattern 1, both settings: docs/design-notes.md)
+* gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
+* default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
+* and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
+.option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=2e-3
 .save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 
@@ -178,12 +183,12 @@ while run <= runs
     stop when time > 2e-11
     option gminsteps=1
     let optry = 1
-    tran 50p $&tstop 0 0.5n
+    tran 50p $&tstop 0 2n
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
       option gminsteps=0
       let optry = 2
-      tran 50p $&tstop 0 0.5n
+      tran 50p $&tstop 0 2n
       source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
@@ -194,7 +199,7 @@ while run <= runs
     * again from the DC sleep operating point, by the method accepted above, judged the same way
     stop when time > 2e-11
     let optry = 3
-    tran 50p $&tstop 0 0.5n
+    tran 50p $&tstop 0 2n
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
       echo "function: no sleep operating point was found for the second transient"

@@ -85,7 +85,10 @@ xrcr rvdda rvvr clamp
 Evp rvp 0 xdut.vddp 0 1
 xrp rvddp rvp renp ren1 per_hdr
 
-.option gmin=1e-15 klu bypass=1
+* gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
+* default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
+* and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
+.option gmin=1e-15 klu bypass=1 gminfactor=2
 .save i(vsup) i(evdda) i(evddp) v(vdd) v(xdut.xcol[15].vvdd) v(xdut.vddp)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 

@@ -45,6 +45,11 @@ def test_known_answers(tmp_path):
     # mean over 0-4 ns: (0.5 + 2 + 0.25) / 4
     assert f["mean"] == pytest.approx(0.6875, abs=1e-3)
     assert f["peak"] == pytest.approx(1.0, abs=1e-6)
+    # a window that starts inside the run: (0.375 + 2 + 0.1875) / 2.75
+    assert f["mean_inner"] == pytest.approx(0.93182, abs=1e-3)
+    assert f["points_inner"] > 10
+    # a script line that ngspice could not evaluate prints an error and goes on: none may appear
+    assert "Error" not in log, log
 
 
 def test_time_after_the_run_fails(tmp_path):

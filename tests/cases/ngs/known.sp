@@ -30,5 +30,10 @@ let tb = 4e-9
 source benches/lib/mean.ngs
 echo "mean = $&xm"
 echo "peak = $&xp"
+let ta = 0.5e-9
+let tb = 3.25e-9
+source benches/lib/mean.ngs
+echo "mean_inner = $&xm"
+echo "points_inner = $&npw"
 .endc
 .end
