@@ -2,6 +2,7 @@
 # The crossings of the specification's ranges (make crossings): each block's shortest bench,
 # once, at each corner of crossings/crossings.toml, outside CI. Every run's output, failures
 # too, goes to build/crossings/; scripts/crossings_report.py then writes docs/crossings.md.
+# Each run has its own folder (signoff refuses two runs of one bench in one folder).
 # JOBS runs at once (default 4; a whole-macro run takes about 2.4 GB and one core).
 set -u
 JOBS=${JOBS:-4}
@@ -19,7 +20,8 @@ for c in $corners; do
 done | xargs -P "$JOBS" -L 1 sh -c '
   b=$0; c=${1%%:*}; rest=${1#*:}; v=${rest%%:*}; t=${rest#*:}
   log='"$out"'/$b.$c.log
-  signoff sim crossings/crossings.toml $b --corner $c --at vdd=$v --at temp=$t --samples 0 > $log 2>&1
+  signoff sim crossings/crossings.toml $b --corner $c --at vdd=$v --at temp=$t --samples 0 \
+    --out '"$out"'/run.$b.$c > $log 2>&1
   echo "exit $?" >> $log
   echo "crossings: $b at $c: $(tail -n 1 $log)"
 '

@@ -11,8 +11,9 @@ wake), to cut inrush and supply bounce through the package.
 Every block is a transistor-level xschem schematic on the kit's nfet_01v8 and pfet_01v8 with
 junction areas and estimated wire loads; the sequencer is synthesised to the kit's standard
 cells and simulated from their SPICE. The column tile and the replica column are drawn (Magic
-Tcl in `layout/`, signed off alone by `signoff/tiles.toml`), but the macro's runs still use the
-schematic: every figure below comes from the schematic.
+Tcl in `layout/`, signed off alone by `signoff/tiles.toml`), and every macro bench runs on their
+extracted netlists (capacitance); the periphery is not drawn, so its wire loads are still
+estimates. Each figure below says whether it comes from the extracted tiles or the schematic.
 
 ## Block diagram
 
@@ -83,6 +84,12 @@ measurements, then `signoff run` on every configuration in `signoff/`, after pri
 `signoff/pending`:
 
     make test        # or: bash .ci/run
+
+Outside CI, each block's shortest bench at the crossings of the ranges (the fet corner against
+the other end of supply and temperature, and against the other extreme of res and cap), every
+result, failures too, written to `docs/crossings.md`:
+
+    make crossings   # JOBS=4 runs at once by default
 
 ## Layout of the repository
 

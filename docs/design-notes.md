@@ -276,3 +276,76 @@ costs. Figures name the run that made them; all are from schematics (no block is
   of pattern 4 at tt, where the same deck at the CI's settings read all 23 words right (private
   runs): the race of DR-14, kept here as the reason the tolerance waited for the new sense
   amplifier.
+- **The function bench at reltol 2e-3 (DR-17), with the sense amplifier that decides at SAE.**
+  Function bench, pattern 1 (129 cycles), four runs at once with four other macro runs on the
+  machine (signoff sim, integ branch before the extracted tiles joined): at tt, 1,083 s at the
+  former settings (reltol 1e-3, TMAX 0.5 ns) against 787 s at reltol 2e-3 and TMAX 2 ns; at fs,
+  1,043 s against 745 s. All 64 words read right in all four, and the 64 read lines of each
+  pair are identical (no bit changed). The function bench keeps reltol 2e-3 and TMAX 2 ns; the
+  access, wake, power and standby benches keep theirs (see above).
+- **The power bench ended without a figure: mean.ngs counted an unset vector.** Symptom
+  (power, tt, after the DR-21 change): "vector npw is not available", 1,690 errors, no
+  active_ua. Cause: the loop that walks to the window's start incremented npw before it was
+  set; ngspice prints the error and goes on, so tests/test_ngs.py (window from 0, one pass of
+  that loop) passed. Fix: the loop only walks; the known-answer test adds a window that starts
+  inside the run and fails on any "Error" in ngspice's output (it fails on the old script).
+- **The crossings' runs collided.** Two runs of one bench at once in one signoff folder are
+  refused ("another run is using ..."); scripts/crossings.sh gives each run its own `--out`.
+
+### Sensing (DR-14, DR-15)
+
+The sense amplifier was redesigned as a gate-input StrongARM latch: the sense lines reach only
+the input pair's gates, the tail and internal nodes are reset while SAE is low, the footer fires
+two inverters after SAE, and both outputs carry equal loads before a NOR latch that moves only
+after the tail fires. Its failures and fixes (the bench's vectors lost between transients, the
+long-L latch regenerating slowly, the bench's PCH_B release not the macro's) and its figures at
+every corner are in docs/notes-sense.md. Offset with mismatch off fell from 23.7 mV to 0.06 mV
+at tt (0.56 mV at ss, -40 C); the least input resolved right is 0.5 mV at tt (3 mV at ss,
+-40 C; row sense_amp_least_input, at most 10 mV); the access bench counts no read whose DO
+moved before SAE at any corner run. The access time at tt grew from 1.71 to 1.92 ns
+(schematic): the decision now waits for SAE and the footer's delay.
+DR-15 is taken as the design point: the bit lines swing nearly the full supply (far pair's
+swing at the word line's fall, about 1.5 V at tt; the access bench reports it), and
+access_bl_diff keeps the replica's SAE late enough for the slowest far cell.
+
+### The sleep state at -40 C (DR-16)
+
+Bisection, causes and fixes in docs/notes-sleep.md: VDDP and the sense lines had no DC level in
+sleep (now held at 0 by cells/sleep_hold.sch on ENP_B), and ctrl, dffr and the write driver had
+their PMOS n-wells on the always-on VDD while their sources sat on VDDP, so every node of ctrl
+sat at a ratio of junction leakages (now on VDDP). After those fixes ss, -40 C converged by
+dynamic gmin stepping; sf and tt at -40 C still did not (access bench: dynamic gmin stepping
+failed, ngspice's "true gmin stepping" then returned a point with about 0.3 A through the
+package, refused by benches/lib/sleep_op.ngs; source stepping and the transient fall-back
+failed). Private runs of the sf, -40 C access deck's operating point: `itl1=1000`,
+`pivtol=1e-20`, spice3 gmin stepping in 20 steps and source stepping in 50 steps all failed;
+`gminfactor=2` (and 1.3) let dynamic gmin stepping complete: VDD 1.62 V, VDDP 3.8 nV, VVDD
+1.1413 V, the cells held (both factors within 10 uV of each other). At tt, -40 C the same
+option found VVDD 1.4152 V. The default factor of 10 is a step too large for a continuation
+that passes through the latches' folds at -40 C, where the cells and clamps conduct
+femtoamperes; the macro benches now set `gminfactor=2`. That is a setting of the solver, not a
+change to the circuit: the point it finds is judged as before. Cost: the sleep hold devices and
+the split standby figure are in the standby bench (DR-18): at ff, 125 C, on the extracted tiles,
+array 0.1077 uA, periphery 0.0003 uA, always-on 0.0356 uA, 0.1436 uA in all (signoff sim).
+
+### The extracted tiles in the macro runs
+
+The drawn col_tile and replica_col (docs/notes-layout.md) replace their schematics in every
+macro bench: signoff/parts/array.toml gives each its layout and extracted capacitance, the decks
+no longer include the schematic netlists, the cells' storage nodes are named as the extraction
+names them (xc[r]_q), and the estimated wire loads of the tiles go (the top keeps the
+estimated loads of the lines that are not drawn: RWL's run, PCH_B's and the periphery's).
+Before the sleep state was fixed the extracted macro found no sleep operating point even at tt,
+27 C (source stepping failed; the transient fall-back left VDDP at 0.73 V). After: access at
+tt, 27 C 1.933 ns on the extracted tiles against 1.919 ns on the schematic (bl_diff 802 against
+991 mV); at ss, -40 C 2.845 ns against 2.790 ns (signoff sim, each).
+
+### Crossings
+
+`make crossings` (scripts/crossings.sh, JOBS=5, with other macro runs on the machine): 56 runs,
+every block's shortest bench at the seven crossings of crossings/crossings.toml, each ran and
+met every row it carries (docs/crossings.md, generated from the runs' logs). The slowest read
+is ss at 1.62 V, -40 C with low res and cap, 2.845 ns on the extracted tiles (the same as ss,
+-40 C at nominal res and cap); the least far-pair difference at SAE 620 mV (tt, 1.62 V, 125 C);
+the hold SNM at the crossings 448.6 mV or more (mismatch off). At -40 C the clamped VVDD still
+moves 47 to 71 mV between gmin 1e-15 and 1e-14 (hold_gmin, listed in signoff/pending).

@@ -127,9 +127,8 @@ along the bottom edge, which lies in array.tcl and in no tile.
 
 ## Not done
 
-- The extracted tiles are not in the macro runs (`signoff/suksleep.toml` and the macro benches
-  are unchanged: the lead decides); the access, standby and power rows still run on the
-  schematic.
+- (Done since: the extracted tiles now stand in every macro run; docs/design-notes.md, "The
+  extracted tiles in the macro runs".)
 - No array-level LVS (the array is not a signoff cell); its extraction serves the capacitance
   figures only. The column mux, sense amplifiers, decoder and control are not drawn.
 - Parasitic resistance is not extracted (`parasitics = "c"`): the word line's 95 um of metal 3

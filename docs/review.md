@@ -20,3 +20,11 @@ Results), which judged every row at its corners.
 | DR-11 | soft wake's 40% not reachable with equal fingers | trickle finger 0.42/2 (1/48 of fingers 1-3), driven by a long-L inverter (hdr_drv: 2.2 ns closing edge); the periphery header closes through an 8/1 trickle device first and its main device a stage later (per_hdr); wake bench at every corner | wake: 24.5 % tt, 25.9 % ff, 20.7 % fs (CI run); no figure at ss and sf (-40 C) |
 | DR-12 | READY raced ctrl's registers; a stopped clock left headers closed | READY from a falling-edge flop; QEN falls at the edge that opens the headers; function pattern 4 reads and writes on a SLEEP edge; the sequencer bench checks clock stop after the second edge | seq_bench: 0 failures, 0 unknown outputs (Icarus, Verilator, gate level); pattern 4 at tt: the write on the SLEEP edge read back right, 0 of 528 bits wrong (signoff sim) |
 | DR-13 | header sized for the precharge surge broke standby | precharge at L = 1 um; header fingers 1-3 0.6/0.18 (1.8 um a column); project row access_vvdd_wl (VVDD within 20 mV at WL rise) | header_droop_mv 50.1 mV at tt; access_vvdd_wl 0 mV at tt, ff, fs, ss 125 C (CI run) |
+| DR-14 | the sense amplifier decided before SAE and raced when it fired | gate-input StrongARM with reset tail and internal nodes, delayed footer, equal output loads (cells/sense_amp.sch); sense_amp bench: least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B's rise 200 ps before to 200 ps after SAE, offset with mismatch off (project row sense_amp_least_input, at most 10 mV); access bench counts reads whose DO moved before SAE (project row access_do_before_sae, 0) | sense_amp tt: least input 0.5 mV in every case, offset 0.06 mV (23.7 mV before), SAE to DO 0.33 / 0.47 ns; access_do_before_sae 0 of 3 at tt (signoff sim; CI run below) |
+| DR-15 | 300 mV of bit-line swing cannot be had with 16 rows | the large swing is the design point; the access bench reports the far pair's swing at the word line's fall (far_swing_wl_fall_mv); access_bl_diff keeps SAE late enough for the slowest far cell | far pair's swing at WL's fall 1,543 mV at tt, extracted tiles (signoff sim); access_bl_diff 802 mV at tt (signoff sim) |
+| DR-16 | the gated periphery had no DC state in sleep; no figure at -40 C | bisection at ss, -40 C (docs/notes-sleep.md); cells/sleep_hold.sch holds VDDP and the sense lines at 0 on ENP_B; ctrl, dffr and the write driver's n-wells on VDDP; dynamic gmin stepping with gminfactor 2 (docs/design-notes.md); function, access, wake and standby at every corner, -40 C included | access_ns at ss, -40 C 2.845 ns on the extracted tiles; access at sf, -40 C and wake at sf and ss, -40 C give figures (signoff sim; CI run below) |
+| DR-17 | CI near its hard limit | where a function cycle's time goes (docs/design-notes.md); function bench at reltol 2e-3 and TMAX 2 ns once DR-14 held, checked at tt and fs (pattern 1, both settings, same bits); the other macro benches keep their tolerance (their figures moved 0.2 % at 2e-3 but a longer TMAX moved the wake peak 13 %) | function pattern 1 at tt: 787 s against 1,083 s, the same 64 words read (signoff sim); whole CI: see README.md, Results |
+| DR-18 | the standby bench promised a split it never printed | standby prints i_array_ua, i_peri_ua and i_aon_ua beside the total, from copies of the supply branches at the macro's own node voltages (benches/standby.spice) | ff, 125 C, extracted tiles: array 0.1077, periphery 0.0003, always-on 0.0356, total 0.1436 uA (signoff sim) |
+| DR-19 | schematics written by scripts | the tile's cells (bitcell, precharge, header, clamp, replica_cell, col_tile, replica_col) are hand-kept schematics, compared by LVS with the drawn tiles (signoff/tiles.toml); scripts/draw_array.py is gone. ctrl and dffr are still written by scripts/draw_ctrl.py and the top by scripts/place_top.py (listed in signoff/pending) | tiles.toml: DRC and LVS clean on col_tile and replica_col, the planted layout fault caught (CI run) |
+| DR-20 | the main job showed nothing for 18 minutes | the function bench resumes in stretches of eight cycles and prints progress and each word written and read back; scripts/main.sh follows the log (`make main`) | `make main` prints "progress:" every eight cycles and each word as it goes (signoff sim of pattern 1 at tt: 64 writes and 64 reads, each on its own line, and 17 progress lines) |
+| DR-21 | a failed `linearize` left the benches indexing a raw grid | benches/lib/at.ngs, cross.ngs, mean.ngs on the real time vector (tests/test_ngs.py); benches/lib/grid.ngs checks the grid where one is indexed; every bench's log is read (`suksleep.measure log`: a failed `meas`, a `linearize` that made nothing, an unset variable or a transient fall-back fails the run) | access at tt, 1.62 V, 125 C (the case), extracted tiles: t_access_ns 2.332 ns (was printed as 9.55 ns on the raw grid; the first cut's Q crossed at 2.06 / 1.92 ns, and the new sense amplifier adds about 0.2 ns), 0 errors, sleep point accepted at the first try (signoff sim) |
