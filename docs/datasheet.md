@@ -5,8 +5,11 @@ diode-connected PMOS retention clamps, a replica column that times sense enable 
 reset, and a sequencer for fast or soft wake. Supply 1.62 to 1.98 V; data retained asleep from
 -40 to 125 C.
 
-Every figure here comes from the **schematic** (no block is drawn yet), with junction areas and
-estimated wire loads, from the run named. "CI run" is `bash .ci/run` on a clean clone of commit
+Every figure here comes from the **schematic** of the first cut (before the column tile was
+drawn and before the sense amplifier that decides at SAE), with junction areas and estimated
+wire loads, from the run named. The macro now runs on the extracted column tiles, with the new
+sense amplifier: its current figures are in README.md (Results); this sheet is brought up to
+date with the model and the remaining characterisation. "CI run" is `bash .ci/run` on a clean clone of commit
 0b645ac (README.md, Results). Nothing here is signed off: only SIGNOFF PASS is, and
 `signoff/pending` lists what is unmet or not built.
 
