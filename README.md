@@ -35,37 +35,44 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 
 ## Results
 
-All figures come from the schematic (no block is drawn, no model yet), at the corner named,
-from the run named. "CI run" is `bash .ci/run` (pytest, then `signoff run
-signoff/suksleep.toml`) on a clean clone of commit 0b645ac with an empty HOME: 92.7 minutes,
-verdict SIGNOFF FAIL on the planted fault alone (the spec group OPEN: every failure listed in
-`signoff/pending`; goals and lock passed). The fault's miss came from the bench's judge of the
-sleep operating point, which refused the faulted macro's true operating point; it is mended in
-the next commit. Checked after the mend: `signoff run signoff/suksleep.toml --only faults` on a
-clean clone ran the faulted standby bench (27.2 uA at ff, 125 C, against 0.132 uA unfaulted
-and the 2 uA limit), but that check's clean baseline is a whole spec run, and it was stopped
-for time: neither it nor the whole CI run has been repeated on the mended commit. "sim" is `signoff sim signoff/suksleep.toml BENCH --corner C`. Limits are the
-specification's; what is unmet or not built is in `signoff/pending`, which CI prints.
+"CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
+signoff/tiles.toml) on a clean clone of commit 0584f37 with `../shared` beside it and an empty
+HOME, 8 cores: 58.9 minutes; suksleep SIGNOFF OPEN (spec 60 of 62 items passed; the two misses,
+model_rsnm_error and hold_gmin, are in `signoff/pending`; lock, goals and the planted fault
+passed), tiles SIGNOFF PASS. The macro benches (function, access, standby, wake, power) run on
+the **extracted** column tiles and replica column (capacitance only) with the rest of the macro
+on its schematic; the cell and sense_amp benches on the schematic; the hold bench on the
+extracted tile with a schematic bit cell for its butterflies. Mismatch rows: 200 fixed-seed
+samples a corner. Limits are the specification's; what is unmet or not built is in
+`signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
-| row | figure | limit | corner | run |
+| row | figure | limit | corner | source |
 |---|---|---|---|---|
-| function_tt, patterns 1, 2, 3 (checkerboard, all ones, all zeros) | 0 of 256 bits wrong each | 0 | tt | CI run |
-| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; then from the DC sleep point again, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | CI run |
-| function_address, pattern 5 (D = A[3:0] xor {0,0,A[5:4]}) | 0 of 256 bits wrong | 0 | tt | CI run |
-| function_all, patterns 1 and 4 | 0 bits wrong at tt, ff, fs; no figure at ss and sf (-40 C: no sleep operating point, listed) | 0 | all five | CI run |
-| read SNM, mean - 5 sigma (200 samples) | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | CI run |
-| write margin, mean - 5 sigma (200 samples) | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | CI run |
-| hold SNM, mean - 5 sigma (200 samples, 1.62 V), -40 / 125 C | 400.3 / 530.4 tt, 402.2 / 525.4 ss, 397.7 / 512.1 ff, 304.8 / 364.0 sf, 497.1 / 592.2 fs mV | >= 80 mV | all five | CI run |
-| hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more in every sample | >= 0.8 | all five, both ends | CI run |
-| hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | within 5 mV at 125 C; 36 to 172 mV at -40 C, missed (listed) | <= 5 mV | all five, both ends | CI run |
-| access_ns | 2.40 ns at 125 C; no figure at -40 C (listed) | <= 5 ns | ss, 1.62 V | CI run |
-| access at the other corners (project rows: far BL difference at SAE, VVDD drop at WL rise, words wrong) | tt 1.71 ns, 815 mV, 0 mV, 0; ff 1.38 ns, 714 mV, 0, 0; fs 2.08 ns, 556 mV, 0, 0; ss 125 C 623 mV, 0, 0; no figure at sf (listed) | >= 120 mV, <= 20 mV, 0 | every corner | CI run |
-| standby_ua | 0.132 uA | <= 2 uA | ff, 1.98 V, 125 C | CI run |
-| wake_ratio_pct | 24.5 % tt (fast 3.57, soft 0.88 mA); 25.9 % ff (5.04, 1.30 mA); 20.7 % fs (2.93, 0.61 mA); no figure at ss and sf (listed) | <= 40 % | every corner | CI run |
-| fast_wake_ready_ns (stretch) | 3.55 ns tt, 3.15 ns ff, 3.8 ns fs; no figure at ss (listed with the cold operating point) | <= 15 ns | ss | CI run |
-| active_ua | 103.3 uA | <= 150 uA | tt | CI run |
-| header_droop_mv (reported) | 50.1 mV tt, 61.8 mV ff, 44.0 mV fs | none | every corner | CI run |
+| function_tt, patterns 1, 2, 3 (checkerboard, all ones, all zeros) | 0 of 256 bits wrong each | 0 | tt | extracted tiles, CI run |
+| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; again from the DC sleep point, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | extracted tiles, CI run |
+| function_all, patterns 1 and 4 | 0 bits wrong at every corner, -40 C included (ss, sf) | 0 | all five | extracted tiles, CI run |
+| function_address (project), pattern 5 | 0 of 256 bits wrong | 0 | tt | extracted tiles, CI run |
+| access_ns | 2.845 ns at -40 C, 2.752 ns at 125 C | <= 5 ns | ss, 1.62 V | extracted tiles, CI run |
+| access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.933 ns, 802 mV; ff 1.557 ns, 762 mV; fs 2.366 ns, 547 mV; sf 2.531 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere | see row | every corner | extracted tiles, CI run |
+| far pair's swing at WL's fall (reported, DR-15) | 1,543 mV tt, 1,112 mV fs (least) | none | every corner | extracted tiles, CI run |
+| sense_amp_least_input (project): least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B released 0.3 ns before to 0.2 ns after SAE | 0.5 tt, 3 ss, 0.5 ff, 1 sf, 0.5 fs mV | <= 10 mV | every corner | schematic, CI run |
+| read SNM, mean - 5 sigma | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | schematic, CI run |
+| write margin, mean - 5 sigma | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | schematic, CI run |
+| hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
+| hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |
+| hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile, CI run |
+| standby_ua | 0.1436 uA: array 0.1077, periphery 0.0003, always-on 0.0356 uA | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
+| wake_ratio_pct (peak soft / peak fast through the package) | 23.4 % tt (4.39 / 1.03 mA), 27.2 % ss, 25.1 % ff, 29.5 % sf, 21.1 % fs | <= 40 % | every corner | extracted tiles, CI run |
+| fast_wake_ready_ns (stretch) | 6.2 ns ss (3.75 tt, 3.3 ff, 6.4 sf, 3.95 fs) | <= 15 ns | ss | extracted tiles, CI run |
+| active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
+| header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
+| planted faults | per_hdr_gate_vss (periphery header left on): standby 861 uA, caught by standby_ua; clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; layout | CI run |
+| col_tile, replica_col: DRC, LVS, extraction; area | clean; 326.2 um2 and 329 um2 | clean | layout | CI run (tiles) |
+| model_rsnm_error | not built (listed) | | | |
+
+Crossings of the ranges (outside CI, `make crossings`): 56 runs, every row met
+(docs/crossings.md).
 
 ## On a fresh machine
 

@@ -291,6 +291,18 @@ costs. Figures name the run that made them; all are from schematics (no block is
   inside the run and fails on any "Error" in ngspice's output (it fails on the old script).
 - **The crossings' runs collided.** Two runs of one bench at once in one signoff folder are
   refused ("another run is using ..."); scripts/crossings.sh gives each run its own `--out`.
+- **Whole CI run on a clean clone of 0584f37** (8 cores, empty HOME, `../shared` beside it):
+  58.9 minutes from `.ci/run` to the verdict (362 CPU-minutes of user time), suksleep SIGNOFF
+  OPEN (spec 60 of 62; model_rsnm_error and hold_gmin listed), tiles SIGNOFF PASS. Simulation
+  from the runs' file times: function 219 core-minutes (13 runs: tt patterns 1-3 15.5-16.4
+  minutes, pattern 4 18.4; ff 14.6 / 17.1, fs 15.2 / 17.5, ss 16.0 / 18.3, sf 17.7 / 20.2 for
+  patterns 1 / 4; pattern 5 16.5, started after the locked rows and ran its last 15 minutes
+  nearly alone), hold 44 (2,000 samples), access 24 (7 runs, at most 3.7 minutes), power 24 (5),
+  wake 24 (5), cell 13 (1,000 samples), sense_amp 7 (5), standby 2, the planted standby fault
+  2. Pattern 1 at tt took 15.8 minutes here, against 13.1 minutes for the same settings on the
+  schematic tiles with seven smaller runs beside it (signoff sim, above): the extracted tiles'
+  capacitances and eight full-macro runs at once both cost time; the two were not separated. Against DR-17's 60 minutes: met; against DR-8's 240
+  core-minutes and 15 minutes a run: not (signoff/pending: ci_budget).
 
 ### Sensing (DR-14, DR-15)
 
