@@ -143,7 +143,7 @@ def ctrl():
     G.nand(["trip", "clkd", "RDEN"], "sae_b", why="sense on reads only, after the replica trips (DR-3)")
     G.inv("sae_b", "sae_1", wn=0.84, wp=1.68, why="SAE taper 1")
     G.inv("sae_1", "sae_2", wn=1.68, wp=3.36, why="SAE taper 2")
-    G.inv("sae_2", "SAE", wn=3, wp=6, why="4 sense amps (isolation gates 2 um, tail 3 um each) and wire, about 60 fF: an edge near 100 ps, so that the latch fires before the isolation lets go unevenly")
+    G.inv("sae_2", "SAE", wn=3, wp=6, why="4 sense amps (each 3.4 um of gate: five 0.42 um resets and its 0.84/0.42 footer-delay inverter) and wire: an edge near 100 ps, so that every amp's resets let go together")
     # PCH_B = WLEN OR RWL
     G.nor(["WLEN", "RWL"], "pch", why="precharge on only when the pulse is over and the far word line is low")
     G.inv("pch", "pch_i", wn=0.84, wp=1.68, why="pre-driver, taper 1")
