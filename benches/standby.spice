@@ -5,7 +5,7 @@
 * source) and its split (DR-18): i_array_ua (through the 17 columns' headers and retention
 * clamps into their VVDD), i_peri_ua (through the periphery header into VDDP) and i_aon_ua (the
 * rest: the always-on cells, the sleep pull-downs' gates, every junction to a VDD n-well);
-* vvdd_clamp_v (the far column's VVDD), vddp_v and points (samples averaged).
+* vvdd_clamp_v (the far column's VVDD), vddp_v and points (the time points inside the window).
 
 .csparam vddc={vdd}
 
@@ -123,20 +123,22 @@ if length(time) < 2
   echo "standby: the transient did not run"
   quit 1
 end
-linearize i(vsup) i(evdda) i(evddp) v(vdd) v("xdut.xcol[15].vvdd") v("xdut.vddp")
-let i0 = floor(20e-9 / 50e-12)
-let i1 = length(time) - 1
-let isup = -i(vsup)
-let iwin = isup[i0,i1]
-let i_standby_ua = mean(iwin) * 1e6
-let iarr = -i(evdda)
-let iwin = iarr[i0,i1]
-let i_array_ua = mean(iwin) * 1e6
-let iper = -i(evddp)
-let iwin = iper[i0,i1]
-let i_peri_ua = mean(iwin) * 1e6
+* the window's means on the transient's own time points (benches/lib/mean.ngs; no grid is
+* assumed, DR-21): 20 ns to the end, after the start's settling
+let ta = 20e-9
+let tb = 60e-9
+let xv = -i(vsup)
+source $ROOT/benches/lib/mean.ngs
+let i_standby_ua = xm * 1e6
+let points = npw
+let xv = -i(evdda)
+source $ROOT/benches/lib/mean.ngs
+let i_array_ua = xm * 1e6
+let xv = -i(evddp)
+source $ROOT/benches/lib/mean.ngs
+let i_peri_ua = xm * 1e6
 let i_aon_ua = i_standby_ua - i_array_ua - i_peri_ua
-let points = length(iwin)
+let i1 = length(time) - 1
 let vvdd_clamp_v = v("xdut.xcol[15].vvdd")[i1]
 let vddp_v = v("xdut.vddp")[i1]
 echo "points = $&points"

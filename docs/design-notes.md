@@ -67,7 +67,13 @@ costs. Figures name the run that made them; all are from schematics (no block is
   1.287 V at gmin 1e-15 to 1e-18: cells, header and clamp leak femtoamperes there. gmin 1e-18
   or 1e-19 left every mismatch sample tried at ss cold unsolvable; settled on gmin 1e-16 with
   the check at 1e-15. The cold clamp reads 40-50 mV low, the safe side for hold SNM; the
-  project row hold_gmin stays open (signoff/pending).
+  project row hold_gmin stays open (signoff/pending). Attempts at the row: (1) gmin 1e-18 and
+  1e-19: no sample solved at ss, -40 C; (2) gmin 1e-16 checked against 1e-15: 36 to 172 mV
+  at -40 C; (3) gmin 1e-15 checked against 1e-14, each cell held by `.ic` (the hold bench's
+  fix below): 51.1 to 55.8 mV at tt, -40 C on the extracted tile (CI run on 0584f37). By
+  analysis out of reach with this solver: at -40 C the cells, header and clamp conduct less
+  than gmin does at any gmin that still solves, so the shift measures the solver's shunt, not
+  the circuit.
 - **Hold bench slow.** 14 s a run at tt, 218 s at fs cold: every sweep point was an operating
   point of the whole tile with high-impedance VVDD and VDDP. Fix: VVDD and VDDP held through
   1 ohm at their operating-point values during the butterfly, KLU (same figures as the sparse
@@ -289,6 +295,13 @@ costs. Figures name the run that made them; all are from schematics (no block is
   set; ngspice prints the error and goes on, so tests/test_ngs.py (window from 0, one pass of
   that loop) passed. Fix: the loop only walks; the known-answer test adds a window that starts
   inside the run and fails on any "Error" in ngspice's output (it fails on the old script).
+- **The standby bench still indexed a linearized plot as a 50 ps grid, unchecked (DR-21).**
+  Found on reading the change again: the split currents (DR-18) were means of `linearize`d
+  vectors from index 400, with no check of the grid, while the deck may run its transient
+  twice (the second try at the sleep point), the case in which `linearize` made nothing. Fix:
+  the three means come from benches/lib/mean.ngs on the transient's own time points, as in the
+  power bench. After: 0.14352 uA at ff, 125 C against 0.14360 uA from the grid (signoff sim);
+  only the hold and wake benches still index a linearized plot, both behind benches/lib/grid.ngs.
 - **The crossings' runs collided.** Two runs of one bench at once in one signoff folder are
   refused ("another run is using ..."); scripts/crossings.sh gives each run its own `--out`.
 - **Whole CI run on a clean clone of 0584f37** (8 cores, empty HOME, `../shared` beside it):
@@ -305,6 +318,18 @@ costs. Figures name the run that made them; all are from schematics (no block is
   core-minutes and 15 minutes a run: not (signoff/pending: ci_budget).
 
 ### Sensing (DR-14, DR-15)
+
+Failures met while redesigning the sense amplifier (details in docs/notes-sense.md):
+- **The bench's bisections never ran.** Cause: each `tran` makes a new current plot, so loop
+  counters held as vectors vanished after the first run. Fix: counters and results in shell
+  variables.
+- **The long-L latch regenerated slowly** (about 0.7 ns after SAE at 2 mV, tt). Cause: the
+  cross-coupled pair at L = 0.3 um. Fix: the latch devices at 1/0.15; the input pair keeps
+  3/0.3, since its mismatch is the offset.
+- **"non-increasing PWL time points"** in the case with PCH_B released 0.2 ns after SAE. Cause:
+  the return was 0.3 ns after SAE. Fix: 0.6 ns, as in the macro.
+- **The bench's precharge release was not the macro's** (0.7 ns before SAE against 0.28 ns
+  read in the access waveform). Fix: nominal 0.3 ns before SAE, cases at -0.2, 0, +0.2 ns.
 
 The sense amplifier was redesigned as a gate-input StrongARM latch: the sense lines reach only
 the input pair's gates, the tail and internal nodes are reset while SAE is low, the footer fires
@@ -361,3 +386,22 @@ is ss at 1.62 V, -40 C with low res and cap, 2.845 ns on the extracted tiles (th
 -40 C at nominal res and cap); the least far-pair difference at SAE 620 mV (tt, 1.62 V, 125 C);
 the hold SNM at the crossings 448.6 mV or more (mismatch off). At -40 C the clamped VVDD still
 moves 47 to 71 mV between gmin 1e-15 and 1e-14 (hold_gmin, listed in signoff/pending).
+
+### Layout (the column tile, the replica column, the array)
+
+Failures met while drawing (details, with the checks and the extracted capacitances, in
+docs/notes-layout.md):
+- **Two header fingers shorted** (LVS). Cause: one poly rectangle for a gate and its contact
+  swallowed the next gate. Fix: each gate covers its strip; a poly bridge joins the contact.
+- **A mended cell still failed LVS.** Cause: Magic reloaded the previous build's .mag from
+  build/layout/. Fix: one Magic session draws every cell into an emptied folder.
+- **"circular structure".** Cause: the part scripts and col_tile.tcl shared the Tcl variable
+  `cell`. Fix: the tile's own name.
+- **Supplies joined only through the wells** (LVS). Fix: metal-4 VDD and VSS straps with a via
+  stack on every rail.
+- **DRC on the straps and the header** (metal-3 landing under minimum area, via2 enclosure, tap
+  and gate-contact spacing). Fix: larger landings, 0.34 um EN_B lines, strips placed afresh.
+- **The first tile bench read nothing at ss, -40 C.** Cause: the long-L precharge brings a
+  discharged bit line back only to 0.66-0.73 V in 2 ns. Fix (bench): cells written first, 10 ns
+  of precharge, about what a 20 ns cycle leaves.
+

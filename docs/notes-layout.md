@@ -61,7 +61,7 @@ the same netlists as before for every cell except one change that the layout for
   within 20 mV.
 - replica_trip: RWL at half supply to RBL at half supply (ctrl's receiver), 2 fF load.
 
-## Real lengths and extracted capacitance (for the lead: estimated loads beside them)
+## Real lengths and extracted capacitance (estimated loads beside them)
 
 Magic's wiring capacitance, every coupling counted as load (`make array-caps`, flat extraction of
 `build/layout/array.mag` with `cthresh 0`, summed by `suksleep/netcap.py`; build/array/caps.txt).

@@ -1,7 +1,7 @@
 # Notes: the sleep state at -40 C (DR-16) and the standby split (DR-18)
 
 Figures are from the schematic (no block is drawn). "sim" is `signoff sim signoff/suksleep.toml
-BENCH --corner C [--at temp=T]` on this branch; "private" runs are op-only copies of the
+BENCH --corner C [--at temp=T]` before the extracted tiles joined the macro; "private" runs are op-only copies of the
 standby bench's deck (its 20 ps transient with the cells held by `.ic`, ss, 1.62 V, -40 C,
 gmin 1e-15), with blocks removed and their outputs tied to their sleep levels by ideal sources.
 
@@ -48,8 +48,8 @@ At tt, 27 C, after the fixes, gmin stepping and source stepping find the same po
 - `cells/sleep_hold.sch` (new block, always-on devices in the gated periphery, placed by
   scripts/place_top.py at the end of the top): on SLP = ENP_B (at VDD while the periphery
   header is open, 0 from the first wake stage on) an NMOS 0.42/1 holds VDDP at 0 V and an NMOS
-  0.42/0.5 holds each of SBL[3:0] and SBLB[3:0] at 0 V. Outside sense_amp.sch (redesigned
-  elsewhere) and outside colmux_wd (no new pin there). Load on ENP_B: about 18 fF more on 75 fF.
+  0.42/0.5 holds each of SBL[3:0] and SBLB[3:0] at 0 V. Outside sense_amp.sch (its DR-14
+  redesign came separately) and outside colmux_wd (no new pin there). Load on ENP_B: about 18 fF more on 75 fF.
 - ctrl and dffr: every PMOS n-well on VDDP (`scripts/draw_ctrl.py`, `b=P` in its gates); the VDD
   pin of ctrl and dffr is left in place, now unused.
 - colmux_wd: MPDI, MPWD, MPWDB n-wells on VDDP. The mux and select PMOS stay on VDD (the mux's
@@ -75,8 +75,15 @@ off NMOS, and WD/WDB inside colmux_wd (fed from the bit lines through the off wr
 drained by the driver's off devices to 0 V). None of them kept the operating point from being
 found.
 
-For the sense amplifier (redesigned elsewhere): nothing is needed inside it. It must keep its
-n-wells on VDDP and take no path from an always-on node in sleep; with SBL/SBLB and VDDP held at
-0 every node of the present one sits at 0 V.
+For the sense amplifier: nothing is needed inside it. It keeps its n-wells on VDDP and takes no
+path from an always-on node in sleep; with SBL/SBLB and VDDP held at 0 every node of it sits at
+0 V (printed for the first-cut amplifier; the DR-14 one resets its internal nodes to VDDP while
+SAE is low, so they follow VDDP to 0, but its nodes were not printed in sleep).
 
 ## Figures
+
+After these fixes and `gminfactor=2` (docs/design-notes.md, "The sleep state at -40 C"), the CI
+run on 0584f37 (extracted tiles) found the sleep point at every corner: function, access and
+wake gave their figures at ss and sf, -40 C (access_ns 2.845 ns at ss, -40 C; wake ratio 27.2 %
+ss, 29.5 % sf), and standby at ff, 125 C read 0.1436 uA (array 0.1077, periphery 0.0003,
+always-on 0.0356 uA; README.md, Results).
