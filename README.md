@@ -39,7 +39,11 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 signoff/tiles.toml) on a clean clone of commit 0584f37 with `../shared` beside it and an empty
 HOME, 8 cores: 58.9 minutes; suksleep SIGNOFF OPEN (spec 60 of 62 items passed; the two misses,
 model_rsnm_error and hold_gmin, are in `signoff/pending`; lock, goals and the planted fault
-passed), tiles SIGNOFF PASS. The macro benches (function, access, standby, wake, power) run on
+passed), tiles SIGNOFF PASS. A second whole run on 7d28023 (the standby split's means taken on
+the transient's own time points; nothing else changed that simulates) took 66.4 minutes with
+the same verdict and the same figures but standby, 0.1435 uA (array 0.1071, periphery 0.0004,
+always-on 0.0360 uA): CI's time is not held under 60 minutes reliably (`signoff/pending`,
+ci_budget). The macro benches (function, access, standby, wake, power) run on
 the **extracted** column tiles and replica column (capacitance only) with the rest of the macro
 on its schematic; the cell and sense_amp benches on the schematic; the hold bench on the
 extracted tile with a schematic bit cell for its butterflies. Mismatch rows: 200 fixed-seed

@@ -316,6 +316,12 @@ costs. Figures name the run that made them; all are from schematics (no block is
   schematic tiles with seven smaller runs beside it (signoff sim, above): the extracted tiles'
   capacitances and eight full-macro runs at once both cost time; the two were not separated. Against DR-17's 60 minutes: met; against DR-8's 240
   core-minutes and 15 minutes a run: not (signoff/pending: ci_budget).
+- **Second whole CI run, on 7d28023** (the same way; the only change that simulates is the
+  standby bench's means): 66.4 minutes, 412 CPU-minutes, the same verdicts and figures but
+  standby (0.14352 against 0.14360 uA). Function runs 17.0 to 22.2 minutes against 14.6 to
+  20.2 in the first, with the same decks and nothing else running: the machine's speed varies
+  by about a tenth between runs, and 58.9 minutes was not a margin. DR-17's 60 minutes is
+  therefore listed as not held (signoff/pending: ci_budget).
 
 ### Sensing (DR-14, DR-15)
 
