@@ -1,10 +1,6 @@
 * cell bench: one bit cell, active (header closed), read SNM butterfly, write margin, read current
-* Supply: the bench's source {vdd} through the package (benches/package.spice; in DC its L is a
-* short and its C open, so the 2 ohm R is what acts) to die VDD, then the real column header
-* with every finger closed (EN_B = 0 through 50 ohm) to the cell's VVDD. WL = vdd through 50 ohm.
-* Bit lines: precharged by a 50 ohm source at the precharge level, the bench's {vdd} (with the
-* header closed VVDD sits within microvolts of it in DC); the real precharge cell is not used,
-* because its long-L PMOS would let a DC read current pull the bit line down and flatter the SNM.
+* The circuit (package, header, cell, bit lines, loop-breaking sources) is benches/lib/cell_fixture.spice,
+* which the model's bench (suksleep/model.py) includes too.
 * Analyses (one mismatch sample = one run, the same cell throughout):
 *   1. op, cell intact, Q = 1 by .nodeset, so QB = 0 discharges BLB's source: read current
 *      i_read_ua, and t_bl120_ps, the time that current takes to pull 20 fF down 120 mV.
@@ -17,37 +13,7 @@
 *      signoff runs it) solves every DC sweep point afresh from the nodeset: one sweep that writes
 *      and writes back loses the written state. Sweeping down, the flip is where the nodeset's
 *      state ceases to exist, the fold; the plain mode's continuation gave the same figure at sf.
-.include $ROOT/benches/package.spice
-.csparam vddc = {vdd}
-vsup vsrc 0 {vdd}
-
-* header, all four fingers closed
-ven en_s 0 0
-ren en_s enb 50
-xhdr vdd vvdd enb enb enb enb header
-
-* the cell
-vwl wl_s 0 {vdd}
-rwl wl_s wl 50
-xc bl blb wl vvdd vdd 0 bitcell
-
-* bit lines, each from a source at vdd through 50 ohm, with an ammeter
-vbl bl_s 0 {vdd}
-vblb blb_s 0 {vdd}
-vibl bl_s bl_m 0
-viblb blb_s blb_m 0
-rbl bl_m bl 50
-rblb blb_m blb 50
-
-* loop-breaking sources on the storage nodes, each behind a resistor that is 1 mohm when it
-* forces and 1e15 ohm (open) when not
-vfq fq 0 0
-rfq fq xc.q 1e15
-vfqb fqb 0 0
-rfqb fqb xc.qb 1e15
-
-.param ns = 1
-.nodeset v(xc.q)={ns * vdd} v(xc.qb)={(1 - ns) * vdd}
+.include $ROOT/benches/lib/cell_fixture.spice
 
 .control
 set wr_singlescale

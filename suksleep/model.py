@@ -1,0 +1,648 @@
+"""The bit cell's margin-and-yield model.
+
+Each lobe k of the butterfly (and each side of the write margin) is linear in the threshold
+shifts of the cell's six transistors:
+
+    lobe_k = SNM0_k + sum_j S_kj * dVth_j,        dVth_j ~ N(0, sigma_j), independent
+
+    SNM0_k   the lobe of the nominal cell (mismatch off), from a butterfly at the corner
+    S_kj     d lobe_k / d Vth_j, from the same butterfly with device j's Vth moved by
+             +sigma_j and by -sigma_j (central difference); the cell's mirror symmetry gives
+             the other half's sensitivities from the first half's, lobes exchanged
+    sigma_j  the kit's own mismatch expression for device j's W and L (kit_vth_sigma)
+
+So each lobe is normal, with mean SNM0_k, variance sum_j S_kj^2 sigma_j^2, and covariance
+sum_j S_1j S_2j sigma_j^2 between the two. The margin is the smaller lobe; its mean and sigma
+follow from Clark's moments of the smaller of two correlated normals (min_of_two), and the
+probability that a cell falls below a threshold t from the joint normal (p_below). The yield of
+the macro's 272 cells (256 in the array, 16 in the replica column) at t is (1 - p_below)^272.
+
+Read SNM: WL high, bit lines at the precharge level, the cell behind its closed header (the cell
+bench's circuit, benches/lib/cell_fixture.spice). Write margin: the same cell, one bit line swept
+down with the other held (the cell bench's sweep), each side's flip point; the margin is the
+smaller side. The aged read SNM (the specification's stretch row): pull-up |Vth| raised 110 mV
+and pull-down Vth raised 125 mV in both halves, then the same model around that aged cell.
+
+`python3 -m suksleep.model bench` is signoff's command bench `model` (signoff/parts/model.toml):
+one ngspice run in $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. In a mismatch sample
+it also measures that sample's own read SNM, the cell bench's way, and prints rsnm_err_mv, the
+model's mean less that sample's SNM; the row model_rsnm_error takes its mean over 200 samples.
+Every figure printed here is the model's, except rsnm_sample_mv and rsnm_lin_err_mv (the model's
+straight line evaluated at the sample's own threshold shifts, less the sample's SNM: how far the
+sample strays from linear).
+"""
+from __future__ import annotations
+
+import functools
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from suksleep.measure import MeasureError, check_log, read_curve, read_wrdata, flip_point, snm_lobes
+
+N_CELLS = 272          # 16 x 16 array and the 16 cells of the replica column
+LIMITS_MV = {"rsnm": 50.0, "wm": 150.0, "hsnm": 80.0}   # the specification's margins, for the yield
+AGED_PU_MV = 110.0     # pull-up |Vth| raised (aged read SNM)
+AGED_PD_MV = 125.0     # pull-down Vth raised
+
+
+# ---- normal arithmetic ------------------------------------------------------------------------
+
+def phi(x: float) -> float:
+    """Standard normal density."""
+    return math.exp(-0.5 * x * x) / math.sqrt(2.0 * math.pi)
+
+
+def Phi(x: float) -> float:
+    """Standard normal distribution function, accurate in both tails."""
+    return 0.5 * math.erfc(-x / math.sqrt(2.0))
+
+
+@dataclass
+class Normal2:
+    """Two jointly normal lobes."""
+    mu1: float
+    s1: float
+    mu2: float
+    s2: float
+    rho: float
+
+
+def lobes_normal(snm0: tuple[float, float], sens: dict[str, tuple[float, float]],
+                 sigma: dict[str, float]) -> Normal2:
+    """The two lobes' means, sigmas and correlation from the nominal lobes, the sensitivities
+    S_kj (per device j, one for each lobe) and the devices' threshold sigmas."""
+    if set(sens) != set(sigma):
+        raise MeasureError(f"sensitivities for {sorted(sens)} but sigmas for {sorted(sigma)}")
+    v1 = sum(sens[j][0] ** 2 * sigma[j] ** 2 for j in sens)
+    v2 = sum(sens[j][1] ** 2 * sigma[j] ** 2 for j in sens)
+    c12 = sum(sens[j][0] * sens[j][1] * sigma[j] ** 2 for j in sens)
+    s1, s2 = math.sqrt(v1), math.sqrt(v2)
+    rho = c12 / (s1 * s2) if s1 > 0 and s2 > 0 else 0.0
+    return Normal2(snm0[0], s1, snm0[1], s2, max(-1.0, min(1.0, rho)))
+
+
+def min_of_two(n: Normal2) -> tuple[float, float]:
+    """Mean and sigma of min(X1, X2) for jointly normal X1, X2 (Clark, 1961, "The greatest of a
+    finite set of random variables"): with theta^2 = s1^2 + s2^2 - 2 rho s1 s2 and
+    a = (mu1 - mu2) / theta,
+        E[max]   = mu1 Phi(a) + mu2 Phi(-a) + theta phi(a)
+        E[max^2] = (mu1^2 + s1^2) Phi(a) + (mu2^2 + s2^2) Phi(-a) + (mu1 + mu2) theta phi(a)
+    and min = X1 + X2 - max, min^2 = X1^2 + X2^2 - max^2."""
+    theta2 = n.s1 ** 2 + n.s2 ** 2 - 2.0 * n.rho * n.s1 * n.s2
+    if theta2 <= 1e-18 * max(n.s1 ** 2 + n.s2 ** 2, 1e-30):
+        # X1 - X2 is (nearly) a constant: the smaller is always the same one
+        return (n.mu1, n.s1) if n.mu1 <= n.mu2 else (n.mu2, n.s2)
+    theta = math.sqrt(theta2)
+    a = (n.mu1 - n.mu2) / theta
+    e_max = n.mu1 * Phi(a) + n.mu2 * Phi(-a) + theta * phi(a)
+    e_max2 = ((n.mu1 ** 2 + n.s1 ** 2) * Phi(a) + (n.mu2 ** 2 + n.s2 ** 2) * Phi(-a)
+              + (n.mu1 + n.mu2) * theta * phi(a))
+    e_min = n.mu1 + n.mu2 - e_max
+    e_min2 = n.mu1 ** 2 + n.s1 ** 2 + n.mu2 ** 2 + n.s2 ** 2 - e_max2
+    return e_min, math.sqrt(max(e_min2 - e_min ** 2, 0.0))
+
+
+def p_below(n: Normal2, t: float, points: int = 4001) -> float:
+    """P(min(X1, X2) < t) = P(X1 < t) + P(X2 < t) - P(X1 < t, X2 < t); the joint term is the
+    integral over X1 < t of X1's density times P(X2 < t | X1), X2 given X1 being normal with mean
+    mu2 + rho s2 (x - mu1) / s1 and sigma s2 sqrt(1 - rho^2)."""
+    if n.s1 <= 0 or n.s2 <= 0:
+        raise MeasureError("a lobe without spread: no probability to compute")
+    z_t = (t - n.mu1) / n.s1
+    p1, p2 = Phi(z_t), Phi((t - n.mu2) / n.s2)
+    if 1.0 - n.rho ** 2 < 1e-9:
+        # X2 = mu2 +- s2 z is fixed by X1 = mu1 + s1 z: the joint term is a single normal's
+        z2 = (t - n.mu2) / n.s2
+        joint = Phi(min(z_t, z2)) if n.rho > 0 else max(0.0, Phi(z_t) - Phi(-z2))
+        return min(max(p1 + p2 - joint, 0.0), 1.0)
+    z = np.linspace(z_t - 12.0, z_t, points)
+    s_c = n.s2 * math.sqrt(max(1.0 - n.rho ** 2, 1e-12))
+    m_c = n.mu2 + n.rho * n.s2 * z
+    f = np.array([phi(zi) * Phi((t - mi) / s_c) for zi, mi in zip(z, m_c)])
+    joint = float(np.sum(0.5 * (f[1:] + f[:-1]) * np.diff(z)))
+    return min(max(p1 + p2 - joint, 0.0), 1.0)
+
+
+def yield_of(p_cell: float, cells: int = N_CELLS) -> float:
+    """Share of macros whose every cell holds: (1 - p)^cells."""
+    if not 0.0 <= p_cell <= 1.0:
+        raise MeasureError(f"a cell's probability of failing, {p_cell}, is not a probability")
+    return math.exp(cells * math.log1p(-p_cell)) if p_cell < 1.0 else 0.0
+
+
+@dataclass
+class Margin:
+    mean: float
+    sigma: float
+    m5s: float
+    lobes: Normal2
+
+
+def margin(snm0: tuple[float, float], sens: dict[str, tuple[float, float]],
+           sigma: dict[str, float]) -> Margin:
+    n = lobes_normal(snm0, sens, sigma)
+    mean, sd = min_of_two(n)
+    return Margin(mean, sd, mean - 5.0 * sd, n)
+
+
+# ---- the kit's mismatch expression ------------------------------------------------------------
+
+KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
+
+
+def _kit_dir() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    d = Path(root) / KIT_MODELS
+    if not d.is_dir():
+        raise MeasureError(f"{d}: missing")
+    return d
+
+
+def _spice_lines(path: Path) -> list[str]:
+    """The file's lines with '+' continuations joined, comments dropped, lower case."""
+    return _spice_lines_text(path.read_text(errors="replace"))
+
+
+def _spice_lines_text(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip().lower()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return out
+
+
+_ASSIGN = re.compile(r"([a-z_][a-z0-9_]*)\s*=\s*('[^']*'|\{[^}]*\}|\S+)")
+
+
+def _assignments(text: str) -> dict[str, str]:
+    return {m.group(1): m.group(2).strip("{}'") for m in _ASSIGN.finditer(text)}
+
+
+@functools.lru_cache(maxsize=None)
+def kit_mismatch_terms(model: str, kit: Path | None = None) -> tuple[dict[str, str], str, dict[str, float]]:
+    """From the kit's continuous models: the subcircuit `model`'s own parameters, its device's
+    delvto expression, and the global mismatch coefficients (sw_mm_*)."""
+    kit = kit or _kit_dir()
+    text = (kit / "models_fet.spice").read_text(errors="replace").lower()
+    m = re.search(rf"^\.subckt\s+{re.escape(model.lower())}\s", text, re.M)
+    if not m:
+        raise MeasureError(f"{model}: no such subcircuit in the kit's models")
+    end = text.find("\n.ends", m.start())
+    lines = _spice_lines_text(text[m.start():end if end > 0 else len(text)] + "\n.ends\n")
+    i0 = 0
+    params: dict[str, str] = {}
+    delvto = None
+    for s in lines[i0 + 1:]:
+        if s.startswith(".ends"):
+            break
+        if s.startswith(".param"):
+            params.update(_assignments(s[len(".param"):]))
+        elif s.startswith("m"):
+            a = _assignments(s)
+            if "delvto" in a:
+                delvto = a["delvto"]
+    if delvto is None:
+        raise MeasureError(f"{model}: no delvto in the kit's subcircuit")
+    glob: dict[str, float] = {}
+    for s in _spice_lines(kit / "models_global.spice"):
+        for name, val in _assignments(s).items():
+            if name.startswith("sw_mm_"):
+                try:
+                    glob[name] = float(val)
+                except ValueError:
+                    pass
+    return params, delvto, glob
+
+
+def _eval(expr: str, names: dict[str, float], params: dict[str, str], depth: int = 0) -> float:
+    if depth > 8:
+        raise MeasureError(f"kit expression nests too deep: {expr}")
+    py = re.sub(r"agauss\s*\([^)]*\)", "__agauss", expr)
+
+    class Scope(dict):
+        def __missing__(self, key):
+            if key in params:
+                return _eval(params[key], names, params, depth + 1)
+            # the corner's own shifts and every other term: they do not multiply AGAUSS, so
+            # they drop out of the difference that kit_vth_sigma takes
+            return 0.0
+
+    scope = Scope(names)
+    scope["sqrt"] = math.sqrt
+    try:
+        return float(eval(py, {"__builtins__": {}}, scope))
+    except (SyntaxError, TypeError, ZeroDivisionError, NameError) as e:
+        raise MeasureError(f"kit expression not understood: {expr} ({e})") from None
+
+
+def kit_vth_sigma(model: str, w: float, l: float, mult: float = 1.0,
+                  mismatch_factor: float = 1.0, kit: Path | None = None) -> float:
+    """Sigma of a device's threshold shift (V) by the kit's own expression: the device's delvto
+    with its AGAUSS draw at 1 less the same at 0, so that the geometry factors that multiply the
+    draw (the nfet's) count and those that don't (the pfet's) don't."""
+    params, delvto, glob = kit_mismatch_terms(model, kit)
+    mm = [k for k in glob if k in delvto or any(k in p for p in params.values())]
+    if not mm:
+        raise MeasureError(f"{model}: its delvto names no sw_mm_ coefficient")
+    names = dict(glob, l=l, w=w, mult=mult, mismatch_factor=mismatch_factor, mc_mm_switch=1.0)
+    hi = _eval(delvto, dict(names, __agauss=1.0), params)
+    lo = _eval(delvto, dict(names, __agauss=0.0), params)
+    return abs(hi - lo)
+
+
+# ---- the cell -----------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str      # instance name in the bitcell subcircuit, lower case (xmpd1)
+    model: str     # sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8
+    role: str      # pg, pd, pu
+    side: int      # 1: its drain is Q (the pass gate: its source), 2: QB
+    w: float
+    l: float
+    mult: float
+
+    @property
+    def key(self) -> str:
+        return f"{self.role}{self.side}"
+
+    def probe(self, inst: str = "xc") -> str:
+        return f"@m.{inst}.{self.name}.m{self.model}[delvto]"
+
+
+def cell_devices(netlist: str, subckt: str = "bitcell") -> dict[str, Device]:
+    """The six transistors of the bit cell from signoff's netlist, by role and side: pass gate
+    (gate on WL, between a bit line and a storage node), pull-down (nfet, drain on a storage
+    node, source on VSS), pull-up (pfet)."""
+    lines = _spice_lines(Path(netlist))
+    try:
+        i0 = next(i for i, s in enumerate(lines) if s.split()[:2] == [".subckt", subckt])
+    except StopIteration:
+        raise MeasureError(f"{netlist}: no .subckt {subckt}") from None
+    ports = lines[i0].split()[2:]
+    if len(ports) != 6:
+        raise MeasureError(f"{netlist}: {subckt} has ports {ports}, expected BL BLB WL VVDD VDD VSS")
+    bl, blb, wl, _vvdd, _vdd, vss = ports
+    devs: dict[str, Device] = {}
+    for s in lines[i0 + 1:]:
+        if s.startswith(".ends"):
+            break
+        f = s.split()
+        if not f[0].startswith("x") or len(f) < 6:
+            continue
+        d, g, src, _b, model = f[1:6]
+        a = _assignments(s)
+        try:
+            w, l = float(a["w"]), float(a["l"])
+            mult = float(a.get("mult", "1")) * float(a.get("m", "1"))
+        except (KeyError, ValueError):
+            raise MeasureError(f"{netlist}: {f[0]} without a numeric w and l") from None
+        if float(a.get("nf", "1")) != 1:
+            raise MeasureError(f"{netlist}: {f[0]} has nf != 1, which the model does not handle")
+        if g == wl:
+            role, node = "pg", ({d, src} - {bl, blb}).pop() if len({d, src} - {bl, blb}) == 1 else None
+        elif "nfet" in model and src == vss:
+            role, node = "pd", d
+        elif "pfet" in model:
+            role, node = "pu", d
+        else:
+            raise MeasureError(f"{netlist}: {f[0]} has no role in a 6T cell")
+        if node not in ("q", "qb"):
+            raise MeasureError(f"{netlist}: {f[0]} does not reach Q or QB")
+        dev = Device(f[0], model, role, 1 if node == "q" else 2, w, l, mult)
+        if dev.key in devs:
+            raise MeasureError(f"{netlist}: two devices as {dev.key}")
+        devs[dev.key] = dev
+    if sorted(devs) != ["pd1", "pd2", "pg1", "pg2", "pu1", "pu2"]:
+        raise MeasureError(f"{netlist}: found {sorted(devs)}, not the six devices of a 6T cell")
+    return devs
+
+
+def mirrored(devs: dict[str, Device]) -> bool:
+    """True when each device's mirror (other side, same role) has the same model and size."""
+    return all((devs[f"{r}1"].model, devs[f"{r}1"].w, devs[f"{r}1"].l, devs[f"{r}1"].mult)
+               == (devs[f"{r}2"].model, devs[f"{r}2"].w, devs[f"{r}2"].l, devs[f"{r}2"].mult)
+               for r in ("pg", "pd", "pu"))
+
+
+# ---- the deck -------------------------------------------------------------------------------------
+
+def _butterfly(tag: str, step: str = "5m") -> str:
+    """The cell bench's butterfly: Q forced along 0..vdd with QB read, then the other way."""
+    return (f"alter rfq = 1e-3\ndc vfq 0 $&vddc {step}\nwrdata {tag}_q.dat v(xc.q) v(xc.qb)\n"
+            f"alter rfq = 1e15\nalter rfqb = 1e-3\ndc vfqb 0 $&vddc {step}\n"
+            f"wrdata {tag}_qb.dat v(xc.qb) v(xc.q)\nalter rfqb = 1e15\n")
+
+
+def _set_shifts(devs: dict[str, Device], shifts: dict[str, float]) -> str:
+    """Control lines that set each named device's delvto to its nominal value plus a shift (V);
+    the nominal values are read once, after the reset to mismatch off, into nom_<key>."""
+    return "".join(f"let dv = $nom_{k} + {v!r}\nalter {devs[k].probe()} = $&dv\n"
+                   for k, v in shifts.items())
+
+
+def _write_sweeps(tag: str, devs: dict[str, Device], shifts: dict[str, float]) -> str:
+    """The cell bench's two write sweeps, each after a reset that picks the nodeset's state; the
+    reset drops every alter, so the shifts are set again after it."""
+    s = shifts or {}
+    return ("alterparam ns = 1\nreset\n" + _set_shifts(devs, s)
+            + f"dc vbl $&vddc 0 -2m\nwrdata {tag}_wl.dat v(bl) v(xc.q) v(xc.qb)\n"
+            + "alterparam ns = 0\nreset\n" + _set_shifts(devs, s)
+            + f"dc vblb $&vddc 0 -2m\nwrdata {tag}_wr.dat v(blb) v(xc.qb) v(xc.q)\n"
+            + "alterparam ns = 1\nreset\n")
+
+
+def plan(devs: dict[str, Device], sigma: dict[str, float], sample: bool, full: bool) -> list[tuple[str, str, dict[str, float]]]:
+    """The runs: (tag, kind, shifts). kind: read (a butterfly) or write (two sweeps). Shifted
+    devices are the first half's when the cell is mirrored, all six when not."""
+    keys = ["pg1", "pd1", "pu1"] if mirrored(devs) else sorted(devs)
+    runs: list[tuple[str, str, dict[str, float]]] = [("nom", "read", {})]
+    runs += [(f"{k}{'p' if s > 0 else 'm'}", "read", {k: s * sigma[k]}) for k in keys for s in (1, -1)]
+    if full:
+        runs += [("wnom", "write", {})]
+        runs += [(f"w{k}{'p' if s > 0 else 'm'}", "write", {k: s * sigma[k]}) for k in keys for s in (1, -1)]
+        aged = aged_shifts()
+        runs += [("anom", "read", aged)]
+        runs += [(f"a{k}{'p' if s > 0 else 'm'}", "read", dict(aged, **{k: aged.get(k, 0.0) + s * sigma[k]}))
+                 for k in keys for s in (1, -1)]
+    return runs
+
+
+def aged_shifts() -> dict[str, float]:
+    """delvto shifts (V) of the aged cell. In the kit's BSIM4 a positive delvto lowers a pfet's
+    |Vth| (the model's vth0 is negative), so the pull-ups' |Vth| rises by a negative delvto."""
+    return {"pu1": -AGED_PU_MV * 1e-3, "pu2": -AGED_PU_MV * 1e-3,
+            "pd1": AGED_PD_MV * 1e-3, "pd2": AGED_PD_MV * 1e-3}
+
+
+def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
+         runs: list[tuple[str, str, dict[str, float]]], sample: bool) -> str:
+    out = ["* suksleep model bench (written by suksleep/model.py): the cell bench's circuit",
+           f".include {header}", f".include {netlist}", fixture, ".control",
+           "set wr_singlescale", "set wr_vecnames"]
+    if sample:
+        # the sample's own cell, as the cell bench measures it; then its draw, for the straight line
+        out += ["op", _butterfly("smp").rstrip()]
+        out += [f"print {d.probe()}" for d in devs.values()]
+    # mismatch off: the nominal cell (a reset keeps a sample's draw, so this is reversible)
+    out += ["alterparam mc_mm_switch = 0", "reset", "op"]
+    for k, d in devs.items():
+        out += [f"let nomv = {d.probe()}", f'set nom_{k} = "$&nomv"', f"echo nominal_delvto_{k} = $nom_{k}"]
+    for tag, kind, shifts in runs:
+        if kind == "read":
+            out.append(_set_shifts(devs, shifts).rstrip() if shifts else "* nominal")
+            # the shifted cells in 10 mV steps: both signs on the same grid, so that the
+            # interpolation's small bias cancels in the difference
+            out.append(_butterfly(tag, "5m" if tag.endswith("nom") else "10m").rstrip())
+            if shifts:
+                out.append(_set_shifts(devs, {k: 0.0 for k in shifts}).rstrip())
+        else:
+            out.append(_write_sweeps(tag, devs, shifts).rstrip())
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+# ---- reading the runs ---------------------------------------------------------------------------
+
+def lobes_of(d: Path, tag: str) -> tuple[float, float]:
+    qa, qba = read_curve(str(d / f"{tag}_q.dat"))
+    qbb, qb_ = read_curve(str(d / f"{tag}_qb.dat"))
+    return snm_lobes(qa, qba, qbb, qb_)
+
+
+def write_sides(d: Path, tag: str) -> tuple[float, float]:
+    out = []
+    for side in ("wl", "wr"):
+        p = str(d / f"{tag}_{side}.dat")
+        _, data = read_wrdata(p)
+        if data.shape[1] != 4 or not data[0, 2] > data[0, 3]:
+            raise MeasureError(f"{p}: not a write sweep from the swept side's node high")
+        out.append(flip_point(data[:, 1], data[:, 2], data[:, 3]))
+    return out[0], out[1]
+
+
+def sensitivities(values: dict[str, tuple[float, float]], devs: dict[str, Device],
+                  sigma: dict[str, float]) -> dict[str, tuple[float, float]]:
+    """S_kj (per volt) by central differences; for a mirrored cell the second half's from the
+    first's with the two lobes (or write sides) exchanged."""
+    sens: dict[str, tuple[float, float]] = {}
+    for k in devs:
+        p, m = values.get(f"{k}p"), values.get(f"{k}m")
+        if p is None or m is None:
+            continue
+        h = 2.0 * sigma[k]
+        sens[k] = ((p[0] - m[0]) / h, (p[1] - m[1]) / h)
+    if len(sens) == 3:
+        for r in ("pg", "pd", "pu"):
+            a, b = sens[f"{r}1"]
+            sens[f"{r}2"] = (b, a)
+    if sorted(sens) != sorted(devs):
+        raise MeasureError(f"sensitivities found for {sorted(sens)} only")
+    return sens
+
+
+_DELVTO = re.compile(r"^@m\.xc\.(\w+)\.m\w+\[delvto\]\s*=\s*(\S+)\s*$")
+_NOMINAL = re.compile(r"^nominal_delvto_(\w+)\s*=\s*(\S+)\s*$")
+
+
+def log_values(log: str) -> tuple[dict[str, float], dict[str, float]]:
+    """Each device's delvto in the sample (by instance name) and nominal (by key), from the log."""
+    smp, nom = {}, {}
+    for line in log.splitlines():
+        m = _DELVTO.match(line.strip())
+        if m:
+            smp[m.group(1)] = float(m.group(2))
+        m = _NOMINAL.match(line.strip())
+        if m:
+            nom[m.group(1)] = float(m.group(2))
+    return smp, nom
+
+
+def run_ngspice(d: Path, name: str, text: str) -> str:
+    """Write DECK name.sp in d, run it, and return its log; any error, a non-zero exit or an
+    operating point that fell back to a transient one fails (suksleep.measure.check_log)."""
+    (d / f"{name}.sp").write_text(text)
+    with open(d / f"{name}.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    out = (d / f"{name}.log").read_text(errors="replace")
+    errors = [ln for ln in out.splitlines() if re.match(r"^\s*error", ln, re.I)]
+    if rc != 0 or errors:
+        raise MeasureError(f"{d / name}.sp: ngspice failed (exit {rc}): {errors[:3]}")
+    check_log(str(d / f"{name}.log"))
+    return out
+
+
+HOLD_ROWS = 16
+
+
+def clamp_deck(header: str, netlist: str) -> str:
+    """One column asleep, as the tile holds it: header open (EN_B = vdd), the diode clamp,
+    precharge on (PCH_B = 0: the bit lines follow VVDD), 16 cells with WL = 0, every control
+    through 50 ohm. The operating point at gmin 1e-15 (the clamp's currents at -40 C are
+    femtoamperes), each cell's low node held by .ic while a 20 ps transient solves it, gives
+    VVDD_clamp. The macro's hold bench adds the sleeping column mux and the periphery header
+    on the bit lines; the model's column leaves them out."""
+    cells = "\n".join(f"xt{i} bl blb wl vvdd vdd 0 bitcell" for i in range(HOLD_ROWS))
+    ics = "\n".join(f".ic v(xt{i}.{'qb' if i % 2 == 0 else 'q'})=0" for i in range(HOLD_ROWS))
+    return f"""* suksleep model bench, hold: the clamped supply of one column asleep (written by suksleep/model.py)
+.include {header}
+.include {netlist}
+.option gmin=1e-15 itl1=2000 itl2=200
+vsup vdd 0 {{vdd}}
+vhi h_s 0 {{vdd}}
+ren h_s enb 50
+xhdr vdd vvdd enb enb enb enb header
+xcl vdd vvdd clamp
+vz z_s 0 0
+rpch z_s pchb 50
+rwl z_s wl 50
+xpc bl blb pchb vvdd vdd precharge
+{cells}
+{ics}
+.control
+option gminsteps=1 srcsteps=40
+tran 10p 20p
+let vc = v(vvdd)[0]
+echo vvdd_clamp_v = $&vc
+.endc
+.end
+"""
+
+
+def hold_fixture(vc: float) -> str:
+    """The hold butterfly's cell: VVDD and both bit lines at VVDD_clamp through 50 ohm, WL = 0
+    through 50 ohm, n-well on the die's VDD; loop-breaking sources as in the cell bench."""
+    return f"""vsup vdd 0 {{vdd}}
+.csparam vddc = {vc!r}
+vhold vh_s 0 {vc!r}
+rhv vh_s vvh 50
+rhbl vh_s hbl 50
+rhblb vh_s hblb 50
+vz z_s 0 0
+rhwl z_s hwl 50
+xc hbl hblb hwl vvh vdd 0 bitcell
+vfq fq 0 0
+rfq fq xc.q 1e15
+vfqb fqb 0 0
+rfqb fqb xc.qb 1e15
+"""
+
+
+_CLAMP = re.compile(r"^vvdd_clamp_v\s*=\s*(\S+)\s*$", re.M)
+
+
+def _header_param(header: str, name: str) -> float:
+    m = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text(), re.I | re.M)
+    if not m:
+        raise MeasureError(f"{header}: no .param {name}")
+    return float(m.group(1))
+
+
+def bench() -> int:
+    """signoff's command bench: one run at the corner (and sample) that signoff sets."""
+    env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        raise MeasureError(f"SIGNOFF_{missing[0]} is not set")
+    d = Path(env["DIR"])
+    root = Path.cwd()
+    fixture_src = root / "benches" / "lib" / "cell_fixture.spice"
+    if not fixture_src.is_file():
+        raise MeasureError(f"{fixture_src}: missing (run from the project's root)")
+    fixture = fixture_src.read_text().replace("$ROOT", str(root))
+    sample = _header_param(env["HEADER"], "mc_mm_switch") != 0.0
+    mf = _header_param(env["HEADER"], "mismatch_factor")
+    devs = cell_devices(env["NETLIST"])
+    sigma = {k: kit_vth_sigma(dv.model, dv.w, dv.l, dv.mult, mf) for k, dv in devs.items()}
+    full = not sample   # write margin and the aged cell in the nominal run only
+    runs = plan(devs, sigma, sample, full)
+    text = run_ngspice(d, "model", deck(env["HEADER"], env["NETLIST"], fixture, devs, runs, sample))
+
+    mv = 1e3
+    for k in sorted(devs):
+        print(f"sigma_vth_{k}_mv = {sigma[k] * mv:.3f}")
+    read = {tag: lobes_of(d, tag) for tag, kind, _ in runs if kind == "read" and not tag.startswith("a")}
+    s_read = sensitivities(read, devs, sigma)
+    rs = margin(read["nom"], s_read, sigma)
+    report("rsnm", rs, LIMITS_MV["rsnm"] * 1e-3)
+    for k in sorted(devs):
+        print(f"rsnm_s_lobe1_{k} = {s_read[k][0] + 0.0:.4f}")
+        print(f"rsnm_s_lobe2_{k} = {s_read[k][1] + 0.0:.4f}")
+    if sample:
+        smp_lobes = lobes_of(d, "smp")
+        smp = min(smp_lobes)
+        print(f"rsnm_sample_mv = {smp * mv:.2f}")
+        print(f"rsnm_err_mv = {(rs.mean - smp) * mv:.3f}")
+        dsmp, dnom = log_values(text)
+        if sorted(dnom) != sorted(devs) or sorted(dsmp) != sorted(dv.name for dv in devs.values()):
+            raise MeasureError("the log lacks a device's sample or nominal delvto")
+        shift = {k: dsmp[dv.name] - dnom[k] for k, dv in devs.items()}
+        lin = [read["nom"][i] + sum(s_read[k][i] * shift[k] for k in devs) for i in (0, 1)]
+        print(f"rsnm_lin_err_mv = {(min(lin) - smp) * mv:.3f}")
+    if full:
+        write = {tag[1:]: write_sides(d, tag) for tag, kind, _ in runs if kind == "write"}
+        wm = margin(write["nom"], sensitivities(write, devs, sigma), sigma)
+        report("wm", wm, LIMITS_MV["wm"] * 1e-3)
+        aged = {tag[1:]: lobes_of(d, tag) for tag, kind, _ in runs if kind == "read" and tag.startswith("a")}
+        ag = margin(aged["nom"], sensitivities(aged, devs, sigma), sigma)
+        report("aged_rsnm", ag, None)
+        # hold: the clamped supply from one column asleep, then the butterfly there (WL = 0)
+        m = _CLAMP.search(run_ngspice(d, "clamp", clamp_deck(env["HEADER"], env["NETLIST"])))
+        if not m:
+            raise MeasureError(f"{d / 'clamp.log'}: no vvdd_clamp_v")
+        vc = float(m.group(1))
+        print(f"hold_vvdd_clamp_v = {vc:.4f}")
+        hruns = [(f"h{t}", k, sh) for t, k, sh in plan(devs, sigma, False, False)]
+        run_ngspice(d, "hold", deck(env["HEADER"], env["NETLIST"], hold_fixture(vc), devs, hruns, False))
+        hold = {tag[1:]: lobes_of(d, tag) for tag, _, _ in hruns}
+        hs = margin(hold["nom"], sensitivities(hold, devs, sigma), sigma)
+        report("hsnm", hs, LIMITS_MV["hsnm"] * 1e-3)
+    return 0
+
+
+def report(name: str, m: Margin, limit_v: float | None) -> None:
+    mv = 1e3
+    print(f"{name}_lobe1_mv = {m.lobes.mu1 * mv:.2f}")
+    print(f"{name}_lobe2_mv = {m.lobes.mu2 * mv:.2f}")
+    print(f"{name}_lobe_sigma_mv = {max(m.lobes.s1, m.lobes.s2) * mv:.3f}")
+    print(f"{name}_lobe_rho = {m.lobes.rho:.4f}")
+    print(f"{name}_mean_mv = {m.mean * mv:.2f}")
+    print(f"{name}_sigma_mv = {m.sigma * mv:.3f}")
+    print(f"{name}_m5s_mv = {m.m5s * mv:.2f}")
+    if m.lobes.s1 > 0 and m.lobes.s2 > 0:
+        p5 = p_below(m.lobes, m.m5s)
+        print(f"{name}_yield272_at_m5s = {yield_of(p5):.6f}")
+        if limit_v is not None:
+            pl = p_below(m.lobes, limit_v)
+            print(f"{name}_p_cell_below_limit = {pl:.3e}")
+            print(f"{name}_yield272_at_limit = {yield_of(pl):.9f}")
+
+
+def main(argv: list[str]) -> int:
+    if argv != ["bench"]:
+        print("usage: python3 -m suksleep.model bench", file=sys.stderr)
+        return 2
+    try:
+        return bench()
+    except (MeasureError, OSError) as e:
+        print(f"suksleep.model: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
