@@ -411,3 +411,46 @@ docs/notes-layout.md):
   discharged bit line back only to 0.66-0.73 V in 2 ns. Fix (bench): cells written first, 10 ns
   of precharge, about what a 20 ns cycle leaves.
 
+
+### The margin-and-yield model (suksleep/model.py)
+
+How it is built: each butterfly lobe (and each write side) is linear in the six devices' Vth
+shifts; the nominal lobes and the sensitivities come from the cell bench's own circuit
+(benches/lib/cell_fixture.spice) at the run's corner, with mismatch turned off
+(`alterparam mc_mm_switch = 0`, `reset`) and each device's delvto moved by +-1 sigma
+(central difference; the mirror gives the second half's from the first's, lobes exchanged,
+which a shift of PD2 against PD1's mirror confirmed to 0.15 mV at tt). Sigma of each device's
+Vth is the kit's own expression evaluated for its W and L: in the kit's nfet the draw sits
+inside the geometry factors, in its pfet outside them (tests/test_model.py holds both forms on
+a made-up kit). The bit cell's six devices carry no mismatch term but delvto, so the straight
+line is the whole of the mismatch; what it leaves out is curvature.
+
+Checks (signoff sim, tt/ss/ff/sf/fs, 40 samples each, before the 200 of CI): the model's
+read-SNM mean less the sample mean -0.11 to -0.89 mV (model_rsnm_error, limit +-10 mV); model
+sigma 8.56 to 9.66 mV against 8.56 to 10.37 mV from the samples; the straight line at each
+sample's own shifts within 2.24 mV of that sample's SNM (rsnm_lin_err_mv, at ss; 0.25 mV at ff).
+Against the CI run's Monte Carlo (0584f37): read mean - 5 sigma 253.8 mV (model) and 252.9 mV
+(200 samples) at sf; write margin 429.5 and 428.7 mV at fs; hold SNM 296.7 and 305.5 mV at sf,
+-40 C (the model's column has no column mux or periphery header on its bit lines, so its clamp
+sits lower: 1.143 V). Table: docs/model.md (`make model-table`).
+
+Cost: a sample run is one ngspice run of 14 DC sweeps (the sample's butterfly and the nominal
+in 5 mV steps, six shifted butterflies in 10 mV steps: both signs on one grid, so the
+interpolation's small bias cancels in the difference), about 1.1 s of ngspice and 0.3 s of
+Python; 1,000 samples in CI, about 25 core-minutes. The nominal runs add write margin (seven
+pairs of write sweeps), the aged cell and hold (a column's operating point at gmin 1e-15, then
+seven hold butterflies): about 7 s each.
+
+Failures met:
+- **The nominal delvto was lost after the first sweep.** Cause: a `let` vector lives in the
+  current plot, and each `dc` makes a new one. Fix: the values are kept in `set` variables.
+- **The nominal butterfly ran in 10 mV steps.** Cause: the step was chosen by the run tag's last
+  letter (p or m for the shifted runs), and "nom" ends in m. Found on reading the deck. Fix: the
+  tag "nom" picks 5 mV.
+- **A planted fault aimed at a goal made signoff rerun the whole specification.** With the bit
+  cell's pull-down and pass-gate widths exchanged, the read SNM falls (nominal 155.6 mV at tt,
+  78.2 mV at ff, against 373 and 329 mV) but every Monte Carlo mean row (>= 50 mV) still holds;
+  only mean - 5 sigma falls below 50 mV (a goal). `signoff run --only faults` with
+  `fails = "goals:rsnm_m5s_ff_mv"` began a clean run of every row, the function benches first,
+  and was stopped. Fix: the fault aims at the project row model_rsnm_m5s (the model's read SNM,
+  mean - 5 sigma >= 50 mV, five nominal runs): -2.39 mV at ff under the fault, caught.
