@@ -429,6 +429,9 @@ Checks (signoff sim, tt/ss/ff/sf/fs, 40 samples each, before the 200 of CI): the
 read-SNM mean less the sample mean -0.11 to -0.89 mV (model_rsnm_error, limit +-10 mV); model
 sigma 8.56 to 9.66 mV against 8.56 to 10.37 mV from the samples; the straight line at each
 sample's own shifts within 2.24 mV of that sample's SNM (rsnm_lin_err_mv, at ss; 0.25 mV at ff).
+Each sample's own read SNM in the model bench equals the cell bench's for the same seed (tt,
+samples 1 and 2: 378.52 and 358.04 mV in both): the row compares the model with the very
+Monte Carlo that the rsnm rows judge.
 Against the CI run's Monte Carlo (0584f37): read mean - 5 sigma 253.8 mV (model) and 252.9 mV
 (200 samples) at sf; write margin 429.5 and 428.7 mV at fs; hold SNM 296.7 and 305.5 mV at sf,
 -40 C (the model's column has no column mux or periphery header on its bit lines, so its clamp
