@@ -437,6 +437,10 @@ Against the CI run's Monte Carlo (0584f37): read mean - 5 sigma 253.8 mV (model)
 -40 C (the model's column has no column mux or periphery header on its bit lines, so its clamp
 sits lower: 1.143 V). Table: docs/model.md (`make model-table`).
 
+With 200 samples at each corner (`signoff sim signoff/suksleep.toml model --samples 200 -j 3`,
+as CI runs it): model_rsnm_error -0.475 to -0.620 mV at the five corners; 1,005 runs in 7.5
+minutes on three cores, 21.5 CPU-minutes.
+
 Cost: a sample run is one ngspice run of 14 DC sweeps (the sample's butterfly and the nominal
 in 5 mV steps, six shifted butterflies in 10 mV steps: both signs on one grid, so the
 interpolation's small bias cancels in the difference), about 1.1 s of ngspice and 0.3 s of
