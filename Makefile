@@ -1,6 +1,7 @@
 # suksleep: build from source. `make netlist` turns each xschem schematic in cells/ into
 # build/netlist/NAME.spice, holding that block's own .subckt only (children are netlisted on
-# their own and listed to signoff, or .included by the decks).
+# their own and listed to signoff, or .included by the decks). The gate cells (inv, inv_drv,
+# nand2, nand3, nor2) take their sizes as parameters, with the symbol's defaults.
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH      := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
@@ -30,6 +31,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/netlist -N $*.spice.full $<
 	sed '/^\* expanding/,$$d' build/netlist/$*.spice.full > $@
+	@# A cell with parameters (the gate cells' WN, WP, LG): xschem writes a top-level .subckt line
+	@# without them, so add the symbol's template defaults, as xschem does for a child.
+	@params="$$(test -f cells/$*.sym && sed -n 's/^template="name=[^ ]* *\(.*\)"$$/\1/p' cells/$*.sym)"; \
+	  if [ -n "$$params" ]; then sed -i "0,/^\*\.PININFO/s//+ $$params\n&/" $@; fi
 	grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 	rm -f build/netlist/$*.spice.full
 
