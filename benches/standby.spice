@@ -13,6 +13,7 @@
 * col_tile and replica_col come extracted from their layout, in signoff's cells.spice
 .include $ROOT/build/netlist/wake_seq.spice
 .include $ROOT/build/netlist/ctrl.spice
+.include $ROOT/build/netlist/row_decoder.spice
 .include $ROOT/build/netlist/suksleep.spice
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice

@@ -104,10 +104,11 @@ result, failures too, written to `docs/crossings.md`:
 
 ## Layout of the repository
 
-- `cells/`: xschem schematics and symbols, one block a file. The array's cells are kept by
-  hand (LVS compares the drawing with them); ctrl's are written by `scripts/draw_ctrl.py`
-  (through `scripts/schlib.py`) and say so, the top `cells/suksleep.sch` by
-  `scripts/place_top.py`. `make netlist` writes `build/netlist/NAME.spice`.
+- `cells/`: xschem schematics and symbols, one block a file, every one kept by hand. The
+  array's cells are compared by LVS with the drawing; ctrl and row_decoder are hierarchical,
+  built from the gate cells inv, inv_drv, nand2, nand3, nor2 (sizes set per instance, with the
+  reason beside each) and the register dffr (docs/notes-schematics.md).
+  `make netlist` writes `build/netlist/NAME.spice`.
 - `layout/`: Magic Tcl, one script a cell: the bit cell, precharge, header, clamp, replica cell,
   the column tile, the replica column and the array. `make layout` draws them into
   `build/layout/` (`mk/layout.mk`); `signoff run signoff/tiles.toml` checks col_tile and

@@ -10,7 +10,7 @@ costs. Figures name the run that made them; all are from schematics (no block is
 - **Precharge never came back on (ctrl).** Symptom: the first access worked, every later one
   read garbage; RBL stayed at 0.2 V. Cause: PCH_B was built as NOR(WLEN, RWL) followed by two
   inverters, i.e. NOT (WLEN OR RWL): precharge off whenever the pulse was *off*. Fix: three
-  inverters after the NOR, PCH_B = WLEN OR RWL (scripts/draw_ctrl.py).
+  inverters after the NOR, PCH_B = WLEN OR RWL (cells/ctrl.sch).
 - **A write fired the sense amplifiers and failed (ctrl).** Symptom: Q changed during write
   cycles, SBL pulled to 0.9 V, the written word read back wrong. Cause: the WE register's output
   net was named `we`, and ngspice folds case, so it was the input port WE: register input and

@@ -26,13 +26,13 @@ Device sizes are the schematics' (LVS compares W and L within 1%); the layout fo
 
 `cells/col_tile.sch`, `precharge.sch`, `header.sch`, `clamp.sch`, `replica_cell.sch` and
 `replica_col.sch` are now hand-kept sources; `scripts/draw_array.py`, which wrote them and
-nothing else, is gone (schlib.py stays for draw_ctrl.py and place_top.py). `make netlist` gives
+nothing else, is gone (draw_ctrl.py, place_top.py and schlib.py went later: ctrl, row_decoder and the top are hand-kept too, docs/notes-schematics.md). `make netlist` gives
 the same netlists as before for every cell except one change that the layout forced:
 
 - LVS takes no ideal element in a drawn block's schematic (tiles run, first try: "the schematic
   holds ideal elements, which can't be drawn: Cw_bl, Cw_blb, Cw_vvdd"). The estimated wire
   loads left col_tile and replica_col. The bit lines' (Cw_bl[15:0], Cw_blb[15:0], Cw_rbl, 6 fF
-  each) moved to the top (`scripts/place_top.py`, `cells/suksleep.sch`), so the schematic
+  each) moved to the top (`cells/suksleep.sch`), so the schematic
   macro keeps them; Cw_vvdd (8 fF a column) and Cw_rblb (6 fF) sit on nets inside the tiles and
   were dropped: the schematic macro's VVDD and RBLB now carry only their devices. Effect, access
   bench at tt, 27 C, schematic (`signoff sim signoff/suksleep.toml access --corner tt`):

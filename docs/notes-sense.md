@@ -16,7 +16,7 @@ fires, and holds DO from SAE's fall to the next decision. RST_B low forces DO = 
 unchanged (SBL SBLB SAE RST_B DO VDDP VSS); ctrl's SAE timing is unchanged. ctrl.sch's comment
 on MP34/MN34 still describes the old amp's SAE load (isolation gates 2 um, tail 3 um each);
 the new amp puts 3.36 um of gate on SAE (five 0.42 um resets, the 0.84/0.42 delay inverter),
-lighter than before; the comment was brought up to date since (scripts/draw_ctrl.py).
+lighter than before; the comment was brought up to date since (cells/ctrl.sch).
 
 ## Attempts, causes, fixes
 

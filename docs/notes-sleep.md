@@ -46,11 +46,11 @@ At tt, 27 C, after the fixes, gmin stepping and source stepping find the same po
 ## Fixes
 
 - `cells/sleep_hold.sch` (new block, always-on devices in the gated periphery, placed by
-  scripts/place_top.py at the end of the top): on SLP = ENP_B (at VDD while the periphery
+  cells/suksleep.sch, the top): on SLP = ENP_B (at VDD while the periphery
   header is open, 0 from the first wake stage on) an NMOS 0.42/1 holds VDDP at 0 V and an NMOS
   0.42/0.5 holds each of SBL[3:0] and SBLB[3:0] at 0 V. Outside sense_amp.sch (its DR-14
   redesign came separately) and outside colmux_wd (no new pin there). Load on ENP_B: about 18 fF more on 75 fF.
-- ctrl and dffr: every PMOS n-well on VDDP (`scripts/draw_ctrl.py`, `b=P` in its gates); the VDD
+- ctrl and dffr: every PMOS n-well on VDDP (cells/ctrl.sch and dffr.sch: the gate cells' bodies on VDDP); the VDD
   pin of ctrl and dffr is left in place, now unused.
 - colmux_wd: MPDI, MPWD, MPWDB n-wells on VDDP. The mux and select PMOS stay on VDD (the mux's
   bit-line side sits at VVDD in sleep), and so do the SBL precharge devices (their drains are

@@ -9,7 +9,7 @@ on the schematic). "First CI run" is the same on commit 0b645ac, before the tile
 
 | DR | finding | test or run here | result at typical |
 |---|---|---|---|
-| DR-1 | row address reached the decoder unregistered | ctrl registers A[5:0], D, WE and CE AND READY (cells/ctrl.sch, scripts/draw_ctrl.py); benches/lib/drive.ngs changes A, D, CE, WE 0.3 ns after each rising edge in the function and access benches | function patterns 1, 2, 3, 5 at tt: 0 of 256 bits wrong each; pattern 4: 0 of 528 (CI run) |
+| DR-1 | row address reached the decoder unregistered | ctrl registers A[5:0], D, WE and CE AND READY (cells/ctrl.sch); benches/lib/drive.ngs changes A, D, CE, WE 0.3 ns after each rising edge in the function and access benches | function patterns 1, 2, 3, 5 at tt: 0 of 256 bits wrong each; pattern 4: 0 of 528 (CI run) |
 | DR-2 | replica did not track the far word line | RWL from the decoder's always-selected dummy row (row_decoder), replica_col at the far end, replica storage tied (replica_cell), unused replica word lines on VSS; project row access_bl_diff (far bit-line difference at SAE >= 120 mV, every corner) | row_decoder bench tt: RWL lags the far WL by 9-10 ps (first CI run); access_bl_diff 802 mV at tt, least 547 mV at fs, every corner met (CI run) |
 | DR-3 | SAE and read mux acted on writes; sense lines never precharged | SAE = TRIP AND RD, read mux on CS AND RDEN, RDEN off on writes, SBL precharge on PCH_B (colmux_wd); access bench reads the opposite word first so Q toggles both ways, and reads after a write in the same column (project row access_errors) | access_errors 0 at every corner and at ss 125 C (CI run); a private tt run showed SAE fired on writes while the WE register was shorted to its pin (fixed, docs/design-notes.md) |
 | DR-4 | replica bit line crossed into a VDD gate in sleep | ctrl on VDDP, held reset while QEN = 0, so its outputs rest low; iso clamps WL, RWL, PCH_B and CS; standby bench | standby at ff, 125 C: 0.1436 uA in all, of which periphery 0.0003 uA (CI run, split of DR-18) |
@@ -27,6 +27,6 @@ on the schematic). "First CI run" is the same on commit 0b645ac, before the tile
 | DR-16 | the gated periphery had no DC state in sleep; no figure at -40 C | bisection at ss, -40 C (docs/notes-sleep.md); cells/sleep_hold.sch holds VDDP and the sense lines at 0 on ENP_B; ctrl, dffr and the write driver's n-wells on VDDP; dynamic gmin stepping with gminfactor 2 (docs/design-notes.md); function, access, wake and standby at every corner, -40 C included | CI run: access_ns 2.845 ns at ss, -40 C on the extracted tiles; function (patterns 1 and 4), access and wake give figures at ss and sf, -40 C, every one met |
 | DR-17 | CI near its hard limit | where a function cycle's time goes (docs/design-notes.md); function bench at reltol 2e-3 and TMAX 2 ns once DR-14 held, checked at tt and fs (pattern 1, both settings, same bits); the other macro benches keep their tolerance (their figures moved 0.2 % at 2e-3 but a longer TMAX moved the wake peak 13 %) | function pattern 1 at tt: 787 s against 1,083 s, the same 64 words read (signoff sim); CI runs 58.9 and 66.4 minutes, function runs 14.6 to 22.2 minutes (listed: ci_budget) |
 | DR-18 | the standby bench promised a split it never printed | standby prints i_array_ua, i_peri_ua and i_aon_ua beside the total, from copies of the supply branches at the macro's own node voltages (benches/standby.spice) | ff, 125 C, extracted tiles: array 0.1077, periphery 0.0003, always-on 0.0356, total 0.1436 uA (signoff sim) |
-| DR-19 | schematics written by scripts | the tile's cells (bitcell, precharge, header, clamp, replica_cell, col_tile, replica_col) are hand-kept schematics, compared by LVS with the drawn tiles (signoff/tiles.toml); scripts/draw_array.py is gone. ctrl and dffr are still written by scripts/draw_ctrl.py and the top by scripts/place_top.py (listed in signoff/pending) | tiles.toml: DRC and LVS clean on col_tile and replica_col, the planted layout fault caught (CI run) |
+| DR-19 | schematics written by scripts | the tile's cells (bitcell, precharge, header, clamp, replica_cell, col_tile, replica_col) are hand-kept schematics, compared by LVS with the drawn tiles (signoff/tiles.toml); scripts/draw_array.py is gone. ctrl, dffr, row_decoder and the top are hand-kept hierarchical schematics from the gate cells inv, inv_drv, nand2, nand3, nor2 (sizes per instance, with reasons); the scripts that wrote them are gone; the flattened netlists equal the former device for device and net for net (docs/notes-schematics.md) | tiles.toml: DRC and LVS clean on col_tile and replica_col, the planted layout fault caught (CI run) |
 | DR-20 | the main job showed nothing for 18 minutes | the function bench resumes in stretches of eight cycles and prints progress and each word written and read back; scripts/main.sh follows the log (`make main`) | `make main` prints "progress:" every eight cycles and each word as it goes (signoff sim of pattern 1 at tt: 64 writes and 64 reads, each on its own line, and 17 progress lines) |
 | DR-21 | a failed `linearize` left the benches indexing a raw grid | benches/lib/at.ngs, cross.ngs, mean.ngs on the real time vector (tests/test_ngs.py); benches/lib/grid.ngs checks the grid where one is indexed; every bench's log is read (`suksleep.measure log`: a failed `meas`, a `linearize` that made nothing, an unset variable or a transient fall-back fails the run) | access at tt, 1.62 V, 125 C (the case), extracted tiles: t_access_ns 2.332 ns (was printed as 9.55 ns on the raw grid; the first cut's Q crossed at 2.06 / 1.92 ns, and the new sense amplifier adds about 0.2 ns), 0 errors, sleep point accepted at the first try (signoff sim) |
