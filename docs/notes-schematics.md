@@ -38,10 +38,12 @@ net (below).
 - `make netlist`: xschem writes a top-level `.subckt` line without parameters, so the netlist
   rule adds the symbol's template defaults as a continuation line (`+ WN=0.42 WP=0.84 LG=0.15`),
   which is what xschem itself writes for a child.
-- signoff: the five gate cells are `[[cell]]`s in `signoff/parts/ctrl.toml`. row_decoder is
-  now a parent of gate cells but is still listed in `signoff/parts/periphery.toml`: the macro
-  decks `.include` only ctrl and the top. No layout is hidden, since neither row_decoder nor
-  its gates are drawn. What that costs: see the failures below.
+- signoff: the five gate cells are `[[cell]]`s in `signoff/parts/ctrl.toml`. row_decoder is a
+  parent of gate cells: at first it stayed listed in `signoff/parts/periphery.toml`, which
+  wrote its gate cells twice into every macro run (see the failures below); now the macro
+  decks `.include build/netlist/row_decoder.spice` beside ctrl's, and it is no longer a cell
+  (standby at ff, 125 C after that change: 0.15235 uA, row_decoder bench at tt: the same
+  figures, `signoff sim`, 2026-12-25).
 
 ## Nothing changed: how it was checked
 
@@ -127,6 +129,6 @@ lvs, pex, spec, faults).
   row_decoder and `.include $ROOT/build/netlist/row_decoder.spice` beside ctrl's include in
   the five macro decks (function, access, standby, wake, power). Tried on a copy: standby at ff
   then gave the same figures as above and no redefinition, and the row_decoder bench gave the
-  same figures. That change to the macro decks is not made yet.
+  same figures. Fix: that change, made in the five macro decks.
 - Net names and case. ngspice folds case, so ctrl's internal nets keep names that differ from
   its ports in more than case (`a0`..`a5`, `ra_b0`..; never `a[0]` beside port `A[0]`).
