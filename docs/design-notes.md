@@ -461,3 +461,17 @@ Failures met:
   `fails = "goals:rsnm_m5s_ff_mv"` began a clean run of every row, the function benches first,
   and was stopped. Fix: the fault aims at the project row model_rsnm_m5s (the model's read SNM,
   mean - 5 sigma >= 50 mV, five nominal runs): -2.39 mV at ff under the fault, caught.
+
+### Hand-kept periphery schematics (DR-19)
+
+ctrl, dffr, row_decoder and the top are hand-kept hierarchical schematics of the gate cells
+(docs/notes-schematics.md: netlists equal device for device and net for net; function at tt,
+pattern 1, the same 64 words; access at tt within 0.06%). Failures met: parameters missing from
+a leaf's `.subckt` line (xschem writes them only for a child; the netlist rule adds the
+symbol's defaults); a listed parent's children written twice (row_decoder is now `.include`d by
+the macro decks, not listed). Found on the way, not mended: the standby figure moved from
+0.14352 to 0.15235 uA at ff, 125 C with nothing changed but the order of nodes. Its total is
+the mean of the supply current through the package over a window, and that mean swings by
+about 0.03 uA between 5 ns windows of one run while the headers' and clamps' copies hold
+within 2%: its last digits are the solver's. The limit is 2 uA; a steadier measure (the split's
+copies summed) is left for later.
