@@ -475,3 +475,13 @@ the mean of the supply current through the package over a window, and that mean 
 about 0.03 uA between 5 ns windows of one run while the headers' and clamps' copies hold
 within 2%: its last digits are the solver's. The limit is 2 uA; a steadier measure (the split's
 copies summed) is left for later.
+
+### CI time, a further attempt (DR-17)
+
+- **trtol = 20 in the function bench, with the sense amplifier that decides at SAE.** Private
+  `signoff sim` runs (2026-12-25, function at tt pattern 1 and sf pattern 4, each beside the same
+  deck at the kept settings, four runs at once): about 1.65 times as fast (tt: cycle 120 of 129
+  where the kept deck had reached cycle 72), but 22 words of 64 read wrong at tt (word 0 written
+  0, read 15) and 43 lines WRONG at sf, where the kept settings read every word right. The
+  truncation-error tolerance sets whether the array is written and read right: rejected, the
+  function bench keeps trtol's default. The four runs were stopped there.
