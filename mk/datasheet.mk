@@ -4,8 +4,10 @@
 #                   corners of char/char.toml: ss 1.62 V and ff 1.98 V at -40 and 125 C
 #   datasheet-runs  the macro benches over temperature (scripts/ds_runs.sh): active current at
 #                   tt, standby at tt and ff, read access where CI has no figure
-#   datasheet-mc    the cell bench's 200 mismatch samples at tt, and its nominal run (butterflies)
-#   datasheet-report  docs/char.md from the logs of the three above (scripts/ds_report.py)
+#   datasheet-mc    the cell bench's 200 mismatch samples at every corner, and its nominal run at
+#                   tt (butterflies)
+#   datasheet-wake  the wake bench at tt rerun with wrdata of the package current (scripts/wake_wave.sh)
+#   datasheet-report  docs/char.md from the logs of the runs above (scripts/ds_report.py)
 #   datasheet-plots   docs/img/*.png from the same runs (scripts/plot_*.py; needs matplotlib)
 # DS_OUT (default build/ds) holds every run's folder and log; JOBS runs at once (default 3).
 DS_OUT ?= build/ds
@@ -26,11 +28,11 @@ datasheet-runs: all
 
 datasheet-mc: all
 	@mkdir -p $(DS_OUT)
-	@for s in 200 0; do \
-	  log=$(DS_OUT)/cell.tt.mc$$s.log; \
-	  cmd="signoff sim signoff/suksleep.toml cell --corner tt --samples $$s -j 1 --out $(DS_OUT)/run.cell.tt.mc$$s"; \
+	@for r in tt:200 tt:0 ss,ff,sf,fs:200; do c=$${r%%:*}; n=$${r#*:}; k=$$(echo $$c | tr , _); \
+	  log=$(DS_OUT)/cell.$$k.mc$$n.log; \
+	  cmd="signoff sim signoff/suksleep.toml cell --corner $$c --samples $$n -j 1 --out $(DS_OUT)/run.cell.$$k.mc$$n"; \
 	  { echo "command: $$cmd"; echo "date: $$(date -u +%Y-%m-%dT%H:%MZ)"; echo "commit: $$(git rev-parse --short HEAD)"; } > $$log; \
-	  $$cmd >> $$log 2>&1; echo "exit $$?" >> $$log; echo "datasheet: cell tt samples $$s: $$(tail -n 1 $$log)"; \
+	  $$cmd >> $$log 2>&1; echo "exit $$?" >> $$log; echo "datasheet: cell $$c samples $$n: $$(tail -n 1 $$log)"; \
 	done
 
 datasheet-report:
@@ -39,8 +41,9 @@ datasheet-report:
 datasheet-plots:
 	python3 scripts/plot_currents.py $(DS_OUT) docs/img
 	python3 scripts/plot_cell.py $(DS_OUT) docs/img
+	python3 scripts/plot_datasheet.py $(DS_OUT)
 
-datasheet: char datasheet-runs datasheet-mc datasheet-report datasheet-plots
+datasheet: char datasheet-runs datasheet-mc datasheet-wake datasheet-report datasheet-plots
 
 # The drawn cells' bounding boxes (scripts/layout_area.tcl), for the datasheet's area
 .PHONY: layout-area

@@ -36,21 +36,23 @@ def series(recs, bench, corner, figure):
 
 
 def standby(recs, out: Path) -> None:
+    """Linear in nA: below about 5 nA the bench's mean (20 to 60 ns of a transient) is within
+    its numerical error, and some of those means are negative; they are drawn as printed."""
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
     notes = []
     for corner, label in (("tt", "tt, 1.8 V"), ("ff", "ff, 1.98 V")):
         ts, vs, miss = series(recs, "standby", corner, "i_standby_ua")
-        ax.semilogy(ts, [v * 1e3 for v in vs], "o-", label=label)
+        ax.plot(ts, [v * 1e3 for v in vs], "o-", label=label)
         if miss:
-            notes.append(f"{corner} not run at {miss} C")
-    ax.axhline(2000, color="k", ls="--", lw=0.8)
-    ax.text(-40, 2300, "limit 2 uA (ff, 1.98 V, 125 C)", fontsize=7)
+            notes.append(f"{corner} failed or not run at {', '.join(str(t) for t in miss)} C")
+    ax.axhspan(-5, 5, color="0.85", zorder=0, label="within about 5 nA of 0: numerical")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("standby current (nA)")
-    ax.set_title("Standby current, headers open (extracted tiles)" +
-                 ("\n" + "; ".join(notes) if notes else ""), fontsize=9)
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=8)
+    ax.set_title("Standby current, headers open, clock stopped (extracted tiles)\n"
+                 "limit 2000 nA at ff, 1.98 V, 125 C" + ("; " + "; ".join(notes) if notes else ""),
+                 fontsize=8)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
     fig.savefig(out / "standby_temp.png")
 

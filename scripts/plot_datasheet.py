@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Write the datasheet's plots (docs/img/*.png) from the outputs of two runs.
+"""Write the datasheet's wake and hold plots (docs/img/wake_tt.png, hold_butterfly_tt_cold.png).
 
 Not part of CI: run by hand after the runs named in docs/datasheet.md, which says where each
 plot's data came from.
 
-    python3 scripts/plot_datasheet.py WAKE_DIR HOLD_DIR
+    python3 scripts/plot_datasheet.py WAKE_DIR [HOLD_DIR]
 
 WAKE_DIR holds wake_fast.txt and wake_soft.txt, ngspice wrdata files (time, i(lpkg)) written by
-a copy of the wake bench's run.sp with a `wrdata` line before each of its two `linearize`
-lines. HOLD_DIR holds hsnm_q.dat and hsnm_qb.dat, the hold bench's own butterfly files.
+scripts/wake_wave.sh (`make datasheet-wake`): the wake bench's own run.sp at tt, on the extracted
+tiles, rerun with a `wrdata` line before each of its two `linearize` lines. HOLD_DIR, if given,
+holds hsnm_q.dat and hsnm_qb.dat, the hold bench's own butterfly files (the committed hold plot
+came from `signoff sim signoff/suksleep.toml hold --corner tt --samples 2`, sample 1).
 Needs matplotlib (not needed by the benches or the tests).
 """
 import sys
@@ -48,7 +50,7 @@ def wake(wdir: Path) -> None:
         ax.plot(t * 1e9, np.abs(i) * 1e3, label=label, lw=1)
     ax.set_xlabel("time (ns); the wake's first rising edge at 20 ns")
     ax.set_ylabel("|I| through the package (mA)")
-    ax.set_title("Wake current, tt, 1.8 V, 27 C (schematic)", fontsize=10)
+    ax.set_title("Wake current, tt, 1.8 V, 27 C (extracted tiles)", fontsize=10)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -72,12 +74,13 @@ def butterfly(hdir: Path) -> None:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
+    if len(argv) not in (1, 2):
         print(__doc__, file=sys.stderr)
         return 2
     OUT.mkdir(parents=True, exist_ok=True)
     wake(Path(argv[0]))
-    butterfly(Path(argv[1]))
+    if len(argv) == 2:
+        butterfly(Path(argv[1]))
     return 0
 
 

@@ -63,3 +63,23 @@ def test_report_and_splice(tmp_path):
         ds_report.splice(f"{ds_report.END}\n{ds_report.BEGIN}\n", text)
     with pytest.raises(ds_report.ReportError):
         ds_report.read_dir(tmp_path / "empty")
+
+
+def test_truncated_summary_line(tmp_path):
+    # signoff names at most 30 figures on its summary line, then "and N more": the named ones
+    # are read, and the rest come from the run's own log under the --out folder
+    out = tmp_path / "run.pins.ss_m40"
+    (out / "spec" / "pins" / "ss_m40").mkdir(parents=True)
+    (out / "spec" / "pins" / "ss_m40" / "run.log").write_text(
+        "pins: step 7, 21 of 52 tests right\nsetup_ps = 170\nsleep_hold_ps = -180\ntrials = 10\n")
+    log = (f"command: signoff sim char/char.toml pins --corner ss_m40 --out {out}\n"
+           "date: 2026-12-25T23:16Z\ncommit: 7b77115\n"
+           "pins ss_m40: setup_ce_ps=170, hold_ce_ps=20 and 9 more\nexit 0\n")
+    (tmp_path / "pins.ss_m40.log").write_text(log)
+    r = ds_report.read_log(log)
+    assert r["ok"] and r.get("truncated")
+    assert r["figures"] == {"setup_ce_ps": 170.0, "hold_ce_ps": 20.0}
+    recs = ds_report.read_dir(tmp_path)
+    f = recs["pins.ss_m40"]["figures"]
+    assert f["sleep_hold_ps"] == -180.0 and f["setup_ps"] == 170.0 and f["hold_ce_ps"] == 20.0
+    assert ds_report.fig(recs["pins.ss_m40"], "brackets_bad") == "not printed"

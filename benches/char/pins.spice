@@ -40,8 +40,10 @@
 * upper end, the least offset found right. A bracket whose ends do not hold gives 9999 and the
 * run fails. A transient that stops short fails the run.
 * Prints setup_ps and hold_ps of each input (worst of rise and fall), of each group (a: A[5:0],
-* d: D[3:0], we, ce, sleep) and overall (setup_ps, hold_ps; SLEEP's apart: sleep_setup_ps,
-* sleep_hold_ps), trials, and brackets_bad.
+* d: D[3:0], we, ce) and overall (setup_ps, hold_ps); SLEEP's apart: sleep_setup_wake_ps (SLEEP
+* falling, E1), sleep_setup_entry_ps (rising, E11), sleep_hold_asleep_ps (falling after E14),
+* sleep_hold_awake_ps (rising after E17), and the worst of each kind, sleep_setup_ps and
+* sleep_hold_ps; trials, and brackets_bad.
 
 .csparam vddc={vdd}
 
@@ -309,10 +311,10 @@ let setup_d_ps = max(max(su[8], su[9]), max(su[10], su[11]))
 let hold_d_ps = max(max(ho[8], ho[9]), max(ho[10], ho[11]))
 let setup_ps = max(max(setup_a_ps, setup_d_ps), max(su[0], su[1]))
 let hold_ps = max(max(hold_a_ps, hold_d_ps), max(ho[0], ho[1]))
-let sleep_setup_rise_ps = hps[48]
-let sleep_setup_fall_ps = hps[49]
-let sleep_hold_rise_ps = hps[50]
-let sleep_hold_fall_ps = hps[51]
+let sleep_setup_wake_ps = hps[48]
+let sleep_setup_entry_ps = hps[49]
+let sleep_hold_asleep_ps = hps[50]
+let sleep_hold_awake_ps = hps[51]
 let sleep_setup_ps = su[12]
 let sleep_hold_ps = ho[12]
 let k = 0
@@ -353,10 +355,10 @@ echo "setup_d_ps = $&setup_d_ps"
 echo "hold_d_ps = $&hold_d_ps"
 echo "setup_ps = $&setup_ps"
 echo "hold_ps = $&hold_ps"
-echo "sleep_setup_rise_ps = $&sleep_setup_rise_ps"
-echo "sleep_setup_fall_ps = $&sleep_setup_fall_ps"
-echo "sleep_hold_rise_ps = $&sleep_hold_rise_ps"
-echo "sleep_hold_fall_ps = $&sleep_hold_fall_ps"
+echo "sleep_setup_wake_ps = $&sleep_setup_wake_ps"
+echo "sleep_setup_entry_ps = $&sleep_setup_entry_ps"
+echo "sleep_hold_asleep_ps = $&sleep_hold_asleep_ps"
+echo "sleep_hold_awake_ps = $&sleep_hold_awake_ps"
 echo "sleep_setup_ps = $&sleep_setup_ps"
 echo "sleep_hold_ps = $&sleep_hold_ps"
 echo "trials = $&trials"

@@ -1,0 +1,112 @@
+# Characterisation for the datasheet: the runs and their results
+
+The runs behind docs/datasheet.md that CI does not make, failures too. They are make targets
+(mk/datasheet.mk), outside CI; every run leaves a log in `DS_OUT` (default build/ds, never
+committed) holding its exact command, its date (UTC), the commit it ran on, what `signoff sim`
+printed and its exit status. The tables at the end are written from those logs by
+`scripts/ds_report.py` (`make datasheet-report`).
+
+| target | what it runs | netlist |
+|---|---|---|
+| `make char` | `signoff sim char/char.toml pins --corner C` at ss_m40, ff_125, ss_125, ff_m40: setup and hold of A, D, WE, CE and SLEEP (benches/char/pins.spice) | schematic periphery, the drawn replica column extracted (capacitance) |
+| `make datasheet-runs` | scripts/ds_runs.sh: `signoff sim signoff/suksleep.toml power\|standby\|access --corner C --at temp=T --samples 0` | extracted column tiles and replica column, the rest schematic |
+| `make datasheet-mc` | `signoff sim signoff/suksleep.toml cell --corner tt --samples 200` and `--samples 0` | schematic bit cell |
+| `make datasheet-wake` | scripts/wake_wave.sh: the wake bench at tt, rerun from its own deck with `wrdata` of the package current | extracted tiles |
+| `make layout-area` | scripts/layout_area.tcl: Magic prints the bounding boxes of build/layout/col_tile, replica_col and array | drawn layout |
+| `make pins-path` | the instances that each input pin's net reaches in build/netlist/suksleep.spice, ctrl.spice and wake_seq.spice | schematic netlists |
+
+char/char.toml is of kind models like signoff/suksleep.toml and includes the same parts
+(signoff/parts/*.toml: the blocks, their benches and the project's rows), but not the locked
+limits: its corners are its own (tt; ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with
+res and cap as the locked ss and ff corners), and its four rows on the pins bench are reported
+(stretch), not judged. It sits outside signoff/, so CI does not run it.
+
+## Where the input pins go
+
+`make pins-path` on commit 7b77115:
+
+```
+CLK reaches in the top: xwake xctrl; in ctrl: XMP4(sky130_fd_pr__pfet_01v8) XMN4(sky130_fd_pr__nfet_01v8); in wake_seq: x14(sky130_fd_sc_hd__dfrtp_1) x15(sky130_fd_sc_hd__dfrtp_1) x16(sky130_fd_sc_hd__dfrtp_1) x17(sky130_fd_sc_hd__dfrtn_1)
+CE reaches in the top: xctrl; in ctrl: XMP6_0(sky130_fd_pr__pfet_01v8) XMN6_0(sky130_fd_pr__nfet_01v8); in wake_seq:
+WE reaches in the top: xctrl; in ctrl: xr1(dffr); in wake_seq:
+A[0] reaches in the top: xctrl; in ctrl: xr2(dffr); in wake_seq:
+A[1] reaches in the top: xctrl; in ctrl: xr3(dffr); in wake_seq:
+A[2] reaches in the top: xctrl; in ctrl: xr4(dffr); in wake_seq:
+A[3] reaches in the top: xctrl; in ctrl: xr5(dffr); in wake_seq:
+A[4] reaches in the top: xctrl; in ctrl: xr6(dffr); in wake_seq:
+A[5] reaches in the top: xctrl; in ctrl: xr7(dffr); in wake_seq:
+D[0] reaches in the top: xctrl; in ctrl: xr8(dffr); in wake_seq:
+D[1] reaches in the top: xctrl; in ctrl: xr9(dffr); in wake_seq:
+D[2] reaches in the top: xctrl; in ctrl: xr10(dffr); in wake_seq:
+D[3] reaches in the top: xctrl; in ctrl: xr11(dffr); in wake_seq:
+SLEEP reaches in the top: xwake; in ctrl:; in wake_seq: x9(sky130_fd_sc_hd__mux2_1) x11(sky130_fd_sc_hd__a221oi_1) x13(sky130_fd_sc_hd__o21bai_1)
+FAST reaches in the top: xwake; in ctrl:; in wake_seq: x7(sky130_fd_sc_hd__nor2b_1) x10(sky130_fd_sc_hd__nand2b_1)
+RST_N reaches in the top: xwake; in ctrl:; in wake_seq: x14(sky130_fd_sc_hd__dfrtp_1) x15(sky130_fd_sc_hd__dfrtp_1) x16(sky130_fd_sc_hd__dfrtp_1) x17(sky130_fd_sc_hd__dfrtn_1)
+```
+
+So A, D and WE reach nothing but a register's D input (dffr) in ctrl; CE reaches nothing but
+the NAND of CE and READY, whose output goes through one inverter into the GO register; SLEEP
+reaches nothing but the sequencer's next-state gates in front of its three state flops; CLK
+reaches ctrl's clock buffer (two inverters, clki, into the 12 registers) and the sequencer's
+four flops. No pin passes through any other block, and the top has no wire load on them.
+
+## The setup and hold bench (benches/char/pins.spice)
+
+The cheapest bench that keeps every path from the pins to the registers and every load of
+ctrl as in the macro: the macro without its 16 column tiles. It holds the sequencer, hdr_drv,
+per_hdr (so VDDP comes through the real periphery header), ctrl, the row decoder, the drawn
+replica column (extracted; RBL ends WLEN through TRIP as in the macro), the four colmux_wd and
+sense amplifiers, iso and sleep_hold, with the top's wire loads; each column tile is replaced
+by its loads (its precharge cell and 20 fF on each bit line, its two pass gates on every word
+line, its header gates on EN_B). Supply through the package, every input through 50 ohm with
+100 ps edges, Q and READY into 10 fF, clock 50 MHz: as the macro benches. A whole-macro deck
+would spend most of its time in the 16 tiles, which no input path reaches.
+
+One trial is one transient of 19 clock edges from reset (asleep): a fast wake whose SLEEP edge
+is SLEEP's setup test, then for each of A, D, WE and CE a setup test of a rising and of a
+falling input (E3, E5) and a hold test of each (E7, E9), then SLEEP's entry setup test (E11),
+its hold test asleep (E14) and awake (E17); settle edges between the tests put each register
+back to the value its next test starts from. Each input and test has its own offset, so one
+trial tries all 52 at once. A register's capture is right when its Q stands on the right side
+of VDDP / 2 both at CLKD's rise after the edge (the time ctrl uses it: CLKD opens WLEN) and
+1 ns before the next edge; SLEEP's is judged on READY, 19 ns after the edge (READY moves on the
+falling edge and shows the state taken). Offsets run from the input's 50% to CLK's 50%, both at
+their sources. For each of the 52 brackets: a trial at both ends of [-1, 1.56] ns (all must be
+right at 1.56 ns and wrong at -1 ns, or the run fails), then 8 bisection steps, a fixed count
+(2.56 ns / 256 = 10 ps); the figure is the upper end, the least offset found right. A trial
+that stops short of its end, or any ngspice error, fails the run.
+
+<!-- generated by scripts/ds_report.py -->
+<!-- end of generated text -->
+
+## Failures
+
+- pins bench, first trial at tt: `sum()` is no function of ngspice's control language
+  (`Error: no such function as sum`), and any ngspice error voids a run. Fix: counts as
+  `mean(v) * length`. No figure was taken from that run.
+- pins bench, second trial at tt: `let okv[48] = xs > vh / 2` is an output redirection in
+  ngspice's control language (it wrote a file `vh` in the run folder and set okv[48] to the
+  voltage), so SLEEP's four tests were judged on a voltage, not on 0 or 1: the count of right
+  tests printed 49.8 of 52. Fix: each judgement as `if xs gt vh / 2`. No figure was taken
+  from that run. After the fix, the ends at tt were right: 52 of 52 at 1.56 ns, 0 of 52 at
+  -1 ns.
+- standby bench at ff, 1.98 V, -40 C (`signoff sim signoff/suksleep.toml standby --corner ff
+  --at temp=-40 --samples 0`, 2026-12-25, 7b77115, extracted): no figure; the bench quit with
+  "standby: no sleep operating point was found". Try 1 (dynamic gmin stepping failed, true gmin
+  stepping completed) gave a crowbarring mid-level point, refused by benches/lib/sleep_op.ngs:
+  die VDD 0.754 V, VVDD 0.750 V, the stored 1 at 0.118 V; the transient from it then stopped
+  ("Too many iterations without convergence"). Try 2 (source stepping failed, ngspice's
+  transient operating point) gave VDD 1.98 V, VVDD 1.319 V, but the cells flipped (stored 1 at
+  0 V, stored 0 at 1.319 V), refused too. The same bench finds the point at ff 27, 85 and 125 C
+  and at tt from -40 to 125 C (try 1 each). Cause not found here: the locked corners hold
+  -40 C only at 1.62 V (ss, sf) and the crossings only at ff 1.62 V and fs 1.98 V, so the fast
+  corner at 1.98 V and -40 C is a point no run had reached. The benches' operating-point method
+  (benches/*.spice, benches/lib/sleep_op.ngs) is not this characterisation's to change: listed
+  as not characterised, and handed on.
+- access bench at ff, 1.98 V, -40 C (`signoff sim signoff/suksleep.toml access --corner ff
+  --at temp=-40 --samples 0`, 2026-12-25, 7b77115, extracted): no figure, "access: no sleep
+  operating point was found", the same failure as the standby bench there. Try 1 gave the same
+  refused mid-level point (VDD 0.754 V, VVDD 0.750 V, stored 1 at 0.118 V); in try 2 source
+  stepping failed and ngspice's transient operating point failed ("timestep too small"). So
+  clock-to-Q at ff, 1.98 V, -40 C is not characterised; the pins bench, which starts from the
+  sequencer's reset without the array, is not affected.
