@@ -6,6 +6,7 @@
 #                   tt, standby at tt and ff, read access where CI has no figure
 #   datasheet-mc    the cell bench's 200 mismatch samples at every corner, and its nominal run at
 #                   tt (butterflies)
+#   datasheet-hold-mc the hold bench's 200 mismatch samples at every corner, both temperatures
 #   datasheet-wake  the wake bench at tt rerun with wrdata of the package current (scripts/wake_wave.sh)
 #   datasheet-report  docs/char.md from the logs of the runs above (scripts/ds_report.py)
 #   datasheet-plots   docs/img/*.png from the same runs (scripts/plot_*.py; needs matplotlib)
@@ -13,7 +14,7 @@
 DS_OUT ?= build/ds
 JOBS ?= 3
 CHAR_CORNERS ?= ss_m40 ff_125 ss_125 ff_m40
-.PHONY: char datasheet-runs datasheet-mc datasheet-report datasheet-plots datasheet
+.PHONY: char datasheet-runs datasheet-mc datasheet-hold-mc datasheet-report datasheet-plots datasheet
 
 char: all
 	@mkdir -p $(DS_OUT)
@@ -35,6 +36,16 @@ datasheet-mc: all
 	  $$cmd >> $$log 2>&1; echo "exit $$?" >> $$log; echo "datasheet: cell $$c samples $$n: $$(tail -n 1 $$log)"; \
 	done
 
+# The hold bench's 200 mismatch samples at every corner and both temperature ends (its rows'
+# own `at`), for hold SNM's mean and sigma: three runs at once
+datasheet-hold-mc: all
+	@mkdir -p $(DS_OUT)
+	@for c in tt,ss ff,sf fs; do echo $$c; done | xargs -P $(JOBS) -I{} sh -c '\
+	  k=$$(echo {} | tr , _); log=$(DS_OUT)/hold.$$k.mc200.log; \
+	  cmd="signoff sim signoff/suksleep.toml hold --corner {} --samples 200 -j 1 --out $(DS_OUT)/run.hold.$$k.mc200"; \
+	  { echo "command: $$cmd"; echo "date: $$(date -u +%Y-%m-%dT%H:%MZ)"; echo "commit: $$(git rev-parse --short HEAD)"; } > $$log; \
+	  $$cmd >> $$log 2>&1; echo "exit $$?" >> $$log; echo "datasheet: hold {} samples 200: $$(tail -n 1 $$log)"'
+
 datasheet-report:
 	python3 scripts/ds_report.py $(DS_OUT) docs/char.md
 
@@ -43,7 +54,7 @@ datasheet-plots:
 	python3 scripts/plot_cell.py $(DS_OUT) docs/img
 	python3 scripts/plot_datasheet.py $(DS_OUT)
 
-datasheet: char datasheet-runs datasheet-mc datasheet-wake datasheet-report datasheet-plots
+datasheet: char datasheet-runs datasheet-mc datasheet-hold-mc datasheet-wake datasheet-report datasheet-plots
 
 # The drawn cells' bounding boxes (scripts/layout_area.tcl), for the datasheet's area
 .PHONY: layout-area

@@ -47,9 +47,11 @@ def one_run_dir(run: Path) -> Path:
 
 
 def mc_samples(run: Path) -> np.ndarray:
-    """rsnm_mv of every sample's post.log under a Monte Carlo run's folder (one a sample)."""
+    """rsnm_mv of every sample's post.log under a Monte Carlo run's folder (one folder a sample,
+    CORNER_sample_N; the run's nominal folder beside them, for the rows without samples, is left
+    out)."""
     vals = []
-    for post in sorted(run.glob("spec/cell/*/post.log")):
+    for post in sorted(run.glob("spec/cell/*_sample_*/post.log")):
         m = RSNM.findall(post.read_text(errors="replace"))
         if len(m) != 1:
             raise PlotError(f"{post}: {len(m)} rsnm_mv lines, needs 1")

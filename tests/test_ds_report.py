@@ -83,3 +83,27 @@ def test_truncated_summary_line(tmp_path):
     f = recs["pins.ss_m40"]["figures"]
     assert f["sleep_hold_ps"] == -180.0 and f["setup_ps"] == 170.0 and f["hold_ce_ps"] == 20.0
     assert ds_report.fig(recs["pins.ss_m40"], "brackets_bad") == "not printed"
+
+
+def test_margin_stats_take_the_corner_run():
+    # a row named for ss but run with --corner tt is a tt figure; mean - 5 sigma from both
+    log = ("command: signoff sim signoff/suksleep.toml cell --corner tt --samples 200\n"
+           "date: d\ncommit: c\ncell tt mismatch: rsnm_mv=338.57..387.66(sigma 9.44)\n"
+           "cell tt: rsnm_mv=373.26, wm_mv=758\n"
+           "row rsnm_mean_ss, met on the schematic: 365.6913 mV (at least 50) at tt, mean of 200 samples\n"
+           "row rsnm_sigma_ss, met on the schematic: 9.439897 mV (at least 1) at tt, sigma of 200 samples\n"
+           "row hsnm_mean_ff_cold, met on the schematic: 450.5 mV (at least 80) at ff temp=-40.0, mean of 200 samples\n"
+           "row hsnm_sigma_ff_cold, met on the schematic: 10.6 mV (at least 1) at ff temp=-40.0, sigma of 200 samples\n"
+           "exit 0\n")
+    recs = {"cell.tt.mc200": ds_report.read_log(log)}
+    st = ds_report.margin_stats(recs)
+    assert st[("rsnm", "tt", None)]["mean"] == pytest.approx(365.6913)
+    assert ("rsnm", "ss", None) not in st
+    assert st[("hsnm", "ff", -40.0)]["sigma"] == pytest.approx(10.6)
+    text = "\n".join(ds_report.margins(recs))
+    assert "| read SNM | tt |  | 200 | 365.7 | 9.44 | 318.5 |" in text
+    assert "| hold SNM (1.62 V) | ff | -40 | 200 | 450.5 | 10.60 | 397.5 |" in text
+    bad = log.replace("exit 0\n", "row rsnm_mean_ff, met on the schematic: 300.0 mV (at least 50) "
+                                   "at tt, mean of 200 samples\nexit 0\n")
+    with pytest.raises(ds_report.ReportError):
+        ds_report.margin_stats({"cell.tt.mc200": ds_report.read_log(bad)})
