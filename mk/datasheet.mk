@@ -37,11 +37,12 @@ datasheet-mc: all
 	done
 
 # The hold bench's 200 mismatch samples at every corner and both temperature ends (its rows'
-# own `at`), for hold SNM's mean and sigma: three runs at once
+# own `at`), for hold SNM's mean and sigma: one run a corner, JOBS at once
+HOLD_CORNERS ?= tt ss ff sf fs
 datasheet-hold-mc: all
 	@mkdir -p $(DS_OUT)
-	@for c in tt,ss ff,sf fs; do echo $$c; done | xargs -P $(JOBS) -I{} sh -c '\
-	  k=$$(echo {} | tr , _); log=$(DS_OUT)/hold.$$k.mc200.log; \
+	@for c in $(HOLD_CORNERS); do echo $$c; done | xargs -P $(JOBS) -I{} sh -c '\
+	  k={}; log=$(DS_OUT)/hold.$$k.mc200.log; \
 	  cmd="signoff sim signoff/suksleep.toml hold --corner {} --samples 200 -j 1 --out $(DS_OUT)/run.hold.$$k.mc200"; \
 	  { echo "command: $$cmd"; echo "date: $$(date -u +%Y-%m-%dT%H:%MZ)"; echo "commit: $$(git rev-parse --short HEAD)"; } > $$log; \
 	  $$cmd >> $$log 2>&1; echo "exit $$?" >> $$log; echo "datasheet: hold {} samples 200: $$(tail -n 1 $$log)"'

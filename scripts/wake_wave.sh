@@ -19,7 +19,7 @@ set -e
 tail -n 1 "$log" | grep -qx 'exit 0' || { echo "wake_wave: the wake run failed ($log)"; exit 1; }
 dir=$(dirname "$(find "$out/run.wake.tt.27/spec/wake" -name run.sp | head -n 1)")
 awk -v f="$abs/wake_fast.txt" -v s="$abs/wake_soft.txt" '
-  /^  if run = 2$/ && !done { print "  if run = 1"; print "    wrdata " f " i(lpkg)"; print "  else";
+  /^[ \t]*if run = 2[ \t]*$/ && !done { print "  if run = 1"; print "    wrdata " f " i(lpkg)"; print "  else";
                               print "    wrdata " s " i(lpkg)"; print "  end"; done = 1 }
   { print }' "$dir/run.sp" > "$dir/run_wave.sp"
 grep -q wake_soft.txt "$dir/run_wave.sp" || { echo "wake_wave: no place for wrdata in $dir/run.sp"; exit 1; }

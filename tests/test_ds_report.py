@@ -85,16 +85,19 @@ def test_truncated_summary_line(tmp_path):
     assert ds_report.fig(recs["pins.ss_m40"], "brackets_bad") == "not printed"
 
 
-def test_margin_stats_take_the_corner_run():
+def test_margin_stats_take_the_corner_run(tmp_path):
     # a row named for ss but run with --corner tt is a tt figure; mean - 5 sigma from both
-    log = ("command: signoff sim signoff/suksleep.toml cell --corner tt --samples 200\n"
-           "date: d\ncommit: c\ncell tt mismatch: rsnm_mv=338.57..387.66(sigma 9.44)\n"
-           "cell tt: rsnm_mv=373.26, wm_mv=758\n"
-           "row rsnm_mean_ss, met on the schematic: 365.6913 mV (at least 50) at tt, mean of 200 samples\n"
-           "row rsnm_sigma_ss, met on the schematic: 9.439897 mV (at least 1) at tt, sigma of 200 samples\n"
-           "row hsnm_mean_ff_cold, met on the schematic: 450.5 mV (at least 80) at ff temp=-40.0, mean of 200 samples\n"
-           "row hsnm_sigma_ff_cold, met on the schematic: 10.6 mV (at least 1) at ff temp=-40.0, sigma of 200 samples\n"
-           "exit 0\n")
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    rows = ("row,where,value,unit,netlist\n"
+            'rsnm_mean_ss,"tt, mean of 200 samples",365.6913,mV,schematic\n'
+            'rsnm_sigma_ss,"tt, sigma of 200 samples",9.439897,mV,schematic\n'
+            'hsnm_mean_ff_cold,"ff temp=-40.0, mean of 200 samples",450.5,mV,schematic\n'
+            'hsnm_sigma_ff_cold,"ff temp=-40.0, sigma of 200 samples",10.6,mV,schematic\n'
+            'cell_read_time,"tt",25.06,ps,schematic\n')
+    (spec / "values.csv").write_text(rows)
+    log = (f"command: signoff sim signoff/suksleep.toml cell --corner tt --samples 200 --out {tmp_path / 'run'}\n"
+           "date: d\ncommit: c\ncell tt: rsnm_mv=373.26, wm_mv=758\nexit 0\n")
     recs = {"cell.tt.mc200": ds_report.read_log(log)}
     st = ds_report.margin_stats(recs)
     assert st[("rsnm", "tt", None)]["mean"] == pytest.approx(365.6913)
@@ -103,7 +106,13 @@ def test_margin_stats_take_the_corner_run():
     text = "\n".join(ds_report.margins(recs))
     assert "| read SNM | tt |  | 200 | 365.7 | 9.44 | 318.5 |" in text
     assert "| hold SNM (1.62 V) | ff | -40 | 200 | 450.5 | 10.60 | 397.5 |" in text
-    bad = log.replace("exit 0\n", "row rsnm_mean_ff, met on the schematic: 300.0 mV (at least 50) "
-                                   "at tt, mean of 200 samples\nexit 0\n")
+    # the same row and corner with two values, a garbled value, or no values.csv: fail
+    (spec / "values.csv").write_text(rows + 'rsnm_mean_ff,"tt, mean of 200 samples",300.0,mV,schematic\n')
     with pytest.raises(ds_report.ReportError):
-        ds_report.margin_stats({"cell.tt.mc200": ds_report.read_log(bad)})
+        ds_report.margin_stats(recs)
+    (spec / "values.csv").write_text(rows.replace("365.6913", "3x5.6"))
+    with pytest.raises(ds_report.ReportError):
+        ds_report.margin_stats(recs)
+    (spec / "values.csv").unlink()
+    with pytest.raises(ds_report.ReportError):
+        ds_report.margin_stats(recs)
