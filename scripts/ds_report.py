@@ -253,6 +253,12 @@ def render(recs: dict) -> str:
     parts += ["", "### Setup and hold", ""] + pins(recs)
     parts += ["", "### Read access over temperature", ""] + access(recs)
     parts += ["", "### Currents over temperature", ""] + currents(recs)
+    w = recs.get("wake.tt.27")
+    parts += ["", "### Wake at tt", "",
+              "Wake bench at tt, 1.8 V, 27 C, extracted tiles (scripts/wake_wave.sh, which then reran its "
+              "run.sp with wrdata for docs/img/wake_tt.png): fast-wake peak "
+              f"{fig(w, 'peak_fast_ma')} mA, soft-wake peak {fig(w, 'peak_soft_ma')} mA, soft / fast "
+              f"{fig(w, 'peak_ratio_pct')} %, fast wake to read-ready {fig(w, 't_ready_fast_ns')} ns."]
     parts += ["", "### Margins over mismatch", ""] + margins(recs)
     parts += ["", "### Cell bench, nominal figures of each run", ""] + cell(recs)
     parts += ["", "### Runs that failed", ""] + failures(recs)

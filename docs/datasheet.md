@@ -1,80 +1,292 @@
-# suksleep datasheet (first cut, schematic)
+# suksleep datasheet (draft)
 
 64 words by 4 bits of six-transistor SRAM for SKY130, with per-column PMOS header power gating,
 diode-connected PMOS retention clamps, a replica column that times sense enable and word-line
 reset, and a sequencer for fast or soft wake. Supply 1.62 to 1.98 V; data retained asleep from
 -40 to 125 C.
 
-Every figure here comes from the **schematic** of the first cut (before the column tile was
-drawn and before the sense amplifier that decides at SAE), with junction areas and estimated
-wire loads, from the run named. The macro now runs on the extracted column tiles, with the new
-sense amplifier: its current figures are in README.md (Results); this sheet is brought up to
-date with the model and the remaining characterisation. "CI run" is `bash .ci/run` on a clean clone of commit
-0b645ac (README.md, Results). Nothing here is signed off: only SIGNOFF PASS is, and
+Every figure names the run that made it and says what it was simulated on:
+
+- **extracted**: the macro benches (function, access, standby, wake, power) run on the drawn
+  column tiles and replica column as extracted by Magic (capacitance only), with the rest of
+  the macro (periphery, sequencer in kit cells) on its schematic with estimated wire loads;
+- **schematic**: the cell and sense-amplifier benches, and the setup and hold bench
+  (benches/char/pins.spice: the periphery on its schematic, the replica column extracted);
+- **model**: the margin-and-yield model, not built yet (signoff/pending: model_rsnm_error).
+
+"CI run" is `bash .ci/run` on a clean clone of commit 0584f37 (2026-12-25; its figures are in
+README.md, Results), with the standby figure of the second whole run on 7d28023 (2026-12-25).
+"char run" is one of the runs outside CI, made by the targets of mk/datasheet.mk and recorded,
+failures too, in docs/char.md with its exact command, date and commit (2026-12-25 and 26,
+commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, so they
+repeat the CI run where both ran: active current 121.8 uA at tt, standby 0.1435 uA at ff 125 C,
+every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
 `signoff/pending` lists what is unmet or not built.
 
 ## Pins
 
+Checked against cells/suksleep.sch (build/netlist/suksleep.spice), cells/ctrl.sch and
+rtl/wake_seq.sv; `make pins-path` lists what each input reaches (docs/char.md).
+
 | pin | dir | function |
 |---|---|---|
-| VDD, VSS | supply | one supply; n-wells of the array and the always-on cells on VDD, of the gated periphery on VDDP |
-| CLK | in | the rising edge samples CE, WE, A, D and SLEEP into registers |
-| CE, WE | in | access enable (taken only while READY = 1); WE 1 write, 0 read |
-| A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column |
-| D[3:0], Q[3:0] | in, out | data; Q holds the last word read and is 0 while the macro sleeps |
-| SLEEP | in | 1 = standby; the clock may stop from the second rising edge after SLEEP = 1 |
-| FAST | in | 1 fast wake, 0 soft wake; held from the edge that starts a wake |
-| RST_N | in | asynchronous reset of the sequencer, to asleep |
-| READY | out | 1 while the array is powered and accesses are taken; changes on CLK's falling edge |
+| VDD, VSS | supply | one supply; n-wells of the array and the always-on cells on VDD, of the gated periphery (ctrl, decoder, sense amplifiers, write drivers) on VDDP behind the periphery header |
+| CLK | in | the rising edge samples CE, WE, A and D into ctrl's registers and SLEEP (and FAST) into the sequencer's state |
+| CE, WE | in | access enable, taken only while READY = 1 (ctrl registers CE AND READY); WE 1 write, 0 read |
+| A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column; registered |
+| D[3:0] | in | write data, registered |
+| Q[3:0] | out | the last word read (the sense amplifiers' output latches, through iso); held through writes; 0 from the rising edge that opens the headers until READY rises again (Q = DO AND QEN) |
+| SLEEP | in | 1 = standby; the rising edge that sees SLEEP = 1 still takes its access; READY falls on the next falling edge; the next rising edge opens every header; CLK may stop from that second rising edge on. SLEEP = 1 during a soft wake aborts it |
+| FAST | in | read only at the rising edge that starts a wake (SLEEP = 0 while asleep): 1 fast wake, 0 soft wake |
+| RST_N | in | asynchronous reset of the sequencer (active low), to asleep |
+| READY | out | 1 while the array is powered and accesses are taken; launched on CLK's falling edge |
 
-## Timing and power
+## Timing diagram
 
-Clock 50 MHz in every bench; inputs change 0.3 ns after the rising edge through 50 ohm with
-100 ps edges; Q drives 10 fF; the supply comes through a package of 2 ohm, 2 nH and 20 pF.
+Edges as the benches drive them (benches/lib/drive.ngs, benches/lib/macro.spice): clock 50 MHz,
+every input from its source through 50 ohm with 100 ps edges, changing 0.3 ns after a rising
+edge; Q and READY into 10 fF; the supply through a package of 2 ohm, 2 nH, 20 pF. Inside ctrl
+(scripts/draw_ctrl.py): CLKD is CLK delayed by six inverters, later than the registers'
+clock-to-Q; WLEN = CLKD AND GO AND NOT TRIP opens the word line; TRIP is set when the replica
+bit line RBL falls, which ends WLEN (and WEN) and, on reads, raises SAE; PCH_B = WLEN OR RWL
+holds precharge off until the far word line is low. The sequencer's states follow
+rtl/wake_seq.sv.
 
-| figure | value | condition | run |
-|---|---|---|---|
-| read access, clock to Q | 2.40 ns (limit 5 ns) | ss, 1.62 V, 125 C; no figure yet at -40 C | CI run |
-| read access | 1.71 ns tt; 1.38 ns ff; 2.08 ns fs | 1.8 V 27 C; 1.98 V 125 C; 1.62 V 125 C | CI run |
-| supply current, reads and writes alternating | 103.3 uA (limit 150 uA) | tt, 1.8 V, 27 C, 50 MHz | CI run |
-| active header droop (deepest VVDD below VDD) | 50.1 mV tt, 61.8 mV ff, 44.0 mV fs | same pattern | CI run |
-| standby current, headers open | 0.132 uA (limit 2 uA) | ff, 1.98 V, 125 C | CI run |
-| fast wake to read-ready | 3.55 ns tt, 3.15 ns ff, 3.8 ns fs | from the DC sleep operating point | CI run |
-| soft-wake peak current, share of fast wake's | 24.5 % tt, 25.9 % ff, 20.7 % fs (limit 40 %) | through the package | CI run |
+```
+ read and write (edge n samples the access; Q valid t_access after it)
+ CLK      __/~~~~~~~~~\_________/~~~~~~~~~\_________/~~~~
+            n                   n+1                 n+2
+ A,WE,CE  =X== read a ======X==== write b =====X=========   change >= t_setup before, >= t_hold after
+ D        =X================X==== data b ======X=========
+ WLEN     ____/~~~\______________/~~~\__________________    CLKD rise to TRIP (replica)
+ SAE      _______/~\_____________________________________    reads only, at TRIP
+ Q        ==old==X=== word a =================== ... ====    read: valid t_access after edge n;
+                 ^ t_access                                   unchanged by the write at n+1
+
+ sleep entry (SLEEP = 1 seen at edge k)
+ CLK      __/~~~~~\_____/~~~~~\_____/~~~~~\______________  (may stop low from edge k+1 on)
+            k           k+1         k+2
+ SLEEP    =X~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ state    AWAKE | ENTER       | ASLEEP
+ READY    ~~~~~~~~~~\____________________________________   falls at the falling edge after k
+ EN[3:0]  1111          |0000_____________________________   headers open at edge k+1
+ Q        == read at k =|0_________________________________   the access at k finishes; Q = 0 from k+1
+
+ fast wake (SLEEP = 0, FAST = 1 seen at edge w)
+ CLK      __/~~~~~\_____/~~~~~\_____/~~~~~\______
+            w           w+1         w+2
+ state    ASLEEP| AWAKE
+ EN,ENP   0000  |1111, 1                          all fingers and the periphery header at once
+ READY    __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~   rises at the falling edge after w
+ array    ready t_ready after edge w (every VVDD, RBL, bit line within 20 mV)
+ access   first access sampled at w+1
+
+ soft wake (SLEEP = 0, FAST = 0 seen at edge w)
+ CLK      __/~~~\___/~~~\___/~~~\___/~~~\___/~~~\___
+            w       w+1     w+2     w+3     w+4
+ state    ASLEEP| T0    | T1    | T2    | AWAKE
+ ENP      0     |1                                 periphery header (trickle device, then main with finger 1)
+ EN[3:0]  0000  |0001   |0011   |0111   |1111      finger 0 (long-L trickle), then 1, 2, 3
+ READY    ______________________________/~~~~~~~   rises at the falling edge after w+3
+ access   first access sampled at w+4
+```
+
+Where each edge's timing comes from: the inputs' 0.3 ns after the edge, the 100 ps edges and
+the 50 ohm sources are the benches' stimuli (benches/lib/drive.ngs, macro.spice); t_setup and
+t_hold are the char runs below; t_access is the access bench (CI run and char runs); the
+sequencer's edges (READY on the falling edge, one state a rising edge, the clock-stop rule) are
+rtl/wake_seq.sv, checked by its bench (tb/, CI run) and by the function bench's pattern 4 at
+transistor level (CI run, extracted); t_ready is the wake bench (CI run, extracted).
+Inside ctrl at tt, 1.8 V, 27 C (the pins bench's waveform, **schematic** periphery; docs/char.md):
+from CLK's 50% to clki 0.10 ns, to the registers' outputs 0.38 to 0.43 ns, to CLKD 0.58 ns and
+to WLEN's rise 0.74 ns; in a write, RBL falls at 1.18 ns and WLEN at 1.54 ns.
+
+## Input setup and hold, clock to Q
+
+Setup and hold are reported, not locked. They come from benches/char/pins.spice (char runs:
+`make char`, i.e. `signoff sim char/char.toml pins --corner C` for C = ss_m40, ss_125, ff_125,
+ff_m40, 2026-12-25, on the deck of commit 8af741f; docs/char.md gives each run's command, date and
+commit). **Schematic**: the macro's periphery on its schematic (the sequencer in kit cells),
+with the drawn replica column extracted and each column tile replaced by its loads; A, D, WE and
+CE reach nothing but ctrl's registers and SLEEP nothing but the sequencer (`make pins-path`,
+docs/char.md), so the array is not on any of these paths. Offsets are from the input's 50% to
+CLK's 50%, both at their 50 ohm sources with 100 ps edges; a capture is right when the
+register's output is on the right side of VDDP / 2 at CLKD's rise (when ctrl uses it) and until
+the next edge (SLEEP: when READY shows the state taken). Bisected to 10 ps in 8 steps, the
+figure is the least offset found right; negative setup means the input may change after CLK's
+edge, negative hold that it may change before it. Worst of a rising and a falling input.
+
+| figure (ps) | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | ff, 1.98 V, 125 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|
+| A[5:0], D[3:0], WE: setup | -110 | -70 | -40 | -50 |
+| A[5:0], D[3:0], WE: hold | 160 | 150 | 90 | 80 |
+| CE: setup | 170 | 90 | 40 | 50 |
+| CE: hold | 20 | 20 | 20 | 30 |
+| SLEEP: setup, wake (SLEEP falling) | 490 | 410 | 200 | 210 |
+| SLEEP: setup, entry (SLEEP rising) | 190 | 200 | 90 | 80 |
+| SLEEP: hold, stays asleep (SLEEP falling after the edge) | -480 | -370 | -190 | -190 |
+| SLEEP: hold, stays awake (SLEEP rising after the edge) | -180 | -190 | -80 | -70 |
+| read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | not characterised * |
+
+Every A, D and WE pin has the same figure at each corner (each goes straight into a dffr of
+ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window later. The
+benches change every input 0.3 ns after CLK's edge: against the largest hold, 160 ps at ss,
+-40 C, that leaves 140 ps. FAST was not characterised (it is read only at the edge that starts
+a wake, through the same kind of gates as SLEEP).
+
+Read access (clock to valid Q) is the access bench's (**extracted**): the far row and column,
+CLK's 50% to the last Q bit's 50%, worst of a rising and a falling Q, Q into 10 fF.
+\* At ff, 1.98 V, -40 C the access bench finds no DC sleep operating point of the macro to
+start from (docs/char.md, Failures): no figure.
+
+| read access (ns) | -40 C | 27 C | 125 C | source |
+|---|---|---|---|---|
+| ss, 1.62 V | 2.845 | 2.783 | 2.752 | CI run (-40, 125 C; limit 5 ns); char run (27 C) |
+| tt, 1.8 V | 1.925 | 1.933 | 2.002 | char runs (-40, 125 C); CI run (27 C) |
+| ff, 1.98 V | not characterised * | | 1.557 | CI run (125 C) |
+| fs, 1.62 V | | | 2.366 | CI run |
+| sf, 1.62 V | 2.531 | | | CI run |
+
+The char runs are `signoff sim signoff/suksleep.toml access --corner C --at temp=T --samples 0`
+(scripts/ds_runs.sh, 2026-12-25, commit 7abb003): 0 words wrong, 0 reads whose DO moved before
+SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 755 mV (ss, 27 C).
+
+## Currents over temperature
+
+All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.sh, each
+`signoff sim signoff/suksleep.toml power|standby --corner C --at temp=T --samples 0`,
+2026-12-25, commit 7b77115; the 27 C power run and the ff 125 C standby run repeat the CI
+run's figures exactly, 121.8 uA and 0.1435 uA).
+
+| figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
+|---|---|---|---|---|---|---|
+| active current, reads and writes alternating at 50 MHz (uA) | tt, 1.8 V | 118.8 | 121.8 | 124.9 | 130.0 | <= 150 at tt, 27 C |
+| active header droop, deepest VVDD below VDD (mV) | tt, 1.8 V | 42.7 | 44.0 | 44.7 | 46.0 | none |
+| standby current, headers open, clock stopped (nA) | tt, 1.8 V | 0.2 * | 2.7 * | 4.0 * | 41.4 | |
+| standby current (nA) | ff, 1.98 V | not characterised ** | -1.4 * | 33.0 | 143.5 | <= 2000 at ff, 125 C |
+| of which array (17 columns' headers and clamps) (nA) | ff, 1.98 V | | 0.3 * | 14.8 | 107.1 | |
+| of which periphery through per_hdr (nA) | ff, 1.98 V | | 0.03 * | 0.04 * | 0.4 * | |
+| of which always-on cells and wells (nA) | ff, 1.98 V | | -1.7 * | 18.2 | 36.0 | |
+| clamped VVDD asleep (V) | tt / ff | 1.415 / ** | 1.507 / 1.669 | 1.558 / 1.675 | 1.565 / 1.671 | |
+
+\* Below a few nA the standby bench's mean (over 20 to 60 ns of a transient from the DC sleep
+point) is within the transient's numerical error, and some means are negative: read these as
+"a few nA or less". \*\* At ff, 1.98 V, -40 C the standby bench finds no DC sleep operating
+point (docs/char.md, Failures): no figure.
+
+![Standby current against temperature, tt and ff](img/standby_temp.png)
+
+![Active current against temperature, tt](img/active_temp.png)
+
+## Wake currents, fast against soft
+
+Peak supply current through the package (2 ohm, 2 nH, 20 pF, Q = 5) from the DC sleep point,
+**extracted** tiles; soft wake's peak as a share of fast wake's (limit 40 %, every corner):
+
+| corner | fast wake peak (mA) | soft wake peak (mA) | soft / fast | fast wake to read-ready (ns) | source |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 4.39 | 1.03 | 23.4 % | 3.75 | CI run; char run (below) the same |
+| ss, 1.62 V, -40 C | | | 27.2 % | 6.2 (stretch limit 15) | CI run |
+| ff, 1.98 V, 125 C | | | 25.1 % | 3.3 | CI run |
+| sf, 1.62 V, -40 C | | | 29.5 % | 6.4 | CI run |
+| fs, 1.62 V, 125 C | | | 21.1 % | 3.95 | CI run |
+
+Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
+RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
+datasheet-wake` (scripts/wake_wave.sh: `signoff sim signoff/suksleep.toml wake --corner tt
+--samples 0`, 2026-12-26, commit 4ea461b, which printed peak_fast_ma 4.3917, peak_soft_ma 1.0257,
+peak_ratio_pct 23.356, t_ready_fast_ns 3.75, as the CI run; then its own run.sp rerun with a
+`wrdata` of i(lpkg) before each transient's `linearize`, which printed the same ratio), drawn by
+scripts/plot_datasheet.py. The fast wake closes every header finger and the periphery header at
+once and the package rings; the soft wake closes the periphery's trickle device and each
+column's long-L trickle finger at the first edge, then fingers 1 (with the periphery's main
+header), 2 and 3 on the next rising edges; the later spikes are the clock's edges.
 
 ![Supply current through the package during a fast and a soft wake at tt](img/wake_tt.png)
 
-The fast wake closes every header finger at once and the package rings to about 3.6 mA; the soft
-wake closes the periphery's trickle device and each column's trickle finger at 20 ns, then
-fingers 1, 2 and 3 on the next rising edges; its peak, 0.88 mA, comes at finger 1, which also
-closes the periphery's main header (24.5 % of the fast wake's). The later spikes are the clock's
-edges. Schematic; a copy of the wake bench's run.sp at tt, 1.8 V, 27 C, with a `wrdata` of each
-transient's current (it printed the CI run's 24.5 %); plot by `scripts/plot_datasheet.py`.
+## Margins (200 fixed-seed mismatch samples a corner)
 
-## Margins (200 fixed-seed mismatch samples a corner, mean - 5 sigma)
+Read SNM (butterfly, word line on, at the active VVDD behind the closed header) and write margin
+(the bit-line voltage that flips the cell), **schematic** bit cell, 200 fixed-seed mismatch
+samples a corner. Mean and sigma are the char runs' (`make datasheet-mc`: `signoff sim
+signoff/suksleep.toml cell --corner tt --samples 200 -j 1` and `... --corner ss,ff,sf,fs
+--samples 200 -j 1`, 2026-12-25, commit 8af741f; nothing that simulates changed since 7d28023): the
+fixed seeds draw the same samples as CI, and mean - 5 sigma repeats the CI run's figure at every
+corner to the 0.1 mV (README.md). The column "model" is where the margin-and-yield model's
+figures will stand (not built yet: signoff/pending, model_rsnm_error).
 
-| figure | tt | ss | ff | sf | fs | limit | run |
+| figure (mV) | corner | mean | sigma | mean - 5 sigma | CI run, mean - 5 sigma | limit | model |
 |---|---|---|---|---|---|---|---|
-| read SNM at the active VVDD (mV) | 318.5 | 324.5 | 270.7 | 252.9 | 322.8 | >= 50 | CI run |
-| write margin (mV) | 644.8 | 510.2 | 753.6 | 644.8 | 428.7 | >= 150 | CI run |
-| hold SNM at the clamped VVDD, 1.62 V, -40 C (mV) | 400.3 | 402.2 | 397.7 | 304.8 | 497.1 | >= 80 | CI run |
-| hold SNM at the clamped VVDD, 1.62 V, 125 C (mV) | 530.4 | 525.4 | 512.1 | 364.0 | 592.2 | >= 80 | CI run |
+| read SNM | tt | 365.7 | 9.44 | 318.5 | 318.5 | >= 50 | model: see below |
+| read SNM | ss | 369.0 | 8.90 | 324.5 | 324.5 | >= 50 | model: see below |
+| read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | model: see below |
+| read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | model: see below |
+| read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | model: see below |
+| write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | model: see below |
+| write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | model: see below |
+| write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | model: see below |
+| write margin | sf | 744.6 | 19.97 | 644.8 | 644.8 | >= 150 | model: see below |
+| write margin | fs | 532.4 | 20.72 | 428.7 | 428.7 | >= 150 | model: see below |
+HOLD_ROWS
+
+The model: the margin-and-yield model (mean, sigma and threshold-shift sensitivities from the
+block benches) is not built yet; its read-SNM mean is to match the transistors' within 10 mV at
+each corner (model_rsnm_error), and its figures will fill the column "model". The histogram
+below has a hook for its normal curve (`python3 scripts/plot_cell.py DS_OUT docs/img --normal
+MEAN SIGMA`); none is drawn yet.
+
+The read butterfly and the write-margin sweep are the nominal cell at tt, 1.8 V, 27 C
+(**schematic**; `signoff sim signoff/suksleep.toml cell --corner tt --samples 0 -j 1`,
+2026-12-25: read SNM 373.3 mV, write margin 758 mV, read current 95.8 uA); the histogram is the
+200 samples at tt (mean 365.7 mV, sigma 9.44 mV). Plots by scripts/plot_cell.py from those two
+runs' files (rsnm_q.dat, rsnm_qb.dat, wm_l.dat, wm_r.dat; each sample's post.log).
+
+![Read butterfly at tt](img/read_butterfly_tt.png)
+
+![Write-margin sweep at tt](img/write_margin_tt.png)
+
+![Read SNM over 200 mismatch samples at tt](img/rsnm_mc_tt.png)
 
 ![Hold butterfly at the clamped supply, tt, 1.62 V, -40 C](img/hold_butterfly_tt_cold.png)
 
-The hold butterfly at tt, 1.62 V, -40 C, at the clamped VVDD of 1.225 V, mismatch sample 1
-(its smaller lobe 453 mV; schematic; hold bench, `signoff sim signoff/suksleep.toml hold
---corner tt --samples 2`; plot by `scripts/plot_datasheet.py`). At -40 C the clamped level rests
-on the simulator's gmin (signoff/pending: hold_gmin); the bench takes the lower, safer level.
+HOLD_TEXT
 
 ## Function
 
 Checkerboard, all ones, all zeros and an address-sensitive pattern written to all 64 words and
 read back, and a checkerboard kept through sleep with a fast and a soft wake: 0 bits wrong in
-every run at tt, ff and fs (CI run). Not yet shown at -40 C (ss and sf): the benches find no DC
-sleep operating point of the whole macro there (signoff/pending: cold_sleep_op).
+every run, at every corner, -40 C included (function bench, CI run, extracted).
+
+## Area
+
+From the drawn layout (`make layout` then `make layout-area`: Magic loads build/layout/*.mag and
+prints each top cell's bounding box; scripts/layout_area.tcl; commit 7b77115):
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| col_tile (16 bit cells, precharge, header, clamp) | 5.60 | 58.25 | 326.2 |
+| replica_col | 5.60 | 58.75 | 329.0 |
+| array (16 col_tile and the replica column) | 95.20 | 59.45 | 5,659.6 |
+
+The periphery (decoder, ctrl, column muxes, sense amplifiers, sequencer, per_hdr, hdr_drv, iso)
+is not drawn: the macro's area is not known yet.
+
+![The column tile](img/col_tile.png)
+
+![The array: 16 column tiles and the replica column](img/array.png)
 
 ## Not characterised yet
 
-Layout and extraction, the margin-and-yield model and aged read SNM, the macro at -40 C, the
-range crossings, and the split of standby current by supply domain: see `signoff/pending`.
+- Setup and hold of FAST, and RST_N's recovery and removal times; Q's output hold (the earliest
+  change of Q after CLK).
+- Read access (clock to Q) and standby current at ff, 1.98 V, -40 C: the access and standby
+  benches find no DC sleep operating point of the macro there (docs/char.md, Failures).
+- Standby currents of a few nA or less (tt up to 85 C, ff at 27 C) are within the standby
+  bench's numerical error.
+- The margin-and-yield model and everything from it (the column "model", the normal curve on
+  the read-SNM histogram, aged read SNM): signoff/pending, model_rsnm_error.
+- The periphery's layout, and so the macro's area; the periphery's wire loads are estimates.
+- Active current and wake currents at corners other than those above; setup and hold at tt and
+  at the skewed corners (sf, fs).
+- The hold operating point at -40 C still rests on the simulator's gmin (signoff/pending:
+  hold_gmin), so the hold SNM figures at -40 C carry that caveat.
