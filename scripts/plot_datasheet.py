@@ -10,7 +10,8 @@ WAKE_DIR holds wake_fast.txt and wake_soft.txt, ngspice wrdata files (time, i(lp
 scripts/wake_wave.sh (`make datasheet-wake`): the wake bench's own run.sp at tt, on the extracted
 tiles, rerun with a `wrdata` line before each of its two `linearize` lines. HOLD_DIR, if given,
 holds hsnm_q.dat and hsnm_qb.dat, the hold bench's own butterfly files (the committed hold plot
-came from `signoff sim signoff/suksleep.toml hold --corner tt --samples 2`, sample 1).
+came from `make datasheet-hold-mc`, i.e. `signoff sim signoff/suksleep.toml hold --corner tt
+--samples 200 -j 1`: its folder spec/hold/tt_temp_-40_vdd_1.62_sample_1).
 Needs matplotlib (not needed by the benches or the tests).
 """
 import sys
@@ -65,7 +66,7 @@ def butterfly(hdir: Path) -> None:
     ax.plot(qb[:, 2], qb[:, 1], lw=1, label="Q against QB forced")
     ax.set_xlabel("Q (V)")
     ax.set_ylabel("QB (V)")
-    ax.set_title("Hold butterfly, tt, 1.62 V, -40 C,\nclamped VVDD (schematic, sample 1)", fontsize=10)
+    ax.set_title("Hold butterfly, tt, 1.62 V, -40 C, sample 1: schematic\ncell at the extracted tile's clamped VVDD", fontsize=9)
     ax.legend(fontsize=8)
     ax.set_aspect("equal")
     ax.grid(alpha=0.3)

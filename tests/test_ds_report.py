@@ -116,3 +116,16 @@ def test_margin_stats_take_the_corner_run(tmp_path):
     (spec / "values.csv").unlink()
     with pytest.raises(ds_report.ReportError):
         ds_report.margin_stats(recs)
+
+
+def test_missed_row_is_not_a_failed_run():
+    head = "command: signoff sim signoff/suksleep.toml hold --corner tt --samples 200\ndate: d\ncommit: c\n"
+    fig = "hold tt temp=125: vvdd_clamp_v=1.5834, hsnm_mv=616.12\n"
+    missed = "row hold_gmin, missed on the schematic: 55.8 mV (at most 5) at tt temp=-40\n"
+    r = ds_report.read_log(head + fig + missed + "exit 1\n")
+    assert r["ok"] and r["missed"] and r["figures"]["hsnm_mv"] == pytest.approx(616.12)
+    assert "missed a row" in "\n".join(ds_report.failures({"hold.tt": r}))
+    # exit 1 with no missed row, or with a row that got no value: failed
+    assert not ds_report.read_log(head + fig + "exit 1\n")["ok"]
+    novalue = "row hsnm_mean_tt_cold, not measured: 1 of 1 runs gave no value\n"
+    assert not ds_report.read_log(head + fig + missed + novalue + "exit 1\n")["ok"]

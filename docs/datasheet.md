@@ -129,7 +129,7 @@ edge, negative hold that it may change before it. Worst of a rising and a fallin
 | read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | not characterised * |
 
 Every A, D and WE pin has the same figure at each corner (each goes straight into a dffr of
-ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window later. The
+ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window earlier (more setup, less hold). The
 benches change every input 0.3 ns after CLK's edge: against the largest hold, 160 ps at ss,
 -40 C, that leaves 140 ps. FAST was not characterised (it is read only at the edge that starts
 a wake, through the same kind of gates as SLEEP).
@@ -249,7 +249,16 @@ runs' files (rsnm_q.dat, rsnm_qb.dat, wm_l.dat, wm_r.dat; each sample's post.log
 
 ![Hold butterfly at the clamped supply, tt, 1.62 V, -40 C](img/hold_butterfly_tt_cold.png)
 
-HOLD_TEXT
+Hold SNM is taken at the clamped VVDD of a sleeping column: the hold bench solves the DC
+operating point of one **extracted** column tile asleep (headers open, clamp on, 1.62 V), then
+draws the butterfly of a **schematic** bit cell at that VVDD, word line off. The hold rows'
+mean and sigma are the char runs `make datasheet-hold-mc` (`signoff sim signoff/suksleep.toml
+hold --corner C --samples 200 -j 1`, one run a corner, each at -40 and 125 C; 2026-12-26, commit
+fa863cf; the same fixed seeds as CI). At -40 C the clamped level rests on the simulator's gmin
+(signoff/pending: hold_gmin; the bench takes gmin 1e-15, where VVDD reads 50 to 90 mV low, so the
+hold SNM errs on the safe side). The plot is that tt run's sample 1 at -40 C (VVDD_clamp
+1.240 V, hold SNM 458.7 mV), drawn by scripts/plot_datasheet.py from the sample's
+hsnm_q.dat and hsnm_qb.dat.
 
 ## Function
 
