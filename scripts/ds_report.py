@@ -52,6 +52,7 @@ def read_log(text: str) -> dict:
     for ln in lines:
         m = FIGURE_LINE.match(ln.strip())
         if m:
+            rec.setdefault("lines", []).append(ln.strip())
             for pair in m.group(4).split(", "):
                 name, _, val = pair.partition("=")
                 try:
@@ -235,12 +236,15 @@ def margins(recs: dict) -> list[str]:
 
 
 def cell(recs: dict) -> list[str]:
+    """The nominal (no mismatch) figure lines of the cell runs, as signoff printed them, one a
+    corner."""
     out = []
     for key in sorted(k for k in recs if k.startswith("cell.")):
         r = recs[key]
-        out.append(f"- {key}: " + (", ".join(f"{n} = {v:g}" for n, v in sorted(r["figures"].items())
-                                             if n in ("rsnm_mv", "wm_mv", "i_read_ua"))
-                                  if r["ok"] else "failed") )
+        if not r["ok"]:
+            out.append(f"- {key}: failed")
+            continue
+        out += [f"- {key}: `{ln}`" for ln in r.get("lines", [])]
     return out or ["No cell run was found."]
 
 

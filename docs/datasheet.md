@@ -155,7 +155,7 @@ SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 75
 
 All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.sh, each
 `signoff sim signoff/suksleep.toml power|standby --corner C --at temp=T --samples 0`,
-2026-12-25, commit 7b77115; the 27 C power run and the ff 125 C standby run repeat the CI
+2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run repeat the CI
 run's figures exactly, 121.8 uA and 0.1435 uA).
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
@@ -253,8 +253,9 @@ Hold SNM is taken at the clamped VVDD of a sleeping column: the hold bench solve
 operating point of one **extracted** column tile asleep (headers open, clamp on, 1.62 V), then
 draws the butterfly of a **schematic** bit cell at that VVDD, word line off. The hold rows'
 mean and sigma are the char runs `make datasheet-hold-mc` (`signoff sim signoff/suksleep.toml
-hold --corner C --samples 200 -j 1`, one run a corner, each at -40 and 125 C; 2026-12-26, commit
-fa863cf; the same fixed seeds as CI). At -40 C the clamped level rests on the simulator's gmin
+hold --corner C --samples 200 -j 1`, one run a corner, each at -40 and 125 C; 2026-12-26, commits
+4ea461b to fa863cf; the same fixed seeds as CI; signoff sim exits 1 on each, since hold_gmin is
+missed at -40 C as in CI). At -40 C the clamped level rests on the simulator's gmin
 (signoff/pending: hold_gmin; the bench takes gmin 1e-15, where VVDD reads 50 to 90 mV low, so the
 hold SNM errs on the safe side). The plot is that tt run's sample 1 at -40 C (VVDD_clamp
 1.240 V, hold SNM 458.7 mV), drawn by scripts/plot_datasheet.py from the sample's
