@@ -4,13 +4,16 @@ The runs behind docs/datasheet.md that CI does not make, failures too. They are 
 (mk/datasheet.mk), outside CI; every run leaves a log in `DS_OUT` (default build/ds, never
 committed) holding its exact command, its date (UTC), the commit it ran on, what `signoff sim`
 printed and its exit status. The tables at the end are written from those logs by
-`scripts/ds_report.py` (`make datasheet-report`).
+`scripts/ds_report.py` (`make datasheet-report`); the runs recorded here were made with
+`DS_OUT=/tmp/ds` and at most three simulations at once. `make datasheet-plots` draws
+docs/img/*.png from the same folder (scripts/plot_currents.py, plot_cell.py, plot_datasheet.py).
 
 | target | what it runs | netlist |
 |---|---|---|
 | `make char` | `signoff sim char/char.toml pins --corner C` at ss_m40, ff_125, ss_125, ff_m40: setup and hold of A, D, WE, CE and SLEEP (benches/char/pins.spice) | schematic periphery, the drawn replica column extracted (capacitance) |
 | `make datasheet-runs` | scripts/ds_runs.sh: `signoff sim signoff/suksleep.toml power\|standby\|access --corner C --at temp=T --samples 0` | extracted column tiles and replica column, the rest schematic |
-| `make datasheet-mc` | `signoff sim signoff/suksleep.toml cell --corner tt --samples 200` and `--samples 0` | schematic bit cell |
+| `make datasheet-mc` | `signoff sim signoff/suksleep.toml cell --corner tt --samples 200 -j 1`, the same with `--samples 0`, and with `--corner ss,ff,sf,fs --samples 200` | schematic bit cell |
+| `make datasheet-hold-mc` | `signoff sim signoff/suksleep.toml hold --corner C --samples 200 -j 1`, one run a corner (its rows' own `at`: 1.62 V, -40 and 125 C) | extracted column tile, schematic bit cell for the butterfly |
 | `make datasheet-wake` | scripts/wake_wave.sh: the wake bench at tt, rerun from its own deck with `wrdata` of the package current | extracted tiles |
 | `make layout-area` | scripts/layout_area.tcl: Magic prints the bounding boxes of build/layout/col_tile, replica_col and array | drawn layout |
 | `make pins-path` | the instances that each input pin's net reaches in build/netlist/suksleep.spice, ctrl.spice and wake_seq.spice | schematic netlists |
@@ -263,6 +266,16 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
 - hold.sf.mc200: exit None; last lines: command: signoff sim signoff/suksleep.toml hold --corner sf --samples 200 -j 1 --out /tmp/ds/run.hold.sf.mc200 / date: 2026-12-26T00:22Z / commit: fa863cf
 - standby.ff.-40: exit 1; last lines: standby ff temp=-40.0: ngspice: exit code 1; see /tmp/ds/run.standby.ff.-40/spec/standby/ff_temp_-40.0/run.log / row standby_ua, not measured: 1 of 1 runs gave no value: at ff temp=-40.0, ngspice: exit code 1; see /tmp/ds/run.standby.ff.-40/spec/standby/ff_temp_-40.0/run.log / Not a sign-off. Schematic of header, clamp, per_hdr, hdr_drv, iso and 19 more; runs in /tmp/ds/run.standby.ff.-40/spec / exit 1
 <!-- end of generated text -->
+
+## Not run
+
+- Setup and hold at tt and at the skewed corners (sf, fs): the tt run of the pins bench was
+  stopped after its two end trials (52 of 52 right at 1.56 ns, 0 of 52 at -1 ns) to free a core
+  for the four corners above; it gave no figure. Setup and hold of FAST, recovery and removal
+  of RST_N, and Q's output hold: no bench yet.
+- Active current at corners other than tt; wake currents at corners other than tt (CI has the
+  ratio at every corner).
+- Read access and standby at ff, 1.98 V, -40 C ran and failed (below).
 
 ## Failures
 
