@@ -118,9 +118,9 @@ Written by scripts/ds_report.py from the logs of the runs below; do not edit by 
 | cell.ss_ff_sf_fs.mc200 | `signoff sim signoff/suksleep.toml cell --corner ss,ff,sf,fs --samples 200 -j 1 --out /tmp/ds/run.cell.ss_ff_sf_fs.mc200` | 2026-12-25T23:52Z | 8af741f | 0 |
 | cell.tt.mc0 | `signoff sim signoff/suksleep.toml cell --corner tt --samples 0 -j 1 --out /tmp/ds/run.cell.tt.mc0` | 2026-12-25T23:52Z | 8af741f | 0 |
 | cell.tt.mc200 | `signoff sim signoff/suksleep.toml cell --corner tt --samples 200 -j 1 --out /tmp/ds/run.cell.tt.mc200` | 2026-12-25T23:48Z | 8af741f | 0 |
-| hold.ff.mc200 | `signoff sim signoff/suksleep.toml hold --corner ff --samples 200 -j 1 --out /tmp/ds/run.hold.ff.mc200` | 2026-12-26T00:16Z | 646d736 | no exit line |
-| hold.fs.mc200 | `signoff sim signoff/suksleep.toml hold --corner fs --samples 200 -j 1 --out /tmp/ds/run.hold.fs.mc200` | 2026-12-26T00:22Z | fa863cf | no exit line |
-| hold.sf.mc200 | `signoff sim signoff/suksleep.toml hold --corner sf --samples 200 -j 1 --out /tmp/ds/run.hold.sf.mc200` | 2026-12-26T00:22Z | fa863cf | no exit line |
+| hold.ff.mc200 | `signoff sim signoff/suksleep.toml hold --corner ff --samples 200 -j 1 --out /tmp/ds/run.hold.ff.mc200` | 2026-12-26T00:16Z | 646d736 | 1 |
+| hold.fs.mc200 | `signoff sim signoff/suksleep.toml hold --corner fs --samples 200 -j 1 --out /tmp/ds/run.hold.fs.mc200` | 2026-12-26T00:22Z | fa863cf | 1 |
+| hold.sf.mc200 | `signoff sim signoff/suksleep.toml hold --corner sf --samples 200 -j 1 --out /tmp/ds/run.hold.sf.mc200` | 2026-12-26T00:22Z | fa863cf | 1 |
 | hold.ss.mc200 | `signoff sim signoff/suksleep.toml hold --corner ss --samples 200 -j 1 --out /tmp/ds/run.hold.ss.mc200` | 2026-12-26T00:10Z | 4ea461b | 1 |
 | hold.tt.mc200 | `signoff sim signoff/suksleep.toml hold --corner tt --samples 200 -j 1 --out /tmp/ds/run.hold.tt.mc200` | 2026-12-26T00:10Z | 4ea461b | 1 |
 | pins.ff_125 | `signoff sim char/char.toml pins --corner ff_125 --out /tmp/ds/run.pins.ff_125` | 2026-12-25T23:34Z | 7abb003 | 0 |
@@ -245,6 +245,12 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
 | hold SNM (1.62 V) | tt | 125 | 200 | 561.0 | 7.98 | 521.1 |
 | hold SNM (1.62 V) | ss | -40 | 200 | 445.0 | 8.56 | 402.2 |
 | hold SNM (1.62 V) | ss | 125 | 200 | 581.8 | 8.85 | 537.6 |
+| hold SNM (1.62 V) | ff | -40 | 200 | 441.4 | 8.79 | 397.5 |
+| hold SNM (1.62 V) | ff | 125 | 200 | 535.4 | 7.87 | 496.1 |
+| hold SNM (1.62 V) | sf | -40 | 200 | 347.6 | 8.41 | 305.5 |
+| hold SNM (1.62 V) | sf | 125 | 200 | 413.7 | 9.47 | 366.4 |
+| hold SNM (1.62 V) | fs | -40 | 200 | 547.9 | 10.71 | 494.3 |
+| hold SNM (1.62 V) | fs | 125 | 200 | 606.5 | 6.04 | 576.3 |
 
 ### Cell bench, nominal figures of each run
 
@@ -257,13 +263,13 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
 
 ### Runs that failed
 
+- hold.ff.mc200 ran, and missed a row: row hold_gmin, missed on the schematic: 51.27333 mV (at most 5) at ff temp=-40 vdd=1.62 sample 148; 400 values from 0.0014388 to 51.273, 200 outside
+- hold.fs.mc200 ran, and missed a row: row hold_gmin, missed on the schematic: 152.6432 mV (at most 5) at fs temp=-40 vdd=1.62 sample 64; 400 values from 1.6432e-06 to 152.64, 200 outside
+- hold.sf.mc200 ran, and missed a row: row hold_gmin, missed on the schematic: 36.806 mV (at most 5) at sf temp=-40 vdd=1.62 sample 136; 400 values from 0.0062258 to 36.806, 200 outside
 - hold.ss.mc200 ran, and missed a row: row hold_gmin, missed on the schematic: 57.74298 mV (at most 5) at ss temp=-40 vdd=1.62 sample 148; 400 values from 0.059074 to 57.743, 200 outside
 - hold.tt.mc200 ran, and missed a row: row hold_gmin, missed on the schematic: 55.83889 mV (at most 5) at tt temp=-40 vdd=1.62 sample 148; 400 values from 0.017929 to 55.839, 200 outside
-5 of 29 runs failed to run or printed no figure:
+2 of 29 runs failed to run or printed no figure:
 - access.ff.-40: exit 1; last lines: row access_do_before_sae, not measured: 1 of 1 runs gave no value: at ff temp=-40.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see /tmp/ds/run.access.ff.-40/spec/access/ff_temp_-40.0/run.log / row access_errors, not measured: 1 of 1 runs gave no value: at ff temp=-40.0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see /tmp/ds/run.access.ff.-40/spec/access/ff_temp_-40.0/run.log / Not a sign-off. Schematic of hdr_drv, per_hdr, iso, row_decoder, colmux_wd and 17 more; runs in /tmp/ds/run.access.ff.-40/spec / exit 1
-- hold.ff.mc200: exit None; last lines: command: signoff sim signoff/suksleep.toml hold --corner ff --samples 200 -j 1 --out /tmp/ds/run.hold.ff.mc200 / date: 2026-12-26T00:16Z / commit: 646d736
-- hold.fs.mc200: exit None; last lines: command: signoff sim signoff/suksleep.toml hold --corner fs --samples 200 -j 1 --out /tmp/ds/run.hold.fs.mc200 / date: 2026-12-26T00:22Z / commit: fa863cf
-- hold.sf.mc200: exit None; last lines: command: signoff sim signoff/suksleep.toml hold --corner sf --samples 200 -j 1 --out /tmp/ds/run.hold.sf.mc200 / date: 2026-12-26T00:22Z / commit: fa863cf
 - standby.ff.-40: exit 1; last lines: standby ff temp=-40.0: ngspice: exit code 1; see /tmp/ds/run.standby.ff.-40/spec/standby/ff_temp_-40.0/run.log / row standby_ua, not measured: 1 of 1 runs gave no value: at ff temp=-40.0, ngspice: exit code 1; see /tmp/ds/run.standby.ff.-40/spec/standby/ff_temp_-40.0/run.log / Not a sign-off. Schematic of header, clamp, per_hdr, hdr_drv, iso and 19 more; runs in /tmp/ds/run.standby.ff.-40/spec / exit 1
 <!-- end of generated text -->
 
@@ -308,3 +314,9 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
   stepping failed and ngspice's transient operating point failed ("timestep too small"). So
   clock-to-Q at ff, 1.98 V, -40 C is not characterised; the pins bench, which starts from the
   sequencer's reset without the array, is not affected.
+- hold bench, 200 samples at every corner (`make datasheet-hold-mc`, 2026-12-26): every run
+  exits 1 because the project row hold_gmin (VVDD_clamp moved by a tenfold gmin, at most 5 mV)
+  is missed at -40 C, as in CI and listed in signoff/pending; the hold SNM figures are taken all
+  the same. The worst shift at -40 C: tt 55.8 mV, ss 57.7 mV, ff 51.3 mV, sf 36.8 mV, fs
+  152.6 mV (sample 64); at 125 C at most 0.06 mV. README.md's Results row names the tt figures
+  only.

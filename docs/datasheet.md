@@ -208,7 +208,7 @@ header), 2 and 3 on the next rising edges; the later spikes are the clock's edge
 
 Read SNM (butterfly, word line on, at the active VVDD behind the closed header) and write margin
 (the bit-line voltage that flips the cell), **schematic** bit cell, 200 fixed-seed mismatch
-samples a corner. Mean and sigma are the char runs' (`make datasheet-mc`: `signoff sim
+samples a corner; hold SNM below it (how it is taken: after the plots). Mean and sigma are the char runs' (`make datasheet-mc`: `signoff sim
 signoff/suksleep.toml cell --corner tt --samples 200 -j 1` and `... --corner ss,ff,sf,fs
 --samples 200 -j 1`, 2026-12-25, commit 8af741f; nothing that simulates changed since 7d28023): the
 fixed seeds draw the same samples as CI, and mean - 5 sigma repeats the CI run's figure at every
@@ -227,7 +227,16 @@ figures will stand (not built yet: signoff/pending, model_rsnm_error).
 | write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | model: see below |
 | write margin | sf | 744.6 | 19.97 | 644.8 | 644.8 | >= 150 | model: see below |
 | write margin | fs | 532.4 | 20.72 | 428.7 | 428.7 | >= 150 | model: see below |
-HOLD_ROWS
+| hold SNM, 1.62 V, -40 C | tt | 443.5 | 8.74 | 399.8 | 399.8 | >= 80 | model: see below |
+| hold SNM, 1.62 V, 125 C | tt | 561.0 | 7.98 | 521.1 | 521.1 | >= 80 | model: see below |
+| hold SNM, 1.62 V, -40 C | ss | 445.0 | 8.56 | 402.2 | 402.2 | >= 80 | model: see below |
+| hold SNM, 1.62 V, 125 C | ss | 581.8 | 8.85 | 537.6 | 537.6 | >= 80 | model: see below |
+| hold SNM, 1.62 V, -40 C | ff | 441.4 | 8.79 | 397.5 | 397.5 | >= 80 | model: see below |
+| hold SNM, 1.62 V, 125 C | ff | 535.4 | 7.87 | 496.1 | 496.1 | >= 80 | model: see below |
+| hold SNM, 1.62 V, -40 C | sf | 347.6 | 8.41 | 305.5 | 305.5 | >= 80 | model: see below |
+| hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | model: see below |
+| hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | model: see below |
+| hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | model: see below |
 
 The model: the margin-and-yield model (mean, sigma and threshold-shift sensitivities from the
 block benches) is not built yet; its read-SNM mean is to match the transistors' within 10 mV at
