@@ -318,5 +318,5 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
   exits 1 because the project row hold_gmin (VVDD_clamp moved by a tenfold gmin, at most 5 mV)
   is missed at -40 C, as in CI and listed in signoff/pending; the hold SNM figures are taken all
   the same. The worst shift at -40 C: tt 55.8 mV, ss 57.7 mV, ff 51.3 mV, sf 36.8 mV, fs
-  152.6 mV (sample 64); at 125 C at most 0.06 mV. README.md's Results row names the tt figures
+  152.6 mV (sample 64); at 125 C at most 0.15 mV (ss). README.md's Results row names the tt figures
   only.
