@@ -208,8 +208,8 @@ header), 2 and 3 on the next rising edges; the later spikes are the clock's edge
 
 Read SNM (butterfly, word line on, at the active VVDD behind the closed header) and write margin
 (the bit-line voltage that flips the cell), **schematic** bit cell, 200 fixed-seed mismatch
-samples a corner; hold SNM below it (how it is taken: after the plots). Mean and sigma are the char runs' (`make datasheet-mc`: `signoff sim
-signoff/suksleep.toml cell --corner tt --samples 200 -j 1` and `... --corner ss,ff,sf,fs
+samples a corner; hold SNM below it (how it is taken: after the plots). Mean and sigma are the
+char runs' (`make datasheet-mc`: `signoff sim signoff/suksleep.toml cell --corner tt --samples 200 -j 1` and `... --corner ss,ff,sf,fs
 --samples 200 -j 1`, 2026-12-25, commit 8af741f; nothing that simulates changed since 7d28023): the
 fixed seeds draw the same samples as CI, and mean - 5 sigma repeats the CI run's figure at every
 corner to the 0.1 mV (README.md). The column "model" is where the margin-and-yield model's
@@ -272,9 +272,10 @@ hsnm_q.dat and hsnm_qb.dat.
 
 ## Function
 
-Checkerboard, all ones, all zeros and an address-sensitive pattern written to all 64 words and
-read back, and a checkerboard kept through sleep with a fast and a soft wake: 0 bits wrong in
-every run, at every corner, -40 C included (function bench, CI run, extracted).
+Function bench, CI run, **extracted**: checkerboard, all ones and all zeros written to all 64
+words and read back, and a checkerboard kept through sleep with a fast and a soft wake, at tt;
+the checkerboard and the retention pattern at every corner, -40 C included; an address-sensitive
+pattern (D = A[3:0] xor {0, 0, A[5:4]}) at tt. 0 bits wrong in every run.
 
 ## Area
 
