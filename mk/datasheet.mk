@@ -53,7 +53,7 @@ datasheet-report:
 datasheet-plots:
 	python3 scripts/plot_currents.py $(DS_OUT) docs/img
 	python3 scripts/plot_cell.py $(DS_OUT) docs/img
-	python3 scripts/plot_datasheet.py $(DS_OUT)
+	python3 scripts/plot_datasheet.py $(DS_OUT) $(DS_OUT)/run.hold.tt.mc200/spec/hold/tt_temp_-40_vdd_1.62_sample_1
 
 datasheet: char datasheet-runs datasheet-mc datasheet-hold-mc datasheet-wake datasheet-report datasheet-plots
 
