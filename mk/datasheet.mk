@@ -52,7 +52,10 @@ datasheet-report:
 
 datasheet-plots:
 	python3 scripts/plot_currents.py $(DS_OUT) docs/img
-	python3 scripts/plot_cell.py $(DS_OUT) docs/img
+	# the model's normal over the histogram: its read-SNM mean and sigma at tt, from the model
+	# bench's nominal run that `make model-table` leaves in build/model/corners
+	m=build/model/corners/spec/model/tt/command.log; test -f $$m || { echo "run make model-table first"; exit 1; }; \
+	python3 scripts/plot_cell.py $(DS_OUT) docs/img --normal $$(sed -n 's/^rsnm_mean_mv = //p' $$m) $$(sed -n 's/^rsnm_sigma_mv = //p' $$m)
 	python3 scripts/plot_datasheet.py $(DS_OUT) $(DS_OUT)/run.hold.tt.mc200/spec/hold/tt_temp_-40_vdd_1.62_sample_1
 
 datasheet: char datasheet-runs datasheet-mc datasheet-hold-mc datasheet-wake datasheet-report datasheet-plots

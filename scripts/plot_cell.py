@@ -110,7 +110,7 @@ def histogram(vals: np.ndarray, out: Path, normal: tuple[float, float] | None) -
         width = (vals.max() - vals.min()) / 20
         ax.plot(x, vals.size * width * np.exp(-0.5 * ((x - mu) / sd) ** 2) / (sd * np.sqrt(2 * np.pi)),
                 "C3", lw=1.2, label=f"model: mean {mu:.1f}, sigma {sd:.2f} mV")
-        note = "model curve from the command line"
+        note = "curve: the margin-and-yield model's normal"
     ax.set_xlabel("read SNM (mV)")
     ax.set_ylabel("samples")
     ax.set_title(f"Read SNM, 200 mismatch samples, tt, 1.8 V, 27 C\n(schematic; {note})", fontsize=9)
