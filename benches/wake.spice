@@ -59,8 +59,8 @@ while run <= 2
   let tstop = (ncyc + 1) * tper
   if run = 1
     * the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
-    * in and resumes once the point is accepted, so the point is solved once. Gmin stepping first,
-    * source stepping second, at every temperature: since the gated periphery has a DC level in
+    * in and resumes once the point is accepted, so the point is solved once. Gmin stepping first (gmin divided by
+    * up to 2, then up to 10 a step), source stepping last, at every temperature: since the gated periphery has a DC level in
     * sleep (cells/sleep_hold.sch, periphery n-wells on VDDP; DR-16) gmin stepping finds the point
     * at 27 C and -40 C too, where it used to settle a refused mid-level solution
     stop when time > 2e-11
@@ -68,9 +68,18 @@ while run <= 2
     let optry = 1
     tran 50p $&tstop
     source $ROOT/benches/lib/sleep_op.ngs
+    * second try, gmin stepping again with gmin divided by up to 10 a step (ngspice's default),
+    * where a factor of 2 settled a refused mid-level point: ff, 1.98 V, -40 C; before source
+    * stepping, whose failure prints errors that void a run (docs/design-notes.md)
+    if $sleep_op_ok = 0
+      option gminsteps=1 gminfactor=10
+      let optry = 2
+      tran 50p $&tstop
+      source $ROOT/benches/lib/sleep_op.ngs
+    end
     if $sleep_op_ok = 0
       option gminsteps=0
-      let optry = 2
+      let optry = 3
       tran 50p $&tstop
       source $ROOT/benches/lib/sleep_op.ngs
     end
@@ -83,7 +92,7 @@ while run <= 2
   else
     * again from the DC sleep operating point, by the method accepted above, judged the same way
     stop when time > 2e-11
-    let optry = 3
+    let optry = 4
     tran 50p $&tstop
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0

@@ -485,3 +485,27 @@ copies summed) is left for later.
   0, read 15) and 43 lines WRONG at sf, where the kept settings read every word right. The
   truncation-error tolerance sets whether the array is written and read right: rejected, the
   function bench keeps trtol's default. The four runs were stopped there.
+
+### No sleep operating point at ff, 1.98 V, -40 C
+
+- **Symptom** (characterisation runs outside CI, docs/char.md: standby and access at ff with
+  `--at temp=-40`): "no sleep operating point was found". Gmin stepping with gmin divided by at
+  most 2 a step (gminfactor 2, chosen for sf, -40 C) settled a mid-level point that
+  benches/lib/sleep_op.ngs refuses (die VDD 0.754 V through the package, VVDD 0.750 V, the stored
+  1 at 0.118 V: every node near mid-rail, crowbar currents); source stepping then failed and
+  ngspice's transient operating point flipped the cells. No earlier run had reached this point:
+  the locked corners are cold only at 1.62 V, the crossings at ff 1.62 V and fs 1.98 V.
+- **Attempts** (private runs of the bench's own deck, 2026-12-26): source stepping in 100 steps
+  failed; itl1 = 1000 with gminfactor 2 settled the same point; gminfactor 10 (ngspice's
+  default) found the true point (VDD 1.98 V, VVDD 1.608 V, cells held). Put after source
+  stepping, it was reached but the run was void: a failed source stepping prints errors, and
+  signoff voids a run on any ngspice error.
+- **Fix**: the macro benches (function, access, standby, wake, power) try gmin stepping with
+  factor 2, then with factor 10, then source stepping. Every accepted point in the CI runs so
+  far came from the first try, so no locked corner's figure moves. After: access at ff, 1.98 V,
+  -40 C 1.4225 ns, 0 errors, bl_diff 1,038 mV; standby there -0.0036 uA, a figure below the
+  bench's resolution (see the standby note above). The case is kept as the project row
+  access_ff_cold.
+- **Also met**: running two extra macro runs beside CI's eight put the machine out of memory
+  (23 GB; a macro run takes about 2.5 GB): the kernel killed one of CI's wake runs and one of
+  ours. That CI run was stopped and run again with nothing beside it.
