@@ -12,7 +12,12 @@ Every figure names the run that made it and says what it was simulated on:
   the macro (periphery, sequencer in kit cells) on its schematic with estimated wire loads;
 - **schematic**: the cell and sense-amplifier benches, and the setup and hold bench
   (benches/char/pins.spice: the periphery on its schematic, the replica column extracted);
-- **model**: the margin-and-yield model, not built yet (signoff/pending: model_rsnm_error).
+- **model**: the margin-and-yield model (suksleep/model.py): each butterfly lobe (and each write
+  side) linear in the six devices' Vth shifts, with sensitivities from Vth-shift runs of the
+  **schematic** cell at the corner and sigmas from the kit's mismatch expression; its figures
+  come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
+  signoff/suksleep.toml model --samples 0`, 2026-12-25, commit 560b372; the model has not
+  changed since).
 
 "CI run" is `bash .ci/run` on a clean clone of commit 0584f37 (2026-12-25; its figures are in
 README.md, Results), with the standby figure of the second whole run on 7d28023 (2026-12-25).
@@ -212,37 +217,44 @@ samples a corner; hold SNM below it (how it is taken: after the plots). Mean and
 char runs' (`make datasheet-mc`: `signoff sim signoff/suksleep.toml cell --corner tt --samples 200 -j 1` and `... --corner ss,ff,sf,fs
 --samples 200 -j 1`, 2026-12-25, commit 8af741f; nothing that simulates changed since 7d28023): the
 fixed seeds draw the same samples as CI, and mean - 5 sigma repeats the CI run's figure at every
-corner to the 0.1 mV (README.md). The column "model" is where the margin-and-yield model's
-figures will stand (not built yet: signoff/pending, model_rsnm_error).
+corner to the 0.1 mV (README.md). The column "model" gives the margin-and-yield model's mean /
+sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and conditions.
 
 | figure (mV) | corner | mean | sigma | mean - 5 sigma | CI run, mean - 5 sigma | limit | model |
 |---|---|---|---|---|---|---|---|
-| read SNM | tt | 365.7 | 9.44 | 318.5 | 318.5 | >= 50 | model: see below |
-| read SNM | ss | 369.0 | 8.90 | 324.5 | 324.5 | >= 50 | model: see below |
-| read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | model: see below |
-| read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | model: see below |
-| read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | model: see below |
-| write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | model: see below |
-| write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | model: see below |
-| write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | model: see below |
-| write margin | sf | 744.6 | 19.97 | 644.8 | 644.8 | >= 150 | model: see below |
-| write margin | fs | 532.4 | 20.72 | 428.7 | 428.7 | >= 150 | model: see below |
-| hold SNM, 1.62 V, -40 C | tt | 443.5 | 8.74 | 399.8 | 399.8 | >= 80 | model: see below |
-| hold SNM, 1.62 V, 125 C | tt | 561.0 | 7.98 | 521.1 | 521.1 | >= 80 | model: see below |
-| hold SNM, 1.62 V, -40 C | ss | 445.0 | 8.56 | 402.2 | 402.2 | >= 80 | model: see below |
-| hold SNM, 1.62 V, 125 C | ss | 581.8 | 8.85 | 537.6 | 537.6 | >= 80 | model: see below |
-| hold SNM, 1.62 V, -40 C | ff | 441.4 | 8.79 | 397.5 | 397.5 | >= 80 | model: see below |
-| hold SNM, 1.62 V, 125 C | ff | 535.4 | 7.87 | 496.1 | 496.1 | >= 80 | model: see below |
-| hold SNM, 1.62 V, -40 C | sf | 347.6 | 8.41 | 305.5 | 305.5 | >= 80 | model: see below |
-| hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | model: see below |
-| hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | model: see below |
-| hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | model: see below |
+| read SNM | tt | 365.7 | 9.44 | 318.5 | 318.5 | >= 50 | 365.1 / 9.12 / 319.6 |
+| read SNM | ss | 369.0 | 8.90 | 324.5 | 324.5 | >= 50 | 368.5 / 8.74 / 324.8 |
+| read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | 320.5 / 9.66 / 272.2 |
+| read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | 296.6 / 8.56 / 253.8 |
+| read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | 370.3 / 9.43 / 323.1 |
+| write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | 747.4 / 20.34 / 645.7 |
+| write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | 610.9 / 19.83 / 511.7 |
+| write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | 856.6 / 19.55 / 758.9 |
+| write margin | sf | 744.6 | 19.97 | 644.8 | 644.8 | >= 150 | 744.2 / 19.82 / 645.1 |
+| write margin | fs | 532.4 | 20.72 | 428.7 | 428.7 | >= 150 | 533.0 / 20.70 / 429.5 |
+| hold SNM, 1.62 V, -40 C | tt | 443.5 | 8.74 | 399.8 | 399.8 | >= 80 | 443.6 / 7.31 / 407.1 |
+| hold SNM, 1.62 V, 125 C | tt | 561.0 | 7.98 | 521.1 | 521.1 | >= 80 | 604.3 / 6.63 / 571.2 |
+| hold SNM, 1.62 V, -40 C | ss | 445.0 | 8.56 | 402.2 | 402.2 | >= 80 | 441.4 / 7.53 / 403.8 |
+| hold SNM, 1.62 V, 125 C | ss | 581.8 | 8.85 | 537.6 | 537.6 | >= 80 | 592.7 / 6.18 / 561.8 |
+| hold SNM, 1.62 V, -40 C | ff | 441.4 | 8.79 | 397.5 | 397.5 | >= 80 | 444.8 / 7.48 / 407.4 |
+| hold SNM, 1.62 V, 125 C | ff | 535.4 | 7.87 | 496.1 | 496.1 | >= 80 | 604.4 / 6.32 / 572.8 |
+| hold SNM, 1.62 V, -40 C | sf | 347.6 | 8.41 | 305.5 | 305.5 | >= 80 | 335.7 / 7.79 / 296.7 |
+| hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | 417.4 / 8.43 / 375.3 |
+| hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | 550.3 / 7.29 / 513.9 |
+| hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | 647.5 / 5.63 / 619.4 |
 
-The model: the margin-and-yield model (mean, sigma and threshold-shift sensitivities from the
-block benches) is not built yet; its read-SNM mean is to match the transistors' within 10 mV at
-each corner (model_rsnm_error), and its figures will fill the column "model". The histogram
-below has a hook for its normal curve (`python3 scripts/plot_cell.py DS_OUT docs/img --normal
-MEAN SIGMA`); none is drawn yet.
+The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
+200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the
+very samples of the cell bench: see README.md for the CI run's figures); its sigma is 2 to 4 %
+below the samples'. Write margin agrees within 5.3 mV at mean - 5 sigma. Hold SNM at mean - 5
+sigma agrees within 20 mV at -40 C but reads 9 to 77 mV high at 125 C (optimistic): the model's column has no column
+mux and periphery header on its bit lines, whose leakage at 125 C lowers the hold bench's clamped
+supply. The model's yield of all 272 cells at mean - 5 sigma is 0.997 to 0.998 (read) and 0.9997 to 0.9998
+(write); at the specification's margins (50 and 150 mV) no cell fails within the
+double's precision. Aged read SNM (pull-up |Vth| +110 mV, pull-down Vth +125 mV), mean - 5
+sigma: 289.3 mV at ss (stretch row aged_rsnm_m5s, at least 20 mV; 324.8 mV unaged), least
+234.1 mV at sf (docs/model.md). The histogram below carries the model's normal at tt (mean
+365.1 mV, sigma 9.13 mV; `make datasheet-plots` reads them from `make model-table`'s tt run).
 
 The read butterfly and the write-margin sweep are the nominal cell at tt, 1.8 V, 27 C
 (**schematic**; `signoff sim signoff/suksleep.toml cell --corner tt --samples 0 -j 1`,
@@ -299,12 +311,13 @@ is not drawn: the macro's area is not known yet.
 
 - Setup and hold of FAST, and RST_N's recovery and removal times; Q's output hold (the earliest
   change of Q after CLK).
-- Read access (clock to Q) and standby current at ff, 1.98 V, -40 C: the access and standby
-  benches find no DC sleep operating point of the macro there (docs/char.md, Failures).
+- Standby current at ff, 1.98 V, -40 C: since the benches' second sleep-operating-point try
+  (gmin stepping in steps of up to 10; docs/design-notes.md) the point is found there, and
+  read access is 1.4225 ns (access bench, `signoff sim signoff/suksleep.toml access --corner ff
+  --at temp=-40 --samples 0`, 2026-12-26, **extracted**); standby reads -0.0036 uA, below the
+  bench's resolution.
 - Standby currents of a few nA or less (tt up to 85 C, ff at 27 C) are within the standby
   bench's numerical error.
-- The margin-and-yield model and everything from it (the column "model", the normal curve on
-  the read-SNM histogram, aged read SNM): signoff/pending, model_rsnm_error.
 - The periphery's layout, and so the macro's area; the periphery's wire loads are estimates.
 - Active current and wake currents at corners other than those above; setup and hold at tt and
   at the skewed corners (sf, fs).
