@@ -64,8 +64,9 @@ def main(argv: list[str]) -> int:
         rows.append(f"| {c} | {r[0]:.1f} / {r[1]:.2f} / {r[2]:.1f} | {w[0]:.1f} / {w[1]:.2f} / {w[2]:.1f} "
                     f"| {a:.1f} | {r[3]:.5f} / {w[3]:.5f} |")
     rows += ["",
-             "Hold SNM at the clamped supply (1.62 V; the model's own column asleep: header open, clamp,",
-             "precharge on, 16 cells, without the column mux and periphery header that the hold bench adds):",
+             "Hold SNM at the clamped supply (1.62 V; the model's own column asleep, as the hold bench",
+             "holds it: header open, clamp, precharge on, 16 schematic cells, the sleeping column mux and",
+             "the opened periphery header on its bit lines):",
              "",
              "| corner | temp (C) | VVDD_clamp (V) | hold SNM mean / sigma / m-5s (mV) | yield of 272 cells at m-5s |",
              "|---|---|---|---|---|"]

@@ -492,11 +492,12 @@ HOLD_ROWS = 16
 
 def clamp_deck(header: str, netlist: str) -> str:
     """One column asleep, as the tile holds it: header open (EN_B = vdd), the diode clamp,
-    precharge on (PCH_B = 0: the bit lines follow VVDD), 16 cells with WL = 0, every control
-    through 50 ohm. The operating point at gmin 1e-15 (the clamp's currents at -40 C are
-    femtoamperes), each cell's low node held by .ic while a 20 ps transient solves it, gives
-    VVDD_clamp. The macro's hold bench adds the sleeping column mux and the periphery header
-    on the bit lines; the model's column leaves them out."""
+    precharge on (PCH_B = 0: the bit lines follow VVDD), 16 cells with WL = 0, and on its bit
+    lines the sleeping column mux and write driver (CS, RDEN, WEN, D at 0; its other inputs at
+    a tile-like 1.1 V) behind the opened periphery header, as in the hold bench, whose leakage
+    at 125 C sets the clamp; every control through 50 ohm. The operating point at gmin 1e-15
+    (the clamp's currents at -40 C are femtoamperes), each cell's low node held by .ic while a
+    20 ps transient solves it, gives VVDD_clamp."""
     cells = "\n".join(f"xt{i} bl blb wl vvdd vdd 0 bitcell" for i in range(HOLD_ROWS))
     ics = "\n".join(f".ic v(xt{i}.{'qb' if i % 2 == 0 else 'q'})=0" for i in range(HOLD_ROWS))
     return f"""* suksleep model bench, hold: the clamped supply of one column asleep (written by suksleep/model.py)
@@ -512,6 +513,14 @@ vz z_s 0 0
 rpch z_s pchb 50
 rwl z_s wl 50
 xpc bl blb pchb vvdd vdd precharge
+rcs z_s cs 50
+rctl z_s ctl 50
+renp h_s enpb 50
+vmux mux_s 0 1.1
+rmux mux_s blo 50
+rmuxb mux_s blbo 50
+xm blo blo blo bl blbo blbo blbo blb cs cs cs cs ctl ctl ctl pchb sbl sblb vddp vdd 0 colmux_wd
+xph vdd vddp enpb enpb per_hdr
 {cells}
 {ics}
 .control

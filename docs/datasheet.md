@@ -232,24 +232,24 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | 856.6 / 19.55 / 758.9 |
 | write margin | sf | 744.6 | 19.97 | 644.8 | 644.8 | >= 150 | 744.2 / 19.82 / 645.1 |
 | write margin | fs | 532.4 | 20.72 | 428.7 | 428.7 | >= 150 | 533.0 / 20.70 / 429.5 |
-| hold SNM, 1.62 V, -40 C | tt | 443.5 | 8.74 | 399.8 | 399.8 | >= 80 | 443.6 / 7.31 / 407.1 |
-| hold SNM, 1.62 V, 125 C | tt | 561.0 | 7.98 | 521.1 | 521.1 | >= 80 | 604.3 / 6.63 / 571.2 |
-| hold SNM, 1.62 V, -40 C | ss | 445.0 | 8.56 | 402.2 | 402.2 | >= 80 | 441.4 / 7.53 / 403.8 |
-| hold SNM, 1.62 V, 125 C | ss | 581.8 | 8.85 | 537.6 | 537.6 | >= 80 | 592.7 / 6.18 / 561.8 |
-| hold SNM, 1.62 V, -40 C | ff | 441.4 | 8.79 | 397.5 | 397.5 | >= 80 | 444.8 / 7.48 / 407.4 |
-| hold SNM, 1.62 V, 125 C | ff | 535.4 | 7.87 | 496.1 | 496.1 | >= 80 | 604.4 / 6.32 / 572.8 |
-| hold SNM, 1.62 V, -40 C | sf | 347.6 | 8.41 | 305.5 | 305.5 | >= 80 | 335.7 / 7.79 / 296.7 |
-| hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | 417.4 / 8.43 / 375.3 |
-| hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | 550.3 / 7.29 / 513.9 |
-| hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | 647.5 / 5.63 / 619.4 |
+| hold SNM, 1.62 V, -40 C | tt | 443.5 | 8.74 | 399.8 | 399.8 | >= 80 | 443.2 / 7.33 / 406.6 |
+| hold SNM, 1.62 V, 125 C | tt | 561.0 | 7.98 | 521.1 | 521.1 | >= 80 | 562.9 / 6.47 / 530.5 |
+| hold SNM, 1.62 V, -40 C | ss | 445.0 | 8.56 | 402.2 | 402.2 | >= 80 | 441.0 / 7.68 / 402.6 |
+| hold SNM, 1.62 V, 125 C | ss | 581.8 | 8.85 | 537.6 | 537.6 | >= 80 | 578.7 / 7.28 / 542.3 |
+| hold SNM, 1.62 V, -40 C | ff | 441.4 | 8.79 | 397.5 | 397.5 | >= 80 | 443.4 / 7.39 / 406.5 |
+| hold SNM, 1.62 V, 125 C | ff | 535.4 | 7.87 | 496.1 | 496.1 | >= 80 | 538.4 / 7.15 / 502.7 |
+| hold SNM, 1.62 V, -40 C | sf | 347.6 | 8.41 | 305.5 | 305.5 | >= 80 | 335.2 / 7.77 / 296.4 |
+| hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | 416.4 / 8.59 / 373.5 |
+| hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | 549.5 / 7.76 / 510.7 |
+| hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | 607.4 / 5.18 / 581.5 |
 
 The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
 200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the
 very samples of the cell bench: see README.md for the CI run's figures); its sigma is 2 to 4 %
 below the samples'. Write margin agrees within 5.3 mV at mean - 5 sigma. Hold SNM at mean - 5
-sigma agrees within 20 mV at -40 C but reads 9 to 77 mV high at 125 C (optimistic): the model's column has no column
-mux and periphery header on its bit lines, whose leakage at 125 C lowers the hold bench's clamped
-supply. The model's yield of all 272 cells at mean - 5 sigma is 0.997 to 0.998 (read) and 0.9997 to 0.9998
+sigma agrees within 9.4 mV at 125 C and within 16.4 mV at -40 C (the model's clamped supply comes
+from its own column asleep, with the column mux and periphery header on its bit lines as in the
+hold bench; its hold sigma is up to 28 % below the samples' at fs, -40 C). The model's yield of all 272 cells at mean - 5 sigma is 0.997 to 0.998 (read) and 0.9997 to 0.9998
 (write); at the specification's margins (50 and 150 mV) no cell fails within the
 double's precision. Aged read SNM (pull-up |Vth| +110 mV, pull-down Vth +125 mV), mean - 5
 sigma: 289.3 mV at ss (stretch row aged_rsnm_m5s, at least 20 mV; 324.8 mV unaged), least

@@ -433,13 +433,14 @@ Each sample's own read SNM in the model bench equals the cell bench's for the sa
 samples 1 and 2: 378.52 and 358.04 mV in both): the row compares the model with the very
 Monte Carlo that the rsnm rows judge.
 Against the CI run's Monte Carlo (0584f37): read mean - 5 sigma 253.8 mV (model) and 252.9 mV
-(200 samples) at sf; write margin 429.5 and 428.7 mV at fs; hold SNM 296.7 and 305.5 mV at sf,
--40 C (the model's column has no column mux or periphery header on its bit lines, so its clamp
-sits lower: 1.143 V). At 125 C the same omission runs the other way: without their
-leakage the model's clamp sits higher than the hold bench's, and its hold SNM at mean - 5 sigma
-reads 9 to 77 mV above the Monte Carlo's (worst ff), optimistic; listed in the datasheet, not
-mended (the hold rows are judged on the bench, not on the model). Table: docs/model.md
+(200 samples) at sf; write margin 429.5 and 428.7 mV at fs. Table: docs/model.md
 (`make model-table`).
+- **The model's hold SNM read up to 77 mV high at 125 C.** Cause: its first column asleep had
+  only the tile's parts; without the sleeping column mux and periphery header on the bit lines
+  (which the hold bench has), their leakage was missing and the clamp sat higher (tt, 125 C:
+  1.536 V against the bench's level). Fix: the model's column carries them as the hold bench
+  does; after, hold SNM mean - 5 sigma within 9.4 mV of the Monte Carlo at 125 C and within
+  16.4 mV at -40 C (clamp at tt, 125 C 1.411 V); its sigma runs up to 28 % low (fs, -40 C).
 
 With 200 samples at each corner (`signoff sim signoff/suksleep.toml model --samples 200 -j 3`,
 as CI runs it): model_rsnm_error -0.475 to -0.620 mV at the five corners; 1,005 runs in 7.5

@@ -15,18 +15,19 @@ mean - 5 sigma. Transistor Monte Carlo figures are in README.md (CI run).
 | sf | 296.6 / 8.56 / 253.8 | 744.2 / 19.82 / 645.1 | 234.1 | 0.99783 / 0.99967 |
 | fs | 370.3 / 9.43 / 323.1 | 533.0 / 20.70 / 429.5 | 317.3 | 0.99692 / 0.99979 |
 
-Hold SNM at the clamped supply (1.62 V; the model's own column asleep: header open, clamp,
-precharge on, 16 cells, without the column mux and periphery header that the hold bench adds):
+Hold SNM at the clamped supply (1.62 V; the model's own column asleep, as the hold bench
+holds it: header open, clamp, precharge on, 16 schematic cells, the sleeping column mux and
+the opened periphery header on its bit lines):
 
 | corner | temp (C) | VVDD_clamp (V) | hold SNM mean / sigma / m-5s (mV) | yield of 272 cells at m-5s |
 |---|---|---|---|---|
-| tt | -40 | 1.241 | 443.6 / 7.31 / 407.1 | 0.99901 |
-| tt | 125 | 1.536 | 604.3 / 6.63 / 571.2 | 0.99809 |
-| ss | -40 | 1.220 | 441.4 / 7.53 / 403.8 | 0.99909 |
-| ss | 125 | 1.474 | 592.7 / 6.18 / 561.8 | 0.99745 |
-| ff | -40 | 1.258 | 444.8 / 7.48 / 407.4 | 0.99915 |
-| ff | 125 | 1.571 | 604.4 / 6.32 / 572.8 | 0.99741 |
-| sf | -40 | 1.143 | 335.7 / 7.79 / 296.7 | 0.99915 |
-| sf | 125 | 1.227 | 417.4 / 8.43 / 375.3 | 0.99912 |
-| fs | -40 | 1.335 | 550.3 / 7.29 / 513.9 | 0.99902 |
-| fs | 125 | 1.596 | 647.5 / 5.63 / 619.4 | 0.99495 |
+| tt | -40 | 1.240 | 443.2 / 7.33 / 406.6 | 0.99903 |
+| tt | 125 | 1.411 | 562.9 / 6.47 / 530.5 | 0.99806 |
+| ss | -40 | 1.219 | 441.0 / 7.68 / 402.6 | 0.99910 |
+| ss | 125 | 1.437 | 578.7 / 7.28 / 542.3 | 0.99852 |
+| ff | -40 | 1.256 | 443.4 / 7.39 / 406.5 | 0.99903 |
+| ff | 125 | 1.366 | 538.4 / 7.15 / 502.7 | 0.99849 |
+| sf | -40 | 1.142 | 335.2 / 7.77 / 296.4 | 0.99915 |
+| sf | 125 | 1.225 | 416.4 / 8.59 / 373.5 | 0.99913 |
+| fs | -40 | 1.334 | 549.5 / 7.76 / 510.7 | 0.99907 |
+| fs | 125 | 1.450 | 607.4 / 5.18 / 581.5 | 0.99106 |
