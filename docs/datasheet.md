@@ -16,8 +16,7 @@ Every figure names the run that made it and says what it was simulated on:
   side) linear in the six devices' Vth shifts, with sensitivities from Vth-shift runs of the
   **schematic** cell at the corner and sigmas from the kit's mismatch expression; its figures
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
-  signoff/suksleep.toml model --samples 0`, 2026-12-25, commit 560b372; the model has not
-  changed since).
+  signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
 "CI run" is `bash .ci/run` on a clean clone of commit 0584f37 (2026-12-25; its figures are in
 README.md, Results), with the standby figure of the second whole run on 7d28023 (2026-12-25).
