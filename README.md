@@ -102,6 +102,13 @@ result, failures too, written to `docs/crossings.md`:
 
     make crossings   # JOBS=4 runs at once by default
 
+Outside CI too: the model's figures at every corner (`make model-table`, docs/model.md) and the
+datasheet's characterisation (`make datasheet`: setup and hold at the pins, currents over
+temperature, the Monte Carlo and the plots; every run recorded in docs/char.md):
+
+    make model-table
+    make datasheet   # DS_OUT=build/ds, JOBS=3 runs at once by default
+
 ## Layout of the repository
 
 - `cells/`: xschem schematics and symbols, one block a file, every one kept by hand. The
@@ -117,12 +124,19 @@ result, failures too, written to `docs/crossings.md`:
   Verilator, against a model) and its OpenROAD flow script; `scripts/synth_wake_seq.sh`
   builds its transistor netlist from the kit's cells (`make seq-netlist`, `mk/seq.mk`).
 - `benches/`: plain ngspice decks (macro benches, `benches/blocks/` for single blocks,
-  `benches/lib/` for the macro's stimulus and read-back), `benches/package.spice`.
+  `benches/lib/` for the macro's stimulus and read-back and the cell bench's circuit,
+  `benches/char/` for the setup and hold bench outside CI), `benches/package.spice`.
 - `suksleep/measure.py`: butterfly SNM and write margin from the cell and hold benches' sweeps.
+- `suksleep/model.py`: the margin-and-yield model and its command bench (`model` in
+  `signoff/parts/model.toml`): lobes linear in the six devices' Vth shifts, sensitivities from
+  Vth-shift runs of the cell at the run's corner, sigmas from the kit's mismatch expression;
+  read, write and hold margins, the 272-cell yield, the aged read SNM. `make model-table` writes
+  `docs/model.md`.
 - `signoff/`: the configuration (`suksleep.toml`, its parts, the locked limits' copy) and
   `pending`.
 - `tests/`: pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (planted faults).
 - `docs/`: the datasheet (`docs/datasheet.md`, its plots in `docs/img/` written by
-  `scripts/plot_datasheet.py` from the runs it names), design notes (failures, causes, fixes,
-  bench costs), the review table;
+  `scripts/plot_*.py` from the runs it names), the characterisation runs outside CI
+  (`docs/char.md`, `make datasheet`, `mk/datasheet.mk`, `char/char.toml`), the model's table
+  (`docs/model.md`), design notes (failures, causes, fixes, bench costs), the review table;
   `doc/design_review.rst`: the review cases that held.
