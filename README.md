@@ -36,17 +36,17 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml) on a clean clone of commit 0584f37 with `../shared` beside it and an empty
-HOME, 8 cores: 58.9 minutes; suksleep SIGNOFF OPEN (spec 60 of 62 items passed; the two misses,
-model_rsnm_error and hold_gmin, are in `signoff/pending`; lock, goals and the planted fault
-passed), tiles SIGNOFF PASS. A second whole run on 7d28023 (the standby split's means taken on
-the transient's own time points; nothing else changed that simulates) took 66.4 minutes with
-the same verdict and the same figures but standby, 0.1435 uA (array 0.1071, periphery 0.0004,
-always-on 0.0360 uA): CI's time is not held under 60 minutes reliably (`signoff/pending`,
-ci_budget). The macro benches (function, access, standby, wake, power) run on
+signoff/tiles.toml) on a clean clone of commit c8f1527 with `../shared` beside it and an empty
+HOME, 8 cores, nothing else running: 61.5 minutes (3,691 s; signoff's spec group 59.2 minutes);
+suksleep SIGNOFF OPEN (spec 63 of 64 items passed; the one miss, hold_gmin, is in
+`signoff/pending`; lock, the 20 goals and the three planted faults of this configuration
+passed), tiles SIGNOFF PASS (DRC, LVS, extraction, its rows and the planted layout fault).
+CI's time is over DR-17's 60 minutes (`signoff/pending`, ci_budget). The macro benches
+(function, access, standby, wake, power) run on
 the **extracted** column tiles and replica column (capacitance only) with the rest of the macro
-on its schematic; the cell and sense_amp benches on the schematic; the hold bench on the
-extracted tile with a schematic bit cell for its butterflies. Mismatch rows: 200 fixed-seed
+on its schematic; the cell, model and sense_amp benches on the schematic; the hold bench on the
+extracted tile with a schematic bit cell for its butterflies (signoff's own summary labels
+every row "schematic"; `signoff/pending`, tool_netlist_label). Mismatch rows: 200 fixed-seed
 samples a corner. Limits are the specification's; what is unmet or not built is in
 `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
@@ -65,15 +65,18 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |
 | hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile, CI run |
-| standby_ua | 0.1436 uA: array 0.1077, periphery 0.0003, always-on 0.0356 uA | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
+| standby_ua | 0.1524 uA: array 0.1069, periphery 0.0004, always-on 0.0450 uA (0.1435 uA on 7d28023 with the same circuit: the figure's last digits are the solver's, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
 | wake_ratio_pct (peak soft / peak fast through the package) | 23.4 % tt (4.39 / 1.03 mA), 27.2 % ss, 25.1 % ff, 29.5 % sf, 21.1 % fs | <= 40 % | every corner | extracted tiles, CI run |
 | fast_wake_ready_ns (stretch) | 6.2 ns ss (3.75 tt, 3.3 ff, 6.4 sf, 3.95 fs) | <= 15 ns | ss | extracted tiles, CI run |
 | active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
-| planted faults | per_hdr_gate_vss (periphery header left on): standby 861 uA, caught by standby_ua; clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; layout | CI run |
+| planted faults (four) | per_hdr_gate_vss (periphery header left on): caught by standby_ua; bitcell_pd_pg_swapped (pull-down and pass-gate widths exchanged): caught by model_rsnm_m5s (-2.39 mV at ff in a `--only faults` run); wake_seq_skip_t2 (a soft-wake stage skipped): caught by seq_failures (3,780 failures in that run); clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; every corner; RTL; layout | CI run (faults 3 of 3, tiles 1 of 1) |
 | col_tile, replica_col: DRC, LVS, extraction; area | clean; 326.2 um2 and 329 um2 | clean | layout | CI run (tiles) |
-| model_rsnm_error | not built (listed) | | | |
+| model_rsnm_error: model read-SNM mean less the 200 samples' (the cell bench's very samples) | -0.537 tt, -0.489 ss, -0.517 ff, -0.475 sf, -0.620 fs mV | within +-10 mV | all five | model against schematic, CI run |
+| model_rsnm_m5s (project): the model's read SNM, mean - 5 sigma | 319.6 tt, 324.8 ss, 272.2 ff, 253.8 sf, 323.2 fs mV | >= 50 mV | all five | model, CI run |
+| aged_rsnm_m5s (stretch): read SNM mean - 5 sigma, pull-up abs(Vth) +110 mV, pull-down Vth +125 mV | 289.3 mV | >= 20 mV | ss | model, CI run |
+| access_ff_cold (project): words read wrong at ff, 1.98 V, -40 C (a crossing; the sleep point's second try) | 0 | 0 | ff, -40 C | extracted tiles, CI run |
 
 Crossings of the ranges (outside CI, `make crossings`): 56 runs, every row met
 (docs/crossings.md).
