@@ -1,4 +1,4 @@
-# suksleep datasheet (draft)
+# suksleep datasheet
 
 64 words by 4 bits of six-transistor SRAM for SKY130, with per-column PMOS header power gating,
 diode-connected PMOS retention clamps, a replica column that times sense enable and word-line
@@ -18,12 +18,14 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit 0584f37 (2026-12-25; its figures are in
-README.md, Results), with the standby figure of the second whole run on 7d28023 (2026-12-25).
+"CI run" is `bash .ci/run` on a clean clone of commit c8f1527 (2026-12-26; its figures are in
+README.md, Results); every figure of it named here equals that of the earlier CI runs on
+0584f37 and 7d28023 (2026-12-25) but standby, 0.1524 uA (0.1435 uA then: the bench's last
+digits are the solver's, and the periphery's hand-kept schematics changed the netlist's order).
 "char run" is one of the runs outside CI, made by the targets of mk/datasheet.mk and recorded,
 failures too, in docs/char.md with its exact command, date and commit (2026-12-25 and 26,
 commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, so they
-repeat the CI run where both ran: active current 121.8 uA at tt, standby 0.1435 uA at ff 125 C,
+repeat the earlier CI runs where both ran: active current 121.8 uA at tt, standby 0.1435 uA at ff 125 C,
 every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
 `signoff/pending` lists what is unmet or not built.
 
@@ -130,7 +132,7 @@ edge, negative hold that it may change before it. Worst of a rising and a fallin
 | SLEEP: setup, entry (SLEEP rising) | 190 | 200 | 90 | 80 |
 | SLEEP: hold, stays asleep (SLEEP falling after the edge) | -480 | -370 | -190 | -190 |
 | SLEEP: hold, stays awake (SLEEP rising after the edge) | -180 | -190 | -80 | -70 |
-| read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | not characterised * |
+| read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | 1.4225 * |
 
 Every A, D and WE pin has the same figure at each corner (each goes straight into a dffr of
 ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window earlier (more setup, less hold). The
@@ -140,14 +142,17 @@ a wake, through the same kind of gates as SLEEP).
 
 Read access (clock to valid Q) is the access bench's (**extracted**): the far row and column,
 CLK's 50% to the last Q bit's 50%, worst of a rising and a falling Q, Q into 10 fF.
-\* At ff, 1.98 V, -40 C the access bench finds no DC sleep operating point of the macro to
-start from (docs/char.md, Failures): no figure.
+\* At ff, 1.98 V, -40 C the first char runs found no DC sleep operating point of the macro to
+start from (docs/char.md, Failures); since the benches' second try (gmin stepping in steps of up
+to 10, docs/design-notes.md) they do: `signoff sim signoff/suksleep.toml access --corner ff --at
+temp=-40 --samples 0` (2026-12-26, on the tree of 440e879), 0 words wrong; kept as the CI row
+access_ff_cold.
 
 | read access (ns) | -40 C | 27 C | 125 C | source |
 |---|---|---|---|---|
 | ss, 1.62 V | 2.845 | 2.783 | 2.752 | CI run (-40, 125 C; limit 5 ns); char run (27 C) |
 | tt, 1.8 V | 1.925 | 1.933 | 2.002 | char runs (-40, 125 C); CI run (27 C) |
-| ff, 1.98 V | not characterised * | | 1.557 | CI run (125 C) |
+| ff, 1.98 V | 1.4225 * | | 1.557 | signoff sim (-40 C, above); CI run (125 C) |
 | fs, 1.62 V | | | 2.366 | CI run |
 | sf, 1.62 V | 2.531 | | | CI run |
 
@@ -167,7 +172,7 @@ run's figures exactly, 121.8 uA and 0.1435 uA).
 | active current, reads and writes alternating at 50 MHz (uA) | tt, 1.8 V | 118.8 | 121.8 | 124.9 | 130.0 | <= 150 at tt, 27 C |
 | active header droop, deepest VVDD below VDD (mV) | tt, 1.8 V | 42.7 | 44.0 | 44.7 | 46.0 | none |
 | standby current, headers open, clock stopped (nA) | tt, 1.8 V | 0.2 * | 2.7 * | 4.0 * | 41.4 | |
-| standby current (nA) | ff, 1.98 V | not characterised ** | -1.4 * | 33.0 | 143.5 | <= 2000 at ff, 125 C |
+| standby current (nA) | ff, 1.98 V | -3.6 ** | -1.4 * | 33.0 | 143.5 | <= 2000 at ff, 125 C |
 | of which array (17 columns' headers and clamps) (nA) | ff, 1.98 V | | 0.3 * | 14.8 | 107.1 | |
 | of which periphery through per_hdr (nA) | ff, 1.98 V | | 0.03 * | 0.04 * | 0.4 * | |
 | of which always-on cells and wells (nA) | ff, 1.98 V | | -1.7 * | 18.2 | 36.0 | |
@@ -175,8 +180,9 @@ run's figures exactly, 121.8 uA and 0.1435 uA).
 
 \* Below a few nA the standby bench's mean (over 20 to 60 ns of a transient from the DC sleep
 point) is within the transient's numerical error, and some means are negative: read these as
-"a few nA or less". \*\* At ff, 1.98 V, -40 C the standby bench finds no DC sleep operating
-point (docs/char.md, Failures): no figure.
+"a few nA or less". \*\* At ff, 1.98 V, -40 C: found since the benches' second sleep-point try
+(`signoff sim signoff/suksleep.toml standby --corner ff --at temp=-40 --samples 0`, 2026-12-26,
+on the tree of 440e879; VVDD 1.608 V), a figure below the bench's resolution.
 
 ![Standby current against temperature, tt and ff](img/standby_temp.png)
 

@@ -514,3 +514,17 @@ copies summed) is left for later.
 - **Also met**: running two extra macro runs beside CI's eight put the machine out of memory
   (23 GB; a macro run takes about 2.5 GB): the kernel killed one of CI's wake runs and one of
   ours. That CI run was stopped and run again with nothing beside it.
+
+### CI run on c8f1527 (the model, four faults, the hand-kept periphery)
+
+`bash .ci/run` on a clean clone, `../shared` beside it, empty HOME, 8 cores, nothing else
+running: 61.5 minutes (3,691 s; signoff's spec group 3,552 s), suksleep SIGNOFF OPEN (spec 63 of
+64: hold_gmin listed), goals 20 of 20, faults 3 of 3 (118 s), tiles SIGNOFF PASS. Simulation
+from the runs' file times, about 405 core-minutes: function 219 (13 runs, 13.7 to 19.3 minutes;
+pattern 5 started at 45.5 minutes, after the locked rows, and ran its last 12 minutes nearly
+alone), hold 56 (2,000 samples), access 29 (8 runs, access_ff_cold included), wake 28, power 26,
+model 21 (1,005 runs), cell 17, sense_amp 7, standby 2. The figures equal those of the runs on
+0584f37 and 7d28023 but standby (0.1524 uA, the solver's digits) and the new rows
+(model_rsnm_error -0.475 to -0.620 mV, model_rsnm_m5s least 253.8 mV, aged_rsnm_m5s 289.3 mV,
+access_ff_cold 0). A first try of this run, on 440e879, was stopped at 50 minutes: two more
+macro runs beside it put the machine out of memory (above).
