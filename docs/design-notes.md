@@ -528,3 +528,9 @@ model 21 (1,005 runs), cell 17, sense_amp 7, standby 2. The figures equal those 
 (model_rsnm_error -0.475 to -0.620 mV, model_rsnm_m5s least 253.8 mV, aged_rsnm_m5s 289.3 mV,
 access_ff_cold 0). A first try of this run, on 440e879, was stopped at 50 minutes: two more
 macro runs beside it put the machine out of memory (above).
+- **The project's rows included before the locked limits did not move the pattern-5 run.** To
+  let it start with the other function runs, signoff/suksleep.toml was made to include
+  signoff/parts/rows.toml first (2026-12-26); in the CI run started on that commit the first
+  eight runs were again the locked function rows (tt patterns 1 to 4, ss and ff patterns 1 and 4),
+  so signoff does not take the include order for the start order. That run was stopped at three
+  minutes and the change reverted.
