@@ -68,7 +68,7 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | standby_ua | 0.1524 uA: array 0.1069, periphery 0.0004, always-on 0.0450 uA (0.1435 uA on 7d28023 with the same circuit: the figure's last digits are the solver's, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
 | wake_ratio_pct (peak soft / peak fast through the package) | 23.4 % tt (4.39 / 1.03 mA), 27.2 % ss, 25.1 % ff, 29.5 % sf, 21.1 % fs | <= 40 % | every corner | extracted tiles, CI run |
 | fast_wake_ready_ns (stretch) | 6.2 ns ss (3.75 tt, 3.3 ff, 6.4 sf, 3.95 fs) | <= 15 ns | ss | extracted tiles, CI run |
-| active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
+| active_ua | 121.7 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
 | planted faults (four) | per_hdr_gate_vss (periphery header left on): caught by standby_ua; bitcell_pd_pg_swapped (pull-down and pass-gate widths exchanged): caught by model_rsnm_m5s (-2.39 mV at ff in a `--only faults` run); wake_seq_skip_t2 (a soft-wake stage skipped): caught by seq_failures (3,780 failures in that run); clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; every corner; RTL; layout | CI run (faults 3 of 3, tiles 1 of 1) |

@@ -24,8 +24,9 @@ README.md, Results); every figure of it named here equals that of the earlier CI
 digits are the solver's, and the periphery's hand-kept schematics changed the netlist's order).
 "char run" is one of the runs outside CI, made by the targets of mk/datasheet.mk and recorded,
 failures too, in docs/char.md with its exact command, date and commit (2026-12-25 and 26,
-commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, so they
-repeat the earlier CI runs where both ran: active current 121.8 uA at tt, standby 0.1435 uA at ff 125 C,
+commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, and they
+agree with the CI runs where both ran (within 0.04 %): active current 121.775 uA at tt (CI run 121.735 uA), standby
+0.1435 uA at ff 125 C (as the CI run on 7d28023),
 every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
 `signoff/pending` lists what is unmet or not built.
 
@@ -164,8 +165,8 @@ SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 75
 
 All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.sh, each
 `signoff sim signoff/suksleep.toml power|standby --corner C --at temp=T --samples 0`,
-2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run repeat the CI
-run's figures exactly, 121.8 uA and 0.1435 uA).
+2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run lie within
+0.04 % of the CI runs' figures: 121.775 uA (CI run on c8f1527: 121.735 uA) and 0.1435 uA (CI run on 7d28023)).
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
 |---|---|---|---|---|---|---|

@@ -16,7 +16,7 @@ benches on the schematic). "Earlier CI runs" are the same on 0584f37 (58.9 minut
 | DR-4 | replica bit line crossed into a VDD gate in sleep | ctrl on VDDP, held reset while QEN = 0, so its outputs rest low; iso clamps WL, RWL, PCH_B and CS; standby bench | standby at ff, 125 C: 0.1436 uA in all, of which periphery 0.0003 uA (CI run, split of DR-18) |
 | DR-5 | transient sleeps never reached the clamped supply | function pattern 4, standby and wake start from the DC sleep operating point, solved with the cells held in a checkerboard (benches/sleep_checkerboard.spice); READY on the falling edge; read-ready is analog (wake bench) | wake tt: VVDD at wake start 1.5072 V, the clamped level; fast-wake read-ready 3.75 ns at tt, 6.2 ns at ss (CI run). The operating point is judged at the start of each macro bench's transient (benches/lib/sleep_op.ngs) and is found at every corner, -40 C included (DR-16) |
 | DR-6 | the hold operating point at cold was the simulator's | hold bench: gmin 1e-15 checked against 1e-14 (project row hold_gmin); each cell's low node held by .ic through gmin then source stepping; min abs(Q - QB) (project row hold_qqb); a run whose log says "Transient op" fails in suksleep/measure.py; butterfly from 1 ms ramps | CI run (extracted tile), 200 samples at every corner and both ends: no fall-back; hold_qqb 0.99999 or more everywhere; hsnm mean - 5 sigma 399.8 / 521.1 mV at tt (-40 / 125 C), least 305.5 mV (sf, -40 C). hold_gmin missed at -40 C (51.1 to 55.8 mV at tt against 5 mV; listed in signoff/pending) |
-| DR-7 | write driver on through precharge | WEN = WLEN AND WE (ctrl); power bench; function pattern 1 | active_ua 121.8 uA at tt on the extracted tiles (CI run; 103.3 uA on the schematic, first CI run) |
+| DR-7 | write driver on through precharge | WEN = WLEN AND WE (ctrl); power bench; function pattern 1 | active_ua 121.7 uA at tt on the extracted tiles (CI run; 103.3 uA on the schematic, first CI run) |
 | DR-8 | CI needed 300 to 500 core-minutes | bench costs in docs/design-notes.md; KLU with bypass in the macro benches; the sleep operating point solved once in each bench's own transient; hold butterflies from ramps (6 s a sample instead of up to 100 s); the planted fault aims at the standby row (ff only) | CI run: 61.5 minutes, about 405 core-minutes of simulation from the runs' times (function 219, hold 56, access 29, wake 28, power 26, model 21, cell 17), function runs 13.7 to 19.3 minutes; earlier CI runs 58.9 and 66.4 minutes. Neither DR-8's 240 core-minutes and 15 minutes a run nor DR-17's 60 minutes is met (signoff/pending: ci_budget) |
 | DR-9 | mismatch taken as 20 mV | bit cell at L = 0.30 (sigma(Vt) about 26 mV); cell bench rows rsnm_*, wm_* with 200 fixed-seed samples at every corner | CI run, 200 samples: RSNM mean - 5 sigma 318.5 mV at tt (least 252.9 mV at sf); write margin mean - 5 sigma 644.8 mV at tt (least 428.7 mV at fs). The margin-and-yield model (suksleep/model.py, sigma(Vth) from the kit's expression for each device: 25.5 mV pass gate, 12.4 mV pull-down, 16.5 mV pull-up) gives read mean - 5 sigma 319.6 mV at tt (least 253.8 mV at sf); model_rsnm_error -0.475 to -0.620 mV at the five corners (limit 10 mV) |
 | DR-10 | periphery alone leaked 1.6 to 2.5 uA | per_hdr, opened in sleep; always-on are wake_seq, hdr_drv, iso; standby bench | standby 0.1524 uA at ff, 125 C (CI run); planted fault tests/faults/per_hdr_gate_vss.patch (periphery header left on): the faulted standby run read 861 uA in an earlier CI run (the header against sleep_hold's VDDP pull-down), caught by standby_ua (CI run) |
