@@ -306,7 +306,9 @@ Mean, sigma and mean - 5 sigma (mV) of each run's fixed-seed mismatch samples:
   -40 C only at 1.62 V (ss, sf) and the crossings only at ff 1.62 V and fs 1.98 V, so the fast
   corner at 1.98 V and -40 C is a point no run had reached. The benches' operating-point method
   (benches/*.spice, benches/lib/sleep_op.ngs) is not this characterisation's to change: listed
-  as not characterised, and handed on.
+  as not characterised, and handed on. Mended since (docs/design-notes.md: no sleep operating
+  point at ff, 1.98 V, -40 C): the benches now try gmin stepping in steps of up to 10 before
+  source stepping, and find the point there.
 - access bench at ff, 1.98 V, -40 C (`signoff sim signoff/suksleep.toml access --corner ff
   --at temp=-40 --samples 0`, 2026-12-25, 7b77115, extracted): no figure, "access: no sleep
   operating point was found", the same failure as the standby bench there. Try 1 gave the same
