@@ -6,8 +6,10 @@
 *              rising edge, which opens the headers); a write on a SLEEP edge, short sleep,
 *              fast wake, read back; then a second transient from the DC sleep operating
 *              point: soft wake and read all
-*   pattern 5  an address-sensitive pattern, D = A[3:0] xor {0,0,A[5:4]}: catches swapped data
-*              bits and aliased addresses
+*   patterns 5 and 6  an address-sensitive pattern, D = A[3:0] xor {0,0,A[5:4]}, written to all
+*              64 words; 5 then reads back words 0-31, 6 words 32-63: catches swapped data bits and
+*              aliased addresses. The two runs together read every word after every write, as one
+*              run of 129 cycles would; each is 97 cycles, so the check ends sooner (DR-17)
 * Supply through the package model; inputs from the bench's own supply through 50 ohm with
 * 100 ps edges, changing 0.3 ns after the rising edge; Q drives 10 fF. A read in cycle n is
 * sampled 0.25 ns before the next rising edge, as a synchronous user's register with 0.25 ns of
@@ -132,7 +134,15 @@ while run <= runs
       let ncyc = 68
     end
   else
-    * cycle 0 fast wake; 1-64 write; 65-128 read
+    * cycle 0 fast wake; 1-64 write; 65-128 read (patterns 5 and 6: 65-96 read one half)
+    let rlo = 0
+    let rhi = 64
+    if pattern = 5
+      let rhi = 32
+    end
+    if pattern = 6
+      let rlo = 32
+    end
     let w = 0
     while w < 64
       if pattern = 1
@@ -144,7 +154,7 @@ while run <= runs
       if pattern = 3
         let dw = 0
       end
-      if pattern = 5
+      if pattern >= 5
         let lo = w % 16
         let hi = floor(w / 16)
         let dw = 0
@@ -165,12 +175,16 @@ while run <= runs
       let we[w + 1] = 1
       let ad[w + 1] = w
       let dd[w + 1] = dw
-      let ce[w + 65] = 1
-      let ad[w + 65] = w
-      let ex[w + 65] = dw
+      if w >= rlo
+        if w < rhi
+          let ce[w - rlo + 65] = 1
+          let ad[w - rlo + 65] = w
+          let ex[w - rlo + 65] = dw
+        end
+      end
       let w = w + 1
     end
-    let ncyc = 129
+    let ncyc = 65 + rhi - rlo
   end
 
   source $ROOT/benches/lib/drive.ngs
