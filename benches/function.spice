@@ -29,14 +29,19 @@
 
 .include $ROOT/benches/lib/macro.spice
 
-* KLU with device bypass; reltol 2e-3 and a 2 ns step cap (DR-17): a clock cycle took 7.9 s at
-* reltol 1e-3 and a 0.5 ns cap, 5.5 s here (docs/design-notes.md: where a cycle's time goes). The
-* old sense amplifier read a word wrong at these settings; the one that decides at SAE did not
-* (tt and fs, pattern 1, both settings: docs/design-notes.md)
+* KLU with device bypass; a 2 ns step cap (DR-17). chgtol 1e-15 C (default 1e-14): the sense
+* amplifier's and the output latch's nodes hold a few femtocoulombs, so with the default their
+* truncation error was judged against chgtol, not their own charge, and a read's word-line rise,
+* SAE and the latch's decision fell in one or two steps of about 200 ps (5 time points from
+* 0.9 to 1.9 ns after the edge, tt); at reltol 3e-3 that read word 7 inverted. With 1e-15 the
+* same 1 ns holds 17 points (at most 77 ps apart) and reltol 3e-3 costs what reltol 2e-3 did
+* before; in the first 17 cycles of pattern 5 at tt the reads equal those at reltol 2e-3 with
+* chgtol 1e-16 (20 ps steps there).
+* docs/design-notes.md: where a cycle's time goes; the function bench's sensing window
 * gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
 * default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
 * and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
-.option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=2e-3
+.option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=3e-3 chgtol=1e-15
 .save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 

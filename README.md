@@ -36,12 +36,16 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml) on a clean clone of commit c8f1527 with `../shared` beside it and an empty
-HOME, 8 cores, nothing else running: 61.5 minutes (3,691 s; signoff's spec group 59.2 minutes);
+signoff/tiles.toml) on a clean clone of commit 53fe61a with `../shared` beside it and an empty
+HOME, 8 cores, nothing else running: 58.6 minutes (3,513 s; signoff's spec group 57.0 minutes);
 suksleep SIGNOFF OPEN (spec 63 of 64 items passed; the one miss, hold_gmin, is in
 `signoff/pending`; lock, the 20 goals and the three planted faults of this configuration
 passed), tiles SIGNOFF PASS (DRC, LVS, extraction, its rows and the planted layout fault).
-CI's time is over DR-17's 60 minutes (`signoff/pending`, ci_budget). The macro benches
+CI's time is within DR-17's 60 minutes, by 1.4 minutes on a day the machine ran slow; DR-8's
+240 core-minutes and 15 minutes a run are not met (`signoff/pending`, ci_budget). The function
+bench's tolerance changed after that run (chgtol 1e-15, reltol 3e-3, so that each read's
+sensing is resolved: docs/design-notes.md); its rows at tt and fs read every word right with
+it (signoff sim). The macro benches
 (function, access, standby, wake, power) run on
 the **extracted** column tiles and replica column (capacitance only) with the rest of the macro
 on its schematic; the cell, model and sense_amp benches on the schematic; the hold bench on the
@@ -55,7 +59,7 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | function_tt, patterns 1, 2, 3 (checkerboard, all ones, all zeros) | 0 of 256 bits wrong each | 0 | tt | extracted tiles, CI run |
 | function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; again from the DC sleep point, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | extracted tiles, CI run |
 | function_all, patterns 1 and 4 | 0 bits wrong at every corner, -40 C included (ss, sf) | 0 | all five | extracted tiles, CI run |
-| function_address (project), pattern 5 | 0 of 256 bits wrong | 0 | tt | extracted tiles, CI run |
+| function_address (project), patterns 5 and 6: the address pattern written to all 64 words, words 0-31 read back in one run and 32-63 in the other | 0 of 256 bits wrong (128 each) | 0 | tt | extracted tiles, CI run |
 | access_ns | 2.845 ns at -40 C, 2.752 ns at 125 C | <= 5 ns | ss, 1.62 V | extracted tiles, CI run |
 | access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.933 ns, 802 mV; ff 1.557 ns, 762 mV; fs 2.366 ns, 547 mV; sf 2.531 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere | see row | every corner | extracted tiles, CI run |
 | far pair's swing at WL's fall (reported, DR-15) | 1,543 mV tt, 1,112 mV fs (least) | none | every corner | extracted tiles, CI run |
@@ -65,10 +69,10 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |
 | hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile, CI run |
-| standby_ua | 0.1524 uA: array 0.1069, periphery 0.0004, always-on 0.0450 uA (0.1435 uA on 7d28023 with the same circuit: the figure's last digits are the solver's, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
+| standby_ua | 0.1447 uA: array 0.1065, periphery 0.0004, always-on 0.0378 uA (0.1524 uA on c8f1527 and 0.1435 uA on 7d28023 with the same circuit: the always-on share moves by several nA between solutions, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
 | wake_ratio_pct (peak soft / peak fast through the package) | 23.4 % tt (4.39 / 1.03 mA), 27.2 % ss, 25.1 % ff, 29.5 % sf, 21.1 % fs | <= 40 % | every corner | extracted tiles, CI run |
 | fast_wake_ready_ns (stretch) | 6.2 ns ss (3.75 tt, 3.3 ff, 6.4 sf, 3.95 fs) | <= 15 ns | ss | extracted tiles, CI run |
-| active_ua | 121.7 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
+| active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
 | planted faults (four) | per_hdr_gate_vss (periphery header left on): caught by standby_ua; bitcell_pd_pg_swapped (pull-down and pass-gate widths exchanged): caught by model_rsnm_m5s (-2.39 mV at ff in a `--only faults` run); wake_seq_skip_t2 (a soft-wake stage skipped): caught by seq_failures (3,780 failures in that run); clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; every corner; RTL; layout | CI run (faults 3 of 3, tiles 1 of 1) |

@@ -18,15 +18,17 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit c8f1527 (2026-12-26; its figures are in
-README.md, Results); every figure of it named here equals that of the earlier CI runs on
-0584f37 and 7d28023 (2026-12-25) but standby, 0.1524 uA (0.1435 uA then: the bench's last
-digits are the solver's, and the periphery's hand-kept schematics changed the netlist's order).
+"CI run" is `bash .ci/run` on a clean clone of commit 53fe61a (2026-12-26; its figures are in
+README.md, Results); every figure of it named here is within 0.03 % of the earlier CI runs on
+c8f1527 (2026-12-26), 0584f37 and 7d28023 (2026-12-25) but standby, 0.1447 uA (0.1524 and
+0.1435 uA then: the always-on share moves by several nA between solutions of the same circuit;
+53fe61a holds the cells through the sleep operating point by switches instead of `.ic`, the
+same point, and the periphery's hand-kept schematics changed the netlist's order before).
 "char run" is one of the runs outside CI, made by the targets of mk/datasheet.mk and recorded,
 failures too, in docs/char.md with its exact command, date and commit (2026-12-25 and 26,
 commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, and they
-agree with the CI runs where both ran (within 0.04 %): active current 121.775 uA at tt (CI run 121.735 uA), standby
-0.1435 uA at ff 125 C (as the CI run on 7d28023),
+agree with the CI runs where both ran (within 0.04 %, standby's always-on share aside): active current 121.775 uA at tt (CI run 121.773 uA), standby
+0.1435 uA at ff 125 C (as the CI run on 7d28023; 0.1447 uA in the CI run),
 every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
 `signoff/pending` lists what is unmet or not built.
 
@@ -166,7 +168,8 @@ SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 75
 All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.sh, each
 `signoff sim signoff/suksleep.toml power|standby --corner C --at temp=T --samples 0`,
 2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run lie within
-0.04 % of the CI runs' figures: 121.775 uA (CI run on c8f1527: 121.735 uA) and 0.1435 uA (CI run on 7d28023)).
+0.04 % of the CI runs' figures: 121.775 uA (CI run: 121.773 uA) and 0.1435 uA (CI run on 7d28023; 0.1447 uA in the CI run,
+the always-on share)). These runs held the cells by `.ic`, before 53fe61a.
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
 |---|---|---|---|---|---|---|

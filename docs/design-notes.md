@@ -534,3 +534,103 @@ macro runs beside it put the machine out of memory (above).
   eight runs were again the locked function rows (tt patterns 1 to 4, ss and ff patterns 1 and 4),
   so signoff does not take the include order for the start order. That run was stopped at three
   minutes and the change reverted.
+
+### The sleep operating point's cost, and the address check split (DR-17)
+
+- **Each macro run spent about a minute on its operating point.** Found by timing the function
+  deck of the c8f1527-era CI run (pattern 5, tt, first 17 cycles; private runs with signoff's
+  `.spiceinit`, three at once, 2026-12-26): the transient took 126 s, the DC sleep operating
+  point before it 57 s in 327 Newton iterations, about 170 ms an iteration against about 9 ms in
+  the transient. A plain `op` on the same circuit took 2.6 s. `perf` put 52 % of that
+  operating point's time in one loop in the matrix load, with a matrix-element search below it:
+  ngspice applies each `.ic` (without uic) at every iteration of a transient's operating point
+  by clearing that node's matrix row, a search over all of the circuit's nodes, so the cost
+  grows with the 256 held nodes times the macro's nodes. It is paid by every macro run (about
+  45 operating points in CI: 13 function runs, pattern 4's two, 8 access, 5 wake with two each,
+  5 power, the standby run and its fault).
+- **Fix:** benches/sleep_checkerboard.spice (written by scripts/nodesets.py) holds each cell's
+  low storage node with a switch to VSS instead of `.ic`: closed while the operating point is
+  solved, open from 1 ps into the transient, Ron 1 ohm, Roff 1e18 ohm; its control is 0 V at
+  time 0 so that source stepping keeps it closed. The point is the same: at tt VDD 1.8 V, VDDP
+  1.2681e-7 V, VVDD 1.50721 V with both (the held node at 5.6e-13 V against 0). After: the
+  operating point in 4.6 s (388 iterations), the transient's time points the same (1,978
+  accepted and 589 rejected against 1,965 and 589). ff, 1.98 V, -40 C still needs the second
+  try (gminfactor 10), as before; ss and sf at -40 C and fs at 125 C take the first (standby
+  bench, signoff sim).
+- **Figures, before and after** (signoff sim, tt, 2026-12-26; before = 3e87b11 with `.ic`):
+  access 1.9334 / 1.9333 ns at 27 C, 1.9251 / 1.9251 ns at -40 C, 2.0018 / 2.0019 ns at 125 C;
+  far BL difference 801.6 / 801.6 mV, 1,028.8 / 1,037.2 mV at -40 C (0.8 %), 664.8 / 664.8 mV at
+  125 C. Standby at ff, 125 C: 0.15235 / 0.14469 uA (array 0.1069 / 0.1065, periphery 0.0004 /
+  0.0004, always-on 0.0450 / 0.0378 uA): the always-on share moves by 7 nA, as it moved
+  between earlier runs of one circuit (0.1435 against 0.1524 uA total); at ff, -40 C the bench
+  reads -0.0036 / -0.0045 uA, below its resolution both ways. Function at tt, all six
+  patterns: every word read right (patterns 1-3 64 words, 4 132 words, 5 and 6 32 each).
+- **The address check started last and ran alone.** Signoff starts the locked limits' rows
+  before every included part's (the include order was tried, above), so the project's
+  address-pattern run (129 cycles) started about 45 minutes into CI and ran its last 12 minutes
+  nearly alone. It is now two runs, patterns 5 and 6: both write all 64 words, then 5 reads
+  words 0-31 and 6 words 32-63 (97 cycles each). Together they read every word after every
+  write, as the one run did, so an aliased write or read is still seen; they cost about 65
+  cycles more, and end about a quarter sooner. At tt: 0 bits wrong in both (32 words each).
+- **Whole CI run on a clean clone of 53fe61a** (the two changes above; `bash .ci/run`,
+  `../shared` beside it, empty HOME, 8 cores, nothing else running, 2026-12-26): 58.6 minutes
+  (3,513 s; signoff's spec group 3,417 s, faults 71 s against 118-135 s before), suksleep
+  SIGNOFF OPEN (spec 63 of 64, hold_gmin listed; goals 20 of 20; faults 3 of 3), tiles SIGNOFF
+  PASS. Every figure within 0.03 % of the run on 0e44bde but standby (0.1447 against 0.1524 uA,
+  the always-on share, above) and active current (121.773 against 121.735 uA); pattern 6 is
+  new (0 bits wrong). Simulation from the runs' file times, about 390 core-minutes: function 241
+  (14 runs; tt patterns 1-3 17.8-18.1 minutes, pattern 4 20.0, ss 18.1 / 20.5, ff 16.4 / 18.7,
+  sf 18.2 / 19.6, fs 15.3 / 16.9 for patterns 1 / 4; patterns 5 and 6 11.4 and 11.5 minutes,
+  started at 45.4 minutes), hold 57, access 24, power 21, model about 21, cell 19, wake 18,
+  sense_amp 8, standby 1. The machine ran slower that day: pattern 1 at tt took 17.9 minutes
+  against 15.7 in the run on 0e44bde, with one 55 s operating point less. Against DR-17's
+  60 minutes: met, by 1.4 minutes; against DR-8's 240 core-minutes and 15 minutes a run: not
+  (signoff/pending: ci_budget).
+
+### The function bench's sensing window: a read decided by the time step (DR-17, DR-14)
+
+- **Symptom.** Trying looser settings for the function bench's transient (private runs of the
+  generated deck of 53fe61a: pattern 5 at tt, its first 17 cycles, fast wake, words 0-7 written
+  and read back; eight runs at once, 2026-12-26), three of seven read word 7 as 8 (every bit
+  inverted) where the CI settings read 7: reltol 3e-3, trtol 10, and xmu 0.45. The write was
+  right (the four cells of word 7 held 0111 until the read). Method gear, TMAX 5 ns and itl4 30
+  changed nothing or cost more.
+- **Cause, from the waveform** (word 7's cells, WL[1], RWL, RBL, PCH_B, SAE, SBL/SBLB[0],
+  DO[0], DO[3], Q saved): with the CI settings the read's word-line rise, SAE's rise and the
+  latch's decision fall in the nanosecond from 0.9 to 1.9 ns after the clock edge, which held
+  only 5 time points, about 200 ps apart; at reltol 3e-3 the step there was 296 and 327 ps, SAE was at 1.48 V with SBL[0] 340 mV
+  above SBLB[0], and the latch had already settled the wrong way at that point (DO[0] 0, DO[3]
+  1.49 V). The decision was the integrator's, not the circuit's. The sense amplifier's and the
+  output latch's nodes hold a few femtocoulombs, below ngspice's default chgtol (1e-14 C), so
+  their truncation error was judged against chgtol and allowed the long steps. The runs of
+  every CI so far read every word right at reltol 2e-3 (and at 1e-3 with TMAX 0.5 ns, DR-17
+  above), but with the decision resolved by one or two steps; the access bench, whose step is
+  capped at 50 ps, shows the order of events (project row access_do_before_sae, 0).
+- **Runs** (transient time for the 17 cycles, from batches of two to eight runs at once, so
+  within about 10 %; points from 0.9 to 1.9 ns after word 7's read edge; largest step there; word 7):
+
+  | reltol, chgtol (C) | transient | points | largest step | word 7 |
+  |---|---|---|---|---|
+  | 2e-3, 1e-14 (CI until 53fe61a) | 142 s | 5 | 210 ps | right |
+  | 3e-3, 1e-14 | 116 s | 3 | 327 ps | wrong (8) |
+  | 2e-3, 1e-16 | 256 s | 49 | 35 ps | right |
+  | 3e-3, 1e-16 | 209 s | 40 | 38 ps | right |
+  | 4e-3, 1e-16 | 165 s | 34 | 51 ps | right |
+  | 5e-3, 1e-16 | 163 s | 29 | 52 ps | right |
+  | 7e-3, 1e-16 | 127 s | 19 | 97 ps | right |
+  | 1e-2, 1e-16 | 112 s | 12 | 104 ps | right |
+  | 5e-3, 1e-15 | 98 s | 9 | 142 ps | right |
+  | **3e-3, 1e-15 (kept)** | 145 s | 17 | 77 ps | right |
+
+- **Fix.** The function bench sets chgtol 1e-15 C, so that those nodes' own charge sets their
+  error, and reltol 3e-3, which with it costs what reltol 2e-3 did (145 against 142 s): the
+  sensing window now has 17 points instead of 5, at most 77 ps apart. The tighter settings above
+  (down to 20 ps steps) read the same words. Not chosen: reltol 4e-3 or 5e-3 with chgtol 1e-16
+  (about 50 ps steps, 15 % dearer: CI would pass 60 minutes again on a slow day), 7e-3 and 1e-2
+  (a Newton tolerance of 13 to 18 mV on a 1.8 V node), 5e-3 with 1e-15 (142 ps steps).
+- **After** (signoff sim of the function bench with these settings, 2026-12-26, the tree of the
+  commit after 53fe61a): tt patterns 1 to 6 and fs patterns 1 and 4, every word read right (64,
+  64, 64, 132, 32, 32; fs 64 and 132), the same lines as the CI run on 53fe61a. Not run with
+  these settings outside CI: ss, ff and sf. Also met: `signoff sim function --corner fs` started
+  all six patterns beside the six at tt; the kernel killed three runs for memory (a macro run
+  takes about 2.5 GB of the machine's 23 GB), and they were rerun one pattern each.
