@@ -36,16 +36,15 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml) on a clean clone of commit 53fe61a with `../shared` beside it and an empty
-HOME, 8 cores, nothing else running: 58.6 minutes (3,513 s; signoff's spec group 57.0 minutes);
+signoff/tiles.toml) on a clean clone of commit fb66034 with `../shared` beside it and an empty
+HOME, 8 cores, nothing else running: 68.3 minutes (4,096 s; signoff's spec group 66.6 minutes);
 suksleep SIGNOFF OPEN (spec 63 of 64 items passed; the one miss, hold_gmin, is in
 `signoff/pending`; lock, the 20 goals and the three planted faults of this configuration
 passed), tiles SIGNOFF PASS (DRC, LVS, extraction, its rows and the planted layout fault).
-CI's time is within DR-17's 60 minutes, by 1.4 minutes on a day the machine ran slow; DR-8's
-240 core-minutes and 15 minutes a run are not met (`signoff/pending`, ci_budget). The function
-bench's tolerance changed after that run (chgtol 1e-15, reltol 3e-3, so that each read's
-sensing is resolved: docs/design-notes.md); its rows at tt and fs read every word right with
-it (signoff sim). The macro benches
+Every figure equals that of the CI run on 53fe61a (58.6 minutes), the commit before the
+function bench was made to resolve each read's sensing (chgtol 1e-15, reltol 3e-3:
+docs/design-notes.md). CI's time is over DR-17's 60 minutes, and DR-8's 240 core-minutes and
+15 minutes a run are not met (`signoff/pending`, ci_budget). The macro benches
 (function, access, standby, wake, power) run on
 the **extracted** column tiles and replica column (capacitance only) with the rest of the macro
 on its schematic; the cell, model and sense_amp benches on the schematic; the hold bench on the

@@ -18,8 +18,9 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit 53fe61a (2026-12-26; its figures are in
-README.md, Results); every figure of it named here is within 0.03 % of the earlier CI runs on
+"CI run" is `bash .ci/run` on a clean clone of commit fb66034 (2026-12-26; its figures are in
+README.md, Results, and equal those of the CI run on 53fe61a); every figure of it named here is
+within 0.03 % of the earlier CI runs on
 c8f1527 (2026-12-26), 0584f37 and 7d28023 (2026-12-25) but standby, 0.1447 uA (0.1524 and
 0.1435 uA then: the always-on share moves by several nA between solutions of the same circuit;
 53fe61a holds the cells through the sleep operating point by switches instead of `.ic`, the

@@ -634,3 +634,17 @@ macro runs beside it put the machine out of memory (above).
   these settings outside CI: ss, ff and sf. Also met: `signoff sim function --corner fs` started
   all six patterns beside the six at tt; the kernel killed three runs for memory (a macro run
   takes about 2.5 GB of the machine's 23 GB), and they were rerun one pattern each.
+- **Whole CI run on a clean clone of fb66034** (these settings; the same way, 2026-12-26): 68.3
+  minutes (4,096 s; spec group 3,994 s, faults 78 s), the same verdicts as on 53fe61a and every
+  one of its 919 figures equal (function: 0 bits wrong in all 14 runs). Simulation from the
+  runs' file times, about 470 core-minutes: function 290 (tt patterns 1-3 21.0-21.4 minutes,
+  pattern 4 23.7; ss 21.2 / 23.2, ff 20.8 / 22.7, sf 22.1 / 24.6, fs 19.4 / 21.5 for patterns
+  1 / 4; patterns 5 and 6 13.8 and 13.5, started at 52.7 minutes), hold 59, access 28, power
+  26, wake 22, model about 21, cell 18, sense_amp 8, standby 1. Function runs took about a fifth
+  longer than on 53fe61a, but so did the access (28.4 against 23.8), power (25.9 against 21.2)
+  and wake (21.5 against 17.5 core-minutes) runs, whose decks did not change, while the small
+  hold and cell runs did not: the machine ran slower for the large runs, and the new
+  tolerance's own cost is not separated from that (the 17-cycle trial above put it level; the
+  validation runs, eight at once, took about a fifth longer than CI's function runs on
+  53fe61a). Against DR-17's 60 minutes: not met (signoff/pending: ci_budget). The resolving
+  settings are kept: a faster CI whose reads the integrator decides is not a check.
