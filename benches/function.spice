@@ -34,9 +34,9 @@
 * truncation error was judged against chgtol, not their own charge, and a read's word-line rise,
 * SAE and the latch's decision fell in one or two steps of about 200 ps (5 time points from
 * 0.9 to 1.9 ns after the edge, tt); at reltol 3e-3 that read word 7 inverted. With 1e-15 the
-* same 1 ns holds 17 points (at most 77 ps apart) and reltol 3e-3 costs what reltol 2e-3 did
-* before; in the first 17 cycles of pattern 5 at tt the reads equal those at reltol 2e-3 with
-* chgtol 1e-16 (20 ps steps there).
+* same 1 ns holds 17 points (at most 77 ps apart); in the first 17 cycles of pattern 5 at tt,
+* reltol 3e-3 cost what reltol 2e-3 did before (CI's runs took about a fifth longer, on a slower
+* machine: not separated) and read what reltol 2e-3 with chgtol 1e-16 (20 ps steps) read.
 * docs/design-notes.md: where a cycle's time goes; the function bench's sensing window
 * gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
 * default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
