@@ -8,7 +8,7 @@ stepping: a low node sits within microvolts of 0 V in the true operating point, 
 moves nothing. It does what `.ic` without uic did, which the benches used before; ngspice
 applies an `.ic` at every iteration of a transient's operating point by searching the whole
 matrix row (its cost grows with the nodes held times the nodes of the circuit), which made the
-macro's operating point cost about 55 s against about 3 s with the switches (docs/design-notes.md).
+macro's operating point cost about 57 s against about 5 s with the switches (docs/design-notes.md).
 `.nodeset` does not serve: gmin stepping drops it, and the symmetric array then converges
 metastable (DR-6).
 
