@@ -5,8 +5,8 @@
 *   4 read word 63: Q rises     5 write word 63 = 0000    6 read word 63: Q falls
 * Prints t_access_ns (CLK's rising 50% to the last Q bit's 50%, worst of the rise and the fall),
 * bl_diff_mv (the far column's bit-line difference at SAE's rise, the smaller of the two reads),
-* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, the worst
-* of the four accesses to row 15), errors (words read wrong, of reads), do_before_sae (reads in
+* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, signed, the
+* one farthest from 0 of the four accesses to row 15), errors (words read wrong, of reads), do_before_sae (reads in
 * which a sense amplifier's DO moved more than a tenth of the supply between the clock edge and
 * SAE's rise, of sae_rises) and far_swing_wl_fall_mv (the far pair's difference as word line 15
 * falls, the smaller of the two reads of row 15). Every figure is read on the transient's own
@@ -23,10 +23,13 @@
 .include $ROOT/benches/sleep_checkerboard.spice
 .include $ROOT/benches/lib/macro.spice
 
-* gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
-* default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
-* and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
-.option gmin=1e-15 klu bypass=1 gminfactor=2
+* solver settings
+* chgtol 1e-15 C (default 1e-14): the sense amplifier's, the latch's and the logic's nodes hold a
+* few femtocoulombs, and with the default their truncation error was judged against chgtol, not
+* their own charge. With it the step needs no 50 ps cap: a 1 ns cap reads the figures of a
+* tight run (docs/design-notes.md, the macro benches' cost). gminfactor 2: dynamic gmin stepping
+* found the sleep point at sf, -40 C only with steps of at most 2.
+.option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15
 .save v(xdut.do[3]) v(xdut.do[2]) v(xdut.do[1]) v(xdut.do[0]) v(xdut.rbl) v(xdut.wlen)
 .save v(q3) v(q2) v(q1) v(q0) v(clk) v(vdd) v(xdut.sae) v(xdut.wl[15]) v(xdut.bl[15]) v(xdut.blb[15]) v(xdut.xcol[15].vvdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
@@ -79,7 +82,7 @@ let tstop = (ncyc + 1) * tper + 1e-9
 stop when time > 2e-11
 option gminsteps=1
 let optry = 1
-tran 50p $&tstop
+tran 50p $&tstop 0 1n
 source $ROOT/benches/lib/sleep_op.ngs
 * second try, gmin stepping again with gmin divided by up to 10 a step (ngspice's default),
 * where a factor of 2 settled a refused mid-level point: ff, 1.98 V, -40 C; before source
@@ -87,13 +90,13 @@ source $ROOT/benches/lib/sleep_op.ngs
 if $sleep_op_ok = 0
   option gminsteps=1 gminfactor=10
   let optry = 2
-  tran 50p $&tstop
+  tran 50p $&tstop 0 1n
   source $ROOT/benches/lib/sleep_op.ngs
 end
 if $sleep_op_ok = 0
   option gminsteps=0
   let optry = 3
-  tran 50p $&tstop
+  tran 50p $&tstop 0 1n
   source $ROOT/benches/lib/sleep_op.ngs
 end
 if $sleep_op_ok = 0
@@ -244,7 +247,8 @@ while cyc <= 6
   let cyc = cyc + 2
 end
 
-* VVDD of the far column when word line 15 rises, accesses of cycles 1, 4, 5, 6
+* VVDD of the far column when word line 15 rises, accesses of cycles 1, 4, 5, 6: die VDD less
+* VVDD, signed (negative where VVDD stands above the die's VDD), the one farthest from 0
 let drop = 0
 let nwl = 0
 let cyc = 1
@@ -263,7 +267,7 @@ while cyc <= 6
       let ts = tx
       let xv = v(vdd) - v("xdut.xcol[15].vvdd")
       source $ROOT/benches/lib/at.ngs
-      if xs > drop
+      if abs(xs) > abs(drop)
         let drop = xs
       end
       let nwl = nwl + 1

@@ -29,19 +29,18 @@
 
 .include $ROOT/benches/lib/macro.spice
 
-* KLU with device bypass; a 2 ns step cap (DR-17). chgtol 1e-15 C (default 1e-14): the sense
-* amplifier's and the output latch's nodes hold a few femtocoulombs, so with the default their
-* truncation error was judged against chgtol, not their own charge, and a read's word-line rise,
-* SAE and the latch's decision fell in one or two steps of about 200 ps (5 time points from
-* 0.9 to 1.9 ns after the edge, tt); at reltol 3e-3 that read word 7 inverted. With 1e-15 the
-* same 1 ns holds 17 points (at most 77 ps apart); in the first 17 cycles of pattern 5 at tt,
-* reltol 3e-3 cost what reltol 2e-3 did before (CI's runs took about a fifth longer, on a slower
-* machine: not separated) and read what reltol 2e-3 with chgtol 1e-16 (20 ps steps) read.
-* docs/design-notes.md: where a cycle's time goes; the function bench's sensing window
-* gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
-* default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)
-* and found the point with 2 (docs/design-notes.md: the sleep state at -40 C)
-.option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=3e-3 chgtol=1e-15
+* time points through every access (benches/lib/guard.ngs); nothing else sees this node
+Vguard guard 0 PWL(0 0 1n 0)
+Rguard guard 0 1k
+
+* solver settings
+* chgtol 1e-15 C (default 1e-14): the sense amplifier's and the output latch's nodes hold a few
+* femtocoulombs, and with the default their truncation error was judged against chgtol, not
+* their own charge. trtol 14 (default 7) takes the package's ring and the quiet stretches in
+* fewer, longer steps; each access's decisions are held by the guard's time points instead
+* (docs/design-notes.md, the function bench's cost). gminfactor 2: dynamic gmin stepping found
+* the sleep point at sf, -40 C only with steps of at most 2.
+.option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=3e-3 chgtol=1e-15 trtol=14
 .save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 
@@ -58,6 +57,8 @@ set acc_errors = 0
 set acc_reads = 0
 set acc_bits = 0
 set acc_expected = 0
+set win_points = 1000
+set win_step = 0
 
 * ---- schedules: one entry a cycle; exp = word expected at the next rising edge, -1 none
 let nmax = 160
@@ -193,6 +194,7 @@ while run <= runs
   end
 
   source $ROOT/benches/lib/drive.ngs
+  source $ROOT/benches/lib/guard.ngs
   let tstop = (ncyc + 1) * tper + 1e-9
   if run = 1
     * the DC sleep operating point, judged by benches/lib/sleep_op.ngs: the transient halts 20 ps
@@ -259,6 +261,7 @@ while run <= runs
     let tnow = time[length(time) - 1]
     echo "progress: run $&run, cycles $&rb0 to $&rb1 of $&ncyc, simulated to $&tnow s"
     source $ROOT/benches/lib/readback.ngs
+    source $ROOT/benches/lib/window.ngs
     let rb0 = rb1
   end
   if time[length(time) - 1] < tstop - 1e-12
@@ -281,5 +284,8 @@ end
 echo "errors = $acc_errors"
 echo "reads = $acc_reads"
 echo "bits = $acc_bits"
+echo "sense_points = $win_points"
+let sense_step_ps = $win_step * 1e12
+echo "sense_step_ps = $&sense_step_ps"
 .endc
 .end

@@ -62,3 +62,40 @@ def test_vector_of_wrong_length_fails(tmp_path):
     rc, f, log = run_deck("short.sp", tmp_path)
     assert rc != 0
     assert "tx" not in f
+
+
+def test_window_fewest_points_and_longest_step(tmp_path):
+    rc, f, log = run_deck("window.sp", tmp_path)
+    assert rc == 0, log
+    # A has 4 points in its window and steps of 250 ps; B has 10 points and one 700 ps step;
+    # the third cycle (1 point) is no access and must not count
+    for order in ("ab", "ba"):
+        assert f[f"points_{order}"] == 4
+        assert f[f"step_{order}"] == pytest.approx(0.7e-9, rel=1e-6)
+    assert "Error" not in log, log
+
+
+def test_window_that_the_transient_cuts_fails(tmp_path):
+    rc, f, log = run_deck("window_short.sp", tmp_path)
+    assert rc != 0
+    assert "points_short" not in f
+
+
+def test_guard_corners(tmp_path):
+    rc, f, log = run_deck("guard.sp", tmp_path)
+    assert rc == 0, log
+    # two accesses of seven corners, a time and a value each, and the pair at 0
+    assert f["pairs"] == 2 * 2 * 7 + 2
+    assert f["t_first"] == pytest.approx(20.8e-9, abs=1e-15)
+    assert f["t_second"] == pytest.approx(21.1e-9, abs=1e-15)
+    assert f["t_last"] == pytest.approx(62.6e-9, abs=1e-15)
+    # each corner is a breakpoint: with a 5 ns step cap the resistive circuit takes 35
+    # points without them
+    assert f["points"] > 50
+    assert "Error" not in log, log
+
+
+def test_guard_without_an_access_fails(tmp_path):
+    rc, f, log = run_deck("guard_none.sp", tmp_path)
+    assert rc != 0
+    assert "pairs" not in f
