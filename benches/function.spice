@@ -1,15 +1,17 @@
 * suksleep function bench: the whole macro at transistor level writes and reads its 64 words.
 *   pattern 1  physical checkerboard (word w is 1111 where row + column is odd, else 0000)
 *   pattern 2  all ones;  pattern 3  all zeros
-*   pattern 4  retention: start asleep at the DC sleep operating point holding a checkerboard,
-*              fast wake and read all; a read on a SLEEP edge (Q sampled before the next
-*              rising edge, which opens the headers); a write on a SLEEP edge, short sleep,
-*              fast wake, read back; then a second transient from the DC sleep operating
-*              point: soft wake and read all
-*   patterns 5 and 6  an address-sensitive pattern, D = A[3:0] xor {0,0,A[5:4]}, written to all
-*              64 words; 5 then reads back words 0-31, 6 words 32-63: catches swapped data bits and
-*              aliased addresses. The two runs together read every word after every write, as one
-*              run of 129 cycles would; each is 97 cycles, so the check ends sooner (DR-17)
+*   pattern 4  retention: start asleep at the DC sleep operating point holding the address
+*              pattern (benches/sleep_address.spice), fast wake and read all; a read on a SLEEP
+*              edge (Q sampled before the next rising edge, which opens the headers); a write on
+*              a SLEEP edge, short sleep, fast wake, read back; then a second transient from the
+*              DC sleep operating point: soft wake and read all
+* The address pattern holds A[5:2] xor A[1:0] xor 1010 in word A: the 16 rows of a column address
+* hold 16 different words and the 4 columns of a row 4 different words, so every read after a
+* wake also checks the row and column decoding and the bit order. Each read that follows a mode
+* change (the first after a wake, the SLEEP-edge read, the reads after the SLEEP-edge write)
+* expects a word other than 0000 and other than the word read before it: Q is 0000 whenever an
+* access there is lost (DO reset, Q = DO AND QEN), and holds the last word read otherwise.
 * Supply through the package model; inputs from the bench's own supply through 50 ohm with
 * 100 ps edges, changing 0.3 ns after the rising edge; Q drives 10 fF. A read in cycle n is
 * sampled 0.25 ns before the next rising edge, as a synchronous user's register with 0.25 ns of
@@ -25,7 +27,7 @@
 .include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/row_decoder.spice
 .include $ROOT/build/netlist/suksleep.spice
-.include $ROOT/benches/sleep_checkerboard.spice
+.include $ROOT/benches/sleep_address.spice
 
 .include $ROOT/benches/lib/macro.spice
 
@@ -75,7 +77,24 @@ while w < 64
   let cb[w] = 15 * ((floor(w / 4) + (w % 4)) % 2)
   let w = w + 1
 end
+* ap: the address pattern's word of each address, as benches/sleep_address.spice holds it
+* (scripts/nodesets.py): A[5:2] xor A[1:0] xor 1010, bit by bit
+let ap = vector(64) * 0
+let w = 0
+while w < 64
+  let k = 0
+  while k < 4
+    let ones = (floor(floor(w / 4) / w8[k]) % 2) + (floor((w % 4) / w8[k]) % 2) + (floor(10 / w8[k]) % 2)
+    let ap[w] = ap[w] + w8[k] * (ones % 2)
+    let k = k + 1
+  end
+  let w = w + 1
+end
 
+if ( ( pattern < 1 ) | ( pattern > 4 ) )
+  echo "function: pattern $&pattern is not one of 1 to 4"
+  quit 1
+end
 let run = 1
 let runs = 1
 if pattern = 4
@@ -90,7 +109,7 @@ while run <= runs
   let sl = sl * 0
   let fa = fa * 0 + 1
   let ex = ex * 0 - 1
-  let wr = vector(64) * 0 - 1
+  let mc = vector(nmax) * 0
   let ncyc = 0
   if pattern = 4
     if run = 1
@@ -101,29 +120,34 @@ while run <= runs
       while w < 64
         let ce[w + 1] = 1
         let ad[w + 1] = w
-        let ex[w + 1] = cb[w]
+        let ex[w + 1] = ap[w]
         let w = w + 1
       end
       let ce[65] = 1
       let ad[65] = 5
       let sl[65] = 1
-      let ex[65] = cb[5]
+      let ex[65] = ap[5]
       let sl[66] = 1
       let ce[68] = 1
       let we[68] = 1
       let ad[68] = 9
-      let dd[68] = 15 - cb[9]
+      let dd[68] = 15 - ap[9]
       let sl[68] = 1
       let sl[69] = 1
       let ce[71] = 1
       let ad[71] = 9
-      let ex[71] = 15 - cb[9]
+      let ex[71] = 15 - ap[9]
       let ce[72] = 1
       let ad[72] = 8
-      let ex[72] = cb[8]
+      let ex[72] = ap[8]
       let ce[73] = 1
       let ad[73] = 10
-      let ex[73] = cb[10]
+      let ex[73] = ap[10]
+      let mc[1] = 1
+      let mc[65] = 1
+      let mc[71] = 1
+      let mc[72] = 1
+      let mc[73] = 1
       let ncyc = 74
     else
       * soft wake from the DC sleep operating point: edges 0-3 stage the fingers, READY
@@ -133,21 +157,33 @@ while run <= runs
       while w < 64
         let ce[w + 4] = 1
         let ad[w + 4] = w
-        let ex[w + 4] = cb[w]
+        let ex[w + 4] = ap[w]
         let w = w + 1
       end
+      let mc[4] = 1
       let ncyc = 68
     end
+
+    * refuse a schedule in which a read after a mode change could pass with its access lost:
+    * it must expect neither 0000 (Q while QEN is low) nor the word read before it (0000 before
+    * the first read of a transient)
+    let prev = 0
+    let n = 0
+    while n < ncyc
+      if ex[n] >= 0
+        if mc[n] > 0
+          if ( ( ex[n] = 0 ) | ( ex[n] = prev ) )
+            let got = ex[n]
+            echo "function: the read in cycle $&n after a mode change expects $&got, which a lost access shows"
+            quit 1
+          end
+        end
+        let prev = ex[n]
+      end
+      let n = n + 1
+    end
   else
-    * cycle 0 fast wake; 1-64 write; 65-128 read (patterns 5 and 6: 65-96 read one half)
-    let rlo = 0
-    let rhi = 64
-    if pattern = 5
-      let rhi = 32
-    end
-    if pattern = 6
-      let rlo = 32
-    end
+    * cycle 0 fast wake; 1-64 write; 65-128 read
     let w = 0
     while w < 64
       if pattern = 1
@@ -159,37 +195,16 @@ while run <= runs
       if pattern = 3
         let dw = 0
       end
-      if pattern >= 5
-        let lo = w % 16
-        let hi = floor(w / 16)
-        let dw = 0
-        let k = 0
-        while k < 4
-          let bl = floor(lo / w8[k]) % 2
-          let bh = 0
-          if k < 2
-            let bh = floor(hi / w8[k]) % 2
-          end
-          if bl <> bh
-            let dw = dw + w8[k]
-          end
-          let k = k + 1
-        end
-      end
       let ce[w + 1] = 1
       let we[w + 1] = 1
       let ad[w + 1] = w
       let dd[w + 1] = dw
-      if w >= rlo
-        if w < rhi
-          let ce[w - rlo + 65] = 1
-          let ad[w - rlo + 65] = w
-          let ex[w - rlo + 65] = dw
-        end
-      end
+      let ce[w + 65] = 1
+      let ad[w + 65] = w
+      let ex[w + 65] = dw
       let w = w + 1
     end
-    let ncyc = 65 + rhi - rlo
+    let ncyc = 129
   end
 
   source $ROOT/benches/lib/drive.ngs
