@@ -56,13 +56,15 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | row | figure | limit | corner | source |
 |---|---|---|---|---|
 | function_tt, patterns 1, 2, 3 (checkerboard, all ones, all zeros) | 0 of 256 bits wrong each | 0 | tt | extracted tiles, CI run |
-| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; again from the DC sleep point, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | extracted tiles, CI run |
-| function_all, patterns 1 and 4 | 0 bits wrong at every corner, -40 C included (ss, sf) | 0 | all five | extracted tiles, CI run |
-| function_address (project), patterns 5 and 6: the address pattern written to all 64 words, words 0-31 read back in one run and 32-63 in the other | 0 of 256 bits wrong (128 each) | 0 | tt | extracted tiles, CI run |
+| function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; again from the DC sleep point, soft wake, read all | 0 of 528 bits wrong (132 words), the checkerboard held; with the address pattern held (below), 0 of 528 | 0 | tt | extracted tiles, CI run; address pattern: signoff sim on 2b8d604 |
+| function_all, patterns 1 and 4 | 0 bits wrong at every corner, -40 C included (ss, sf), pattern 4 with the checkerboard held | 0 | all five | extracted tiles, CI run |
+| function_address (project): pattern 4 with word A holding A[5:2] xor A[1:0] xor 1010 in the DC sleep point (aliased rows and columns, swapped bits), and every read after a mode change expecting a word that a lost access cannot show (DR-23) | 0 of 528 bits wrong at tt, ss and fs; ff and sf not yet run with it | 0 | all five | extracted tiles, signoff sim on 2b8d604 |
 | access_ns | 2.845 ns at -40 C, 2.752 ns at 125 C | <= 5 ns | ss, 1.62 V | extracted tiles, CI run |
 | access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.933 ns, 802 mV; ff 1.557 ns, 762 mV; fs 2.366 ns, 547 mV; sf 2.531 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere | see row | every corner | extracted tiles, CI run |
 | far pair's swing at WL's fall (reported, DR-15) | 1,543 mV tt, 1,112 mV fs (least) | none | every corner | extracted tiles, CI run |
 | sense_amp_least_input (project): least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B released 0.3 ns before to 0.2 ns after SAE | 0.5 tt, 3 ss, 0.5 ff, 1 sf, 0.5 fs mV | <= 10 mV | every corner | schematic, CI run |
+| row_decoder_one_hot (project): each row address selects exactly one word line | 0 errors (256 word lines compared) | 0 | every corner | schematic, signoff sim on fa17994 |
+| ctrl_cs_one_hot, ctrl_registers, ctrl_write_column (project): ctrl with the decoder, column muxes and sense amplifiers; one CS for each column address, RA = A[5:2] and DI = D, each write pulling only the addressed column's line of each bit | 0, 0 and 0 errors (40 selects, 64 bits, 256 lines) | 0 | every corner | schematic, signoff sim on fa17994 |
 | read SNM, mean - 5 sigma | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | schematic, CI run |
 | write margin, mean - 5 sigma | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | schematic, CI run |
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |

@@ -296,8 +296,12 @@ hsnm_q.dat and hsnm_qb.dat.
 
 Function bench, CI run, **extracted**: checkerboard, all ones and all zeros written to all 64
 words and read back, and a checkerboard kept through sleep with a fast and a soft wake, at tt;
-the checkerboard and the retention pattern at every corner, -40 C included; an address-sensitive
-pattern (D = A[3:0] xor {0, 0, A[5:4]}) at tt. 0 bits wrong in every run.
+the checkerboard and the retention pattern at every corner, -40 C included. 0 bits wrong in
+every run. The retention pattern is now an address-sensitive one: word A holds
+A[5:2] xor A[1:0] xor 1010 through sleep and both wakes, so its reads also check the
+decoding and the bit order, and every read after a mode change expects a word that a lost
+access cannot show. With it, 0 of 528 bits wrong at tt, ss and fs (`signoff sim`, commit
+2b8d604, **extracted**); ff and sf not yet run with it.
 
 ## Area
 

@@ -648,3 +648,86 @@ macro runs beside it put the machine out of memory (above).
   validation runs, eight at once, took about a fifth longer than CI's function runs on
   53fe61a). Against DR-17's 60 minutes: not met (signoff/pending: ci_budget). The resolving
   settings are kept: a faster CI whose reads the integrator decides is not a check.
+
+### Pattern 4's mode-change reads and the address check (DR-23, DR-22)
+
+- **The reads after a mode change could not fail (DR-23).** Symptom (design review: pattern 4
+  at tt on a copy whose sequencer dropped QEN with READY): 0 bits wrong. Cause: each read that
+  followed a mode change expected 0000 (the checkerboard's word 0 after each wake, word 5 on the
+  SLEEP edge, and words 9, 8 and 10 after the SLEEP-edge write of word 9 to 0000), and Q is 0000
+  whenever such an access is lost, since DO is reset and Q = DO AND QEN while QEN is low. Fix:
+  pattern 4 starts from a DC sleep operating point that holds the address pattern, word A =
+  A[5:2] xor A[1:0] xor 1010 (benches/sleep_address.spice, written by scripts/nodesets.py), and
+  its SLEEP-edge write puts the inverse of word 9 over it. The reads after a mode change now
+  expect:
+
+  | read | run, cycle | word | expects | read before it |
+  |---|---|---|---|---|
+  | first after the fast wake | 1, 1 | 0 | 1010 | none (Q at 0000) |
+  | on the SLEEP edge | 1, 65 | 5 | 1010 | 0110 (word 63) |
+  | after the SLEEP-edge write (0110 over 1001) | 1, 71 | 9 | 0110 | 1010 |
+  | | 1, 72 | 8 | 1000 | 0110 |
+  | | 1, 73 | 10 | 1010 | 1000 |
+  | first after the soft wake | 2, 4 | 0 | 1010 | none (Q at 0000) |
+
+  The bench exits with an error if a schedule makes such a read expect 0000 or the word read
+  before it. Without the constant 1010, words 0, 5 and 10 would hold 0000. The constant also
+  makes bit 0 of column 0 the row's parity, so the two cells that benches/lib/sleep_op.ngs reads
+  (column 0, rows 1 and 0) hold 1 and 0 in both stored patterns: the access, standby, wake and
+  power benches keep the checkerboard, and their figures stand. Pattern 4 keeps its 142 cycles
+  (74 in the first transient, 68 in the second).
+- **Runs** (`signoff sim signoff/suksleep.toml function --corner C --at pattern=4 -j 1`, the tree
+  of commit 2b8d604, extracted tiles; 2026-12-26, with other workers' macro runs on the machine,
+  seven to eight at once): tt 0 of 528 bits wrong (132 words, 27.4 minutes); ss 0 of 528 (25.6
+  minutes); fs 0 of 528 (24.5 minutes). Not run outside CI: ff and sf.
+- **The test of DR-23.** tests/cases/seq_slip/qen_ready.patch (qen = ready) applied to a scratch
+  copy of the same tree, `make seq-netlist` there, then pattern 4 at tt as above: errors = 2,
+  one word wrong, the SLEEP-edge read of word 5 (run 1, cycle 65) read 0000 for 1010, so
+  function_tt, function_all and function_address missed (26.7 minutes). Every other read was
+  right, the SLEEP-edge write of word 9 included: WEN falls 1.6 ns after the edge, long before
+  READY does. The slipped sequencer synthesises to one kit cell that the product's
+  does not use (sky130_fd_sc_hd__o22ai_1), which the copy's signoff/parts/seq.toml declares.
+- **Waveforms** (scratch copies of the same two trees whose function deck saves the read path
+  and writes it out, pattern 4's first transient only, tt; times after the clock edge). Without
+  the slip, the SLEEP-edge read of word 5: CS[1] rises at 0.65 ns, WLEN 0.70, WL[1] 0.99, RBL
+  falls 1.05, SAE rises 1.34, bit 0's latch node SA falls 1.50, DO[3] rises 1.69 and DO[2] falls
+  1.82, Q reads 1010 from 1.95 ns; READY falls at 10.27 ns, QEN stays high, and Q is 1010 at the
+  sample (19.75 ns). With the slip, the same read is right on Q from 1.96 ns, then QEN falls at
+  10.28 ns, Q goes to 0000 at 10.45 ns and RST_B resets DO at 11.16 ns: Q is 0000 at the sample.
+  The first read after the fast wake (word 0) and the read of word 9 after its SLEEP-edge write
+  follow the same order (WL 1.0 ns, RBL 1.06, SAE 1.35, DO 1.70, Q 1.88 ns) and read 1010 and
+  0110. Seen on the way, not pursued: the gated periphery's low nodes (WLEN, SAE, RST_B) drift
+  to about -0.2 V by the end of each 20 ns sleep of the first transient and return to 0 V at the
+  wake edge (-0.03 V at the first wake, from the DC point); no access is affected.
+- **The address check folded into pattern 4 (DR-22).** Patterns 5 and 6 (D = A[3:0] xor
+  {0,0,A[5:4]} written to all 64 words and read back in two runs of 97 cycles at tt, about 27
+  core-minutes of CI) are gone, and the project row function_address judges pattern 4 at every
+  corner, the runs that function_all makes anyway. Their cases and what covers each now:
+
+  | case | covered by |
+  |---|---|
+  | a read that reaches another row | pattern 4 at every corner: the 16 rows of a column address hold 16 different words, so a read of any other row is wrong; row_decoder_one_hot (one word line for each row address); ctrl_registers (RA[3:0] = A[5:2]) |
+  | a read that reaches another column | pattern 4: the 4 column addresses of a row hold 4 different words; ctrl_cs_one_hot (one CS for each column address, reads and writes) |
+  | a write that reaches another word | row_decoder_one_hot and ctrl_cs_one_hot (the reads' decoding); ctrl_write_column (through the four colmux_wd, each write pulls the addressed column's line of each bit and no other of the 32 bit lines); pattern 4's SLEEP-edge write of word 9, read back beside words 8 and 10 |
+  | every word read back after all the writes | patterns 1 (every corner), 2 and 3 (tt). They now start from the address pattern too, so a write lost in pattern 1 shows in 96 of its 256 bits, where the checkerboard start held exactly what pattern 1 writes; between them patterns 2 and 3 see a lost write in every cell, as before |
+  | swapped data bits | pattern 4: each pair of bits differs in 32 of the 64 words (DO to Q, every corner); ctrl_registers (DI[3:0] = D); ctrl_write_column (the line pulled follows each bit's data); the SLEEP-edge write of 0110 read back |
+
+  The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
+  timed), ctrl_cs_one_hot 0 (40 selects), ctrl_registers 0 (64 bits), ctrl_write_column 0 (256
+  lines) at tt, ss, ff, sf and fs (`signoff sim ... row_decoder -j 1` and `... ctrl -j 1`,
+  commit fa17994; 103 s for the five row_decoder runs, 557 s for the five ctrl runs). In the
+  ctrl bench a written line falls to -0.06 V and every other line stays above 1.76 V at tt.
+- **The block benches catch what they are for** (scratch copies of the decks signoff wrote at
+  tt, run with ngspice; not in CI): RA[0] and RA[1] exchanged at the decoder's inputs gave
+  decoder_errors 20; CS[1]'s NAND3 given A[0]'s complement (so that it decodes column 0) gave
+  cs_errors 4 and line_errors 8; the A[2] and A[3] registers, and the D[0] and D[1] registers,
+  exchanged gave bit_errors 36 and cs_errors 16.
+- **The ctrl bench's first window was wrong.** It judged the column selects from WLEN's rise
+  and read the selected CS as low as 1.47 to 1.61 V in four cycles: CS and WLEN both rise about 0.6 ns
+  after the clock edge at tt, CS about 80 ps ahead. The array sees the access from the word
+  line's rise, so the window now opens at the addressed word line's 50 % (the bench's word lines
+  carry no array and rise early, so the window opens early); the selected CS then holds above
+  1.79 V.
+- **Cost.** CI loses the two 97-cycle function runs and gains five ctrl runs (about 1.9 minutes
+  each on a full machine) and five row_decoder runs (about 20 s each): about 16 core-minutes
+  less.

@@ -1,7 +1,7 @@
 # suksleep: review table
 
-Each finding of the design review (DR-1 to DR-21), the test or run that covers it in this
-project, and its result at typical. Results name their run. "CI run" is `bash .ci/run` on a
+Each finding of the design review (DR-1 to DR-21, and DR-23), the test or run that covers it
+in this project, and its result at typical. Results name their run. "CI run" is `bash .ci/run` on a
 clean clone of commit fb66034 (README.md, Results: 68.3 minutes, every row judged at its
 corners; the macro benches on the extracted column tiles, the cell, model and sense-amplifier
 benches on the schematic). "Earlier CI runs" are the same on 0584f37 (58.9 minutes), 7d28023
@@ -13,11 +13,11 @@ read's sensing. "First CI run" is the same on commit 0b645ac, before the tiles w
 
 | DR | finding | test or run here | result at typical |
 |---|---|---|---|
-| DR-1 | row address reached the decoder unregistered | ctrl registers A[5:0], D, WE and CE AND READY (cells/ctrl.sch); benches/lib/drive.ngs changes A, D, CE, WE 0.3 ns after each rising edge in the function and access benches | function patterns 1, 2, 3, 5 at tt: 0 of 256 bits wrong each; pattern 4: 0 of 528 (CI run) |
+| DR-1 | row address reached the decoder unregistered | ctrl registers A[5:0], D, WE and CE AND READY (cells/ctrl.sch); benches/lib/drive.ngs changes A, D, CE, WE 0.3 ns after each rising edge in the function and access benches | function patterns 1, 2, 3 at tt: 0 of 256 bits wrong each; pattern 4: 0 of 528 (CI run) |
 | DR-2 | replica did not track the far word line | RWL from the decoder's always-selected dummy row (row_decoder), replica_col at the far end, replica storage tied (replica_cell), unused replica word lines on VSS; project row access_bl_diff (far bit-line difference at SAE >= 120 mV, every corner) | row_decoder bench tt: RWL lags the far WL by 9-10 ps (first CI run); access_bl_diff 802 mV at tt, least 547 mV at fs, every corner met (CI run) |
 | DR-3 | SAE and read mux acted on writes; sense lines never precharged | SAE = TRIP AND RD, read mux on CS AND RDEN, RDEN off on writes, SBL precharge on PCH_B (colmux_wd); access bench reads the opposite word first so Q toggles both ways, and reads after a write in the same column (project row access_errors) | access_errors 0 at every corner and at ss 125 C (CI run); a private tt run showed SAE fired on writes while the WE register was shorted to its pin (fixed, docs/design-notes.md) |
 | DR-4 | replica bit line crossed into a VDD gate in sleep | ctrl on VDDP, held reset while QEN = 0, so its outputs rest low; iso clamps WL, RWL, PCH_B and CS; standby bench | standby at ff, 125 C: 0.1447 uA in all, of which periphery 0.0004 uA (CI run, split of DR-18) |
-| DR-5 | transient sleeps never reached the clamped supply | function pattern 4, standby and wake start from the DC sleep operating point, solved with the cells held in a checkerboard (benches/sleep_checkerboard.spice); READY on the falling edge; read-ready is analog (wake bench) | wake tt: VVDD at wake start 1.5072 V, the clamped level; fast-wake read-ready 3.75 ns at tt, 6.2 ns at ss (CI run). The operating point is judged at the start of each macro bench's transient (benches/lib/sleep_op.ngs) and is found at every corner, -40 C included (DR-16) |
+| DR-5 | transient sleeps never reached the clamped supply | function pattern 4, standby and wake start from the DC sleep operating point, solved with the cells held in a checkerboard (benches/sleep_checkerboard.spice; pattern 4 in its address pattern, benches/sleep_address.spice); READY on the falling edge; read-ready is analog (wake bench) | wake tt: VVDD at wake start 1.5072 V, the clamped level; fast-wake read-ready 3.75 ns at tt, 6.2 ns at ss (CI run). The operating point is judged at the start of each macro bench's transient (benches/lib/sleep_op.ngs) and is found at every corner, -40 C included (DR-16) |
 | DR-6 | the hold operating point at cold was the simulator's | hold bench: gmin 1e-15 checked against 1e-14 (project row hold_gmin); each cell's low node held by .ic through gmin then source stepping; min abs(Q - QB) (project row hold_qqb); a run whose log says "Transient op" fails in suksleep/measure.py; butterfly from 1 ms ramps | CI run (extracted tile), 200 samples at every corner and both ends: no fall-back; hold_qqb 0.99999 or more everywhere; hsnm mean - 5 sigma 399.8 / 521.1 mV at tt (-40 / 125 C), least 305.5 mV (sf, -40 C). hold_gmin missed at -40 C (51.1 to 55.8 mV at tt against 5 mV; listed in signoff/pending) |
 | DR-7 | write driver on through precharge | WEN = WLEN AND WE (ctrl); power bench; function pattern 1 | active_ua 121.8 uA at tt on the extracted tiles (CI run; 103.3 uA on the schematic, first CI run) |
 | DR-8 | CI needed 300 to 500 core-minutes | bench costs in docs/design-notes.md; KLU with bypass in the macro benches; the sleep operating point solved once in each bench's own transient; hold butterflies from ramps (6 s a sample instead of up to 100 s); the planted fault aims at the standby row (ff only) | CI run: 68.3 minutes, about 470 core-minutes of simulation from the runs' times (function 290, hold 59, access 28, power 26, wake 22, model about 21, cell 18), function runs 13.5 to 24.6 minutes; earlier CI runs 58.9, 66.4, 61.5 and 58.6 minutes (the last on 53fe61a: 390 core-minutes, function runs 11.4 to 20.5 minutes). DR-8's 240 core-minutes and 15 minutes a run are not met (signoff/pending: ci_budget) |
@@ -34,3 +34,4 @@ read's sensing. "First CI run" is the same on commit 0b645ac, before the tiles w
 | DR-19 | schematics written by scripts | the tile's cells (bitcell, precharge, header, clamp, replica_cell, col_tile, replica_col) are hand-kept schematics, compared by LVS with the drawn tiles (signoff/tiles.toml); scripts/draw_array.py is gone. ctrl, dffr, row_decoder and the top are hand-kept hierarchical schematics from the gate cells inv, inv_drv, nand2, nand3, nor2 (sizes per instance, with reasons); the scripts that wrote them are gone; the flattened netlists equal the former device for device and net for net (docs/notes-schematics.md) | tiles.toml: DRC and LVS clean on col_tile and replica_col, the planted layout fault caught (CI run); ctrl and row_decoder rebuilt: function at tt, pattern 1, the same 64 words read, access at tt 1.9333 against 1.9334 ns (signoff sim before and after, docs/notes-schematics.md) |
 | DR-20 | the main job showed nothing for 18 minutes | the function bench resumes in stretches of eight cycles and prints progress and each word written and read back; scripts/main.sh follows the log (`make main`) | `make main` prints "progress:" every eight cycles and each word as it goes (signoff sim of pattern 1 at tt: 64 writes and 64 reads, each on its own line, and 17 progress lines) |
 | DR-21 | a failed `linearize` left the benches indexing a raw grid | benches/lib/at.ngs, cross.ngs, mean.ngs on the real time vector (tests/test_ngs.py); benches/lib/grid.ngs checks the grid where one is indexed; every bench's log is read (`suksleep.measure log`: a failed `meas`, a `linearize` that made nothing, an unset variable or a transient fall-back fails the run) | access at tt, 1.62 V, 125 C (the case), extracted tiles: t_access_ns 2.332 ns (was printed as 9.55 ns on the raw grid; the first cut's Q crossed at 2.06 / 1.92 ns, and the new sense amplifier adds about 0.2 ns), 0 errors, sleep point accepted at the first try (signoff sim) |
+| DR-23 | the mode-change reads of pattern 4 could not fail | pattern 4 holds A[5:2] xor A[1:0] xor 1010 in word A (benches/sleep_address.spice); every read after a wake, on the SLEEP edge and after the SLEEP-edge write expects a word other than 0000 and other than the word read before it, and the bench refuses a schedule that breaks this; the sequencer slip qen = ready (tests/cases/seq_slip/qen_ready.patch) run on a scratch copy, outside CI | pattern 4 at tt: 0 of 528 bits wrong; with the slip, 2 bits wrong (the SLEEP-edge read of word 5 gave 0000 for 1010), function_tt missed (signoff sim on 2b8d604, docs/design-notes.md) |
