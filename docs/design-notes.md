@@ -712,7 +712,10 @@ macro runs beside it put the machine out of memory (above).
   | every word read back after all the writes | patterns 1 (every corner), 2 and 3 (tt). They now start from the address pattern too, so a write lost in pattern 1 shows in 96 of its 256 bits, where the checkerboard start held exactly what pattern 1 writes; between them patterns 2 and 3 see a lost write in every cell, as before |
   | swapped data bits | pattern 4: each pair of bits differs in 32 of the 64 words (DO to Q, every corner); ctrl_registers (DI[3:0] = D); ctrl_write_column (the line pulled follows each bit's data); the SLEEP-edge write of 0110 read back |
 
-  The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
+  The row_decoder bench printed decoder_errors before, but no row judged it, so CI never ran
+  it; it counts, for each of the 16 row addresses in turn, a selected word line that stays below
+  0.9 VDDP, any other that passes 0.1 VDDP in the slot, and every word line or slot not measured,
+  which is exactly-one as asked. The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
   timed), ctrl_cs_one_hot 0 (40 selects), ctrl_registers 0 (64 bits), ctrl_write_column 0 (256
   lines) at tt, ss, ff, sf and fs (`signoff sim ... row_decoder -j 1` and `... ctrl -j 1`,
   commit fa17994; 103 s for the five row_decoder runs, 557 s for the five ctrl runs). In the
