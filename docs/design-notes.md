@@ -715,7 +715,7 @@ macro runs beside it put the machine out of memory (above).
   The row_decoder bench printed decoder_errors before, but no row judged it, so CI never ran
   it; it counts, for each of the 16 row addresses in turn, a selected word line that stays below
   0.9 VDDP, any other that passes 0.1 VDDP in the slot, and every word line or slot not measured,
-  which is exactly-one as asked. The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
+  so a clean count means exactly one word line for each address. The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
   timed), ctrl_cs_one_hot 0 (40 selects), ctrl_registers 0 (64 bits), ctrl_write_column 0 (256
   lines) at tt, ss, ff, sf and fs (`signoff sim ... row_decoder -j 1` and `... ctrl -j 1`,
   commit fa17994; 103 s for the five row_decoder runs, 557 s for the five ctrl runs). In the
