@@ -715,9 +715,10 @@ macro runs beside it put the machine out of memory (above).
   The row_decoder bench printed decoder_errors before, but no row judged it, so CI never ran
   it; it counts, for each of the 16 row addresses in turn, a selected word line that stays below
   0.9 VDDP, any other that passes 0.1 VDDP in the slot, and every word line or slot not measured,
-  so a clean count means exactly one word line for each address. The block rows run at every corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots
-  timed), ctrl_cs_one_hot 0 (40 selects), ctrl_registers 0 (64 bits), ctrl_write_column 0 (256
-  lines) at tt, ss, ff, sf and fs (`signoff sim ... row_decoder -j 1` and `... ctrl -j 1`,
+  so a clean count means exactly one word line for each address. The block rows run at every
+  corner: row_decoder_one_hot 0 (256 word lines compared, 16 slots timed), ctrl_cs_one_hot 0
+  (40 selects), ctrl_registers 0 (64 bits), ctrl_write_column 0 (256 lines) at tt, ss, ff, sf
+  and fs (`signoff sim ... row_decoder -j 1` and `... ctrl -j 1`,
   commit fa17994; 103 s for the five row_decoder runs, 557 s for the five ctrl runs). In the
   ctrl bench a written line falls to -0.06 V and every other line stays above 1.76 V at tt.
 - **The block benches catch what they are for** (scratch copies of the decks signoff wrote at
