@@ -681,7 +681,7 @@ macro runs beside it put the machine out of memory (above).
   seven to eight at once): tt 0 of 528 bits wrong (132 words, 27.4 minutes); ss 0 of 528 (25.6
   minutes); fs 0 of 528 (24.5 minutes). Not run outside CI: ff and sf. Pattern 1, which now
   starts from the address pattern too and so flips 96 cells with its writes where it flipped
-  none from the checkerboard, on commit 612bd57: tt 0 of 256 (22.9 minutes), fs 0 of 256 (20.9
+  none from the checkerboard, on the tree of fa17994: tt 0 of 256 (22.9 minutes), fs 0 of 256 (20.9
   minutes); patterns 2 and 3 and the other corners not run outside CI.
 - **The test of DR-23.** tests/cases/seq_slip/qen_ready.patch (qen = ready) applied to a scratch
   copy of the same tree, `make seq-netlist` there, then pattern 4 at tt as above: errors = 2,
