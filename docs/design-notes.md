@@ -681,8 +681,8 @@ macro runs beside it put the machine out of memory (above).
   seven to eight at once): tt 0 of 528 bits wrong (132 words, 27.4 minutes); ss 0 of 528 (25.6
   minutes); fs 0 of 528 (24.5 minutes). Not run outside CI: ff and sf. Pattern 1, which now
   starts from the address pattern too and so flips 96 cells with its writes where it flipped
-  none from the checkerboard, on the tree of fa17994: tt 0 of 256 (22.9 minutes), fs 0 of 256 (20.9
-  minutes); patterns 2 and 3 and the other corners not run outside CI.
+  none from the checkerboard, on the tree of fa17994: tt 0 of 256 (22.9 minutes), fs 0 of 256
+  (20.9 minutes); patterns 2 and 3 and the other corners not run outside CI.
 - **The test of DR-23.** tests/cases/seq_slip/qen_ready.patch (qen = ready) applied to a scratch
   copy of the same tree, `make seq-netlist` there, then pattern 4 at tt as above: errors = 2,
   one word wrong, the SLEEP-edge read of word 5 (run 1, cycle 65) read 0000 for 1010, so
