@@ -5,8 +5,8 @@
 *   4 read word 63: Q rises     5 write word 63 = 0000    6 read word 63: Q falls
 * Prints t_access_ns (CLK's rising 50% to the last Q bit's 50%, worst of the rise and the fall),
 * bl_diff_mv (the far column's bit-line difference at SAE's rise, the smaller of the two reads),
-* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, signed, the
-* one farthest from 0 of the four accesses to row 15), errors (words read wrong, of reads), do_before_sae (reads in
+* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, the largest
+* of the four accesses to row 15, signed), errors (words read wrong, of reads), do_before_sae (reads in
 * which a sense amplifier's DO moved more than a tenth of the supply between the clock edge and
 * SAE's rise, of sae_rises) and far_swing_wl_fall_mv (the far pair's difference as word line 15
 * falls, the smaller of the two reads of row 15). Every figure is read on the transient's own
@@ -248,8 +248,9 @@ while cyc <= 6
 end
 
 * VVDD of the far column when word line 15 rises, accesses of cycles 1, 4, 5, 6: die VDD less
-* VVDD, signed (negative where VVDD stands above the die's VDD), the one farthest from 0
-let drop = 0
+* VVDD, the largest of the four, signed (negative where VVDD stands above the die's VDD in all
+* four, the die's VDD having dipped with the access's current through the package)
+let drop = -10
 let nwl = 0
 let cyc = 1
 while cyc <= 6
@@ -267,7 +268,7 @@ while cyc <= 6
       let ts = tx
       let xv = v(vdd) - v("xdut.xcol[15].vvdd")
       source $ROOT/benches/lib/at.ngs
-      if abs(xs) > abs(drop)
+      if xs > drop
         let drop = xs
       end
       let nwl = nwl + 1

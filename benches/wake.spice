@@ -22,9 +22,10 @@
 * solver settings
 * chgtol 1e-15 C (default 1e-14): the sense amplifier's, the latch's and the logic's nodes hold a
 * few femtocoulombs, and with the default their truncation error was judged against chgtol, not
-* their own charge. With it the step needs no 50 ps cap: a 1 ns cap reads the figures of a
-* tight run (docs/design-notes.md, the macro benches' cost). gminfactor 2: dynamic gmin stepping
-* found the sleep point at sf, -40 C only with steps of at most 2.
+* their own charge. The step cap is 100 ps, not 50: the package's current peaks need that much
+* (a 1 ns cap read the soft wake's peak 2.9 % low at fs; docs/design-notes.md, the macro benches'
+* cost). gminfactor 2: dynamic gmin stepping found the sleep point at sf, -40 C only with steps
+* of at most 2.
 .option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15
 .save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
@@ -69,7 +70,7 @@ while run <= 2
     stop when time > 2e-11
     option gminsteps=1
     let optry = 1
-    tran 50p $&tstop 0 1n
+    tran 50p $&tstop 0 0.1n
     source $ROOT/benches/lib/sleep_op.ngs
     * second try, gmin stepping again with gmin divided by up to 10 a step (ngspice's default),
     * where a factor of 2 settled a refused mid-level point: ff, 1.98 V, -40 C; before source
@@ -77,13 +78,13 @@ while run <= 2
     if $sleep_op_ok = 0
       option gminsteps=1 gminfactor=10
       let optry = 2
-      tran 50p $&tstop 0 1n
+      tran 50p $&tstop 0 0.1n
       source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
       option gminsteps=0
       let optry = 3
-      tran 50p $&tstop 0 1n
+      tran 50p $&tstop 0 0.1n
       source $ROOT/benches/lib/sleep_op.ngs
     end
     if $sleep_op_ok = 0
@@ -96,7 +97,7 @@ while run <= 2
     * again from the DC sleep operating point, by the method accepted above, judged the same way
     stop when time > 2e-11
     let optry = 4
-    tran 50p $&tstop 0 1n
+    tran 50p $&tstop 0 0.1n
     source $ROOT/benches/lib/sleep_op.ngs
     if $sleep_op_ok = 0
       echo "wake: no sleep operating point was found for the second transient"

@@ -738,3 +738,70 @@ macro runs beside it put the machine out of memory (above).
 - **Cost.** CI loses the two 97-cycle function runs and gains five ctrl runs (about 1.9 minutes
   each on a full machine) and five row_decoder runs (about 20 s each): about 16 core-minutes
   less.
+
+### The macro benches' cost on a slower machine (DR-22)
+
+The locked rows fix the work: 1,613 function cycles, 2,000 hold samples, 1,000 cell and 1,000
+model samples, and the macro benches at every corner. What follows cuts the cost a cycle and a
+run, and leaves every row, pattern, corner and case in place.
+
+- **Where a function cycle's time goes.** The case: the function deck of tt with a schedule of
+  17 cycles (fast wake, words 0-7 written with D = A, read back), the case in which reltol 3e-3
+  with chgtol 1e-14 had read word 7 inverted; private ngspice runs of the deck that signoff
+  wrote, with `rusage all`, three to eight at once on this machine, 2026-12-26. At the settings
+  of fb66034 (reltol 3e-3, chgtol 1e-15, trtol 7, TMAX 2 ns) it took 2,722 time points (2,142
+  accepted, 580 rejected), 160 a cycle, and 10,951 Newton iterations, 4.0 a point; device load
+  was 73 % of the analysis, factorisation 13 %, truncation 4 %, and the matrix has 16,467
+  equations, about five a transistor, since the kit's model carries a body-resistance network
+  (rbodymod = 1) and source and drain series resistance (rsh times nrd). The accepted points lie
+  53 a cycle in the 3 ns after the rising edge (the access), 29 around the falling edge (ctrl's
+  registers and the sequencer's falling-edge flop, with the die's VDD ringing 10 mV peak to peak
+  there), and 36 in the quiet rest, where the step stays near 400 ps while the package rings
+  down. With the package's L cut to 2 pH (no ring) the case took 1,917 points and 8,906
+  iterations: the ring costs about 30 % of the points.
+- **Settings that gave nothing** (same case, each beside the kept settings in one batch): abstol
+  1e-9 A (182.6 against 183.4 s), vntol 1e-4 V (5 % fewer iterations, no time), device bypass
+  off (12 % slower, so bypass stays), gear integration (4,477 points, 64 % more).
+- **Settings that lost the read's decision.** trtol 10: 1,891 points (30 % fewer), but 11 time
+  points from 0.9 to 1.9 ns after word 7's read edge, the longest 106 ps. trtol 10 with chgtol
+  3e-16 and 1e-16: 16 and 29 points in that window, and 2,556 and 3,131 points in all, so
+  nothing gained. A clock without PWL corners (edges of the same 100 ps from a behavioural
+  source, tanh-shaped): 1,694 points (38 % fewer) and 7 of 8 words read wrong, with 3 points
+  300-400 ps apart in those reads' windows. So the clock's and inputs' corners, after each of
+  which ngspice restarts from a step a tenth of the way to the next corner, were what kept the
+  step short into every read's decision; the truncation-error estimate alone does not, since a
+  latch's difference grows from millivolts.
+- **A step guard that ngspice did not follow.** A sine of 2 GHz, then 4.6 GHz, into 1 pF from a
+  behavioural source, gated to each access's window, meant to hold the step there: no time point
+  more (window 6 to 9 points, the longest step 168 ps). In a deck of its own, a 4.6 GHz sine into
+  an RC took 48 points in 60 ns at reltol 3e-3 and trtol 14, and 2,095 at the defaults: the
+  truncation-error estimate is fooled by a sine sampled too coarsely from the start. Rejected.
+- **Kept: corners through every access, trtol 14.** benches/lib/guard.ngs puts PWL corners on a
+  source of the bench's own (vguard, into 1 kohm, nothing else connected) from 0.8 to 2.6 ns
+  after the edge of every access, 300 ps apart, which covers the word line, SAE and the output
+  latch at every corner; the rest of the cycle then runs at trtol 14. Corner trains tried on the
+  17-cycle case (accepted points a write cycle and a read cycle; points from 0.9 to 1.9 ns after
+  each read's edge, fewest / longest step; transient time beside the kept settings' in the same
+  batch):
+
+  | trtol, corners | write cycle | read cycle | read window | transient |
+  |---|---|---|---|---|
+  | 7, none (fb66034) | 118 | 122 | 15 / 81 ps | 200.6 s |
+  | 14, reads only, 0.8-2.6 ns every 200 ps | 73 | 114 | 29 / 82 ps | 156.4 s |
+  | 14, every access, 0.8-3.0 ns every 200 ps | 124 | 123 | 28 / 83 ps | (not faster) |
+  | 14, every access, 0.9-2.1 ns every 300 ps | 94 | 98 | 25 / 105 ps | 163.4 s |
+  | 7, reads only, 0.8-2.6 ns every 200 ps | 118 | 157 | 37 / 71 ps | (slower) |
+
+  Writes get the corners too: without them a write's window held 5 to 10 points, up to 200 ps
+  apart. The function bench now prints sense_points (the fewest points from 0.9 to 1.9 ns after
+  any access's edge) and sense_step_ps (the longest step from 0.8 to 2.6 ns), and the project
+  rows function_sense_points (at least 17, every function run) and function_sense_step_ps
+  (reported) hold them in CI. benches/lib/window.ngs and guard.ngs have known-answer tests in
+  tests/test_ngs.py.
+- **The kept settings on whole runs** (`signoff sim signoff/suksleep.toml function --corner C
+  --at pattern=N -j 2`, commit dbaafe8's tree for tt, 2026-12-26, seven macro runs on the
+  machine): tt pattern 1, 19.0 minutes, 0 of 256 bits wrong, sense_points 20, sense_step_ps 154;
+  tt pattern 4, 21.0 minutes, 0 of 528, 21 and 154 ps; the same pattern 4 at fb66034's settings,
+  started with them, took 25.0 minutes and read the same 132 words. On the merged tree (pattern
+  4's address pattern): ss pattern 1 and sf pattern 4 below. ss, -40 C, the 17-cycle case: every
+  word right, sense_points 18, sense_step_ps 139.
