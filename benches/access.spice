@@ -1,16 +1,4 @@
-* suksleep access bench: the far row (15) and the far column (15, bit 3: the column beside the
-* replica, at the far end of the word lines), whole macro at transistor level.
-*   cycle 0 fast wake from the DC sleep operating point
-*   1 write word 63 = 1111      2 write word 0 = 0000     3 read word 0 (Q = 0000)
-*   4 read word 63: Q rises     5 write word 63 = 0000    6 read word 63: Q falls
-* Prints t_access_ns (CLK's rising 50% to the last Q bit's 50%, worst of the rise and the fall),
-* bl_diff_mv (the far column's bit-line difference at SAE's rise, the smaller of the two reads),
-* vvdd_wl_drop_mv (die VDD less the far column's VVDD when its word line crosses 50%, the largest
-* of the four accesses to row 15, signed), errors (words read wrong, of reads), do_before_sae (reads in
-* which a sense amplifier's DO moved more than a tenth of the supply between the clock edge and
-* SAE's rise, of sae_rises) and far_swing_wl_fall_mv (the far pair's difference as word line 15
-* falls, the smaller of the two reads of row 15). Every figure is read on the transient's own
-* time points; a time outside the run, or a vector of the wrong length, ends the run (DR-21).
+* suksleep access bench
 
 .csparam vddc={vdd}
 
@@ -50,6 +38,8 @@ set acc_bits = 0
 set acc_expected = 0
 let run = 1
 
+* far row and far column: 0 fast wake; 1 write 63 = 1111; 2 write 0 = 0000; 3 read 0;
+* 4 read 63 (Q rises); 5 write 63 = 0000; 6 read 63 (Q falls)
 let ncyc = 7
 let ce = vector(ncyc) * 0 + 1
 let we = vector(ncyc) * 0

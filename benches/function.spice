@@ -1,22 +1,4 @@
-* suksleep function bench: the whole macro at transistor level writes and reads its 64 words.
-*   pattern 1  physical checkerboard (word w is 1111 where row + column is odd, else 0000)
-*   pattern 2  all ones;  pattern 3  all zeros
-*   pattern 4  retention: start asleep at the DC sleep operating point holding the address
-*              pattern (benches/sleep_address.spice), fast wake and read all; a read on a SLEEP
-*              edge (Q sampled before the next rising edge, which opens the headers); a write on
-*              a SLEEP edge, short sleep, fast wake, read back; then a second transient from the
-*              DC sleep operating point: soft wake and read all
-* The address pattern holds A[5:2] xor A[1:0] xor 1010 in word A: the 16 rows of a column address
-* hold 16 different words and the 4 columns of a row 4 different words, so every read after a
-* wake also checks the row and column decoding and the bit order. Each read that follows a mode
-* change (the first after a wake, the SLEEP-edge read, the reads after the SLEEP-edge write)
-* expects a word other than 0000 and other than the word read before it: Q is 0000 whenever an
-* access there is lost (DO reset, Q = DO AND QEN), and holds the last word read otherwise.
-* Supply through the package model; inputs from the bench's own supply through 50 ohm with
-* 100 ps edges, changing 0.3 ns after the rising edge; Q drives 10 fF. A read in cycle n is
-* sampled 0.25 ns before the next rising edge, as a synchronous user's register with 0.25 ns of
-* setup time takes it.
-* Prints errors (bits read wrong), reads (words compared) and bits (bits compared).
+* suksleep function bench
 
 .csparam pattern={pattern}
 .csparam vddc={vdd}

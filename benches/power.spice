@@ -1,11 +1,4 @@
-* suksleep power bench: reads and writes alternating at 50 MHz, whole macro at transistor level,
-* supply through the package. Cycle 0 fast wake from the DC sleep operating point; cycles
-* 1-10 write (odd) and read (even) across rows, columns and data (0101 and 1010, changing
-* every address bit). The window is cycles 1-10 (from the rising edge of cycle 1 to that of
-* cycle 11), after the wake's charge has arrived.
-* Prints i_supply_ua (mean current from the bench's source over the window), droop_mv (the
-* deepest any column's VVDD falls below the die's VDD in the window) and points (the
-* transient's time points in the window). Figures are read on the transient's own time points.
+* suksleep power bench
 
 .csparam vddc={vdd}
 
@@ -36,6 +29,7 @@
 set noaskquit
 let tper = 20e-9
 let vh = vddc
+* 0 fast wake; 1-10 writes (odd) and reads (even), every address bit and data bit changing
 let ncyc = 11
 let ce = vector(ncyc) * 0 + 1
 let we = vector(ncyc) * 0

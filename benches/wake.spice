@@ -1,12 +1,4 @@
-* suksleep wake bench: two transients from the DC sleep operating point holding a checkerboard
-* (DR-5), supply through the package (Q = 5): a fast wake (FAST = 1, every finger at the first
-* rising edge) and a soft wake (FAST = 0: periphery and trickle finger, then fingers 1, 2, 3 on
-* successive edges). No access.
-* Prints peak_fast_ma and peak_soft_ma (the largest supply current through the package
-* inductor from the wake's edge to the end of the run), peak_ratio_pct (soft over fast),
-* t_ready_fast_ns (from the fast wake's closing edge until every column's VVDD, the replica's,
-* and every bit line stays within 20 mV of the die's VDD), vvdd_start_v (the far column's VVDD
-* at the wake's start, beside the hold bench's clamped level) and nodes_ready (nodes judged).
+* suksleep wake bench
 
 .csparam vddc={vdd}
 

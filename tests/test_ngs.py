@@ -84,11 +84,11 @@ def test_window_that_the_transient_cuts_fails(tmp_path):
 def test_guard_corners(tmp_path):
     rc, f, log = run_deck("guard.sp", tmp_path)
     assert rc == 0, log
-    # two accesses of seven corners, a time and a value each, and the pair at 0
-    assert f["pairs"] == 2 * 2 * 7 + 2
+    # two accesses of eight corners, a time and a value each, and the pair at 0
+    assert f["pairs"] == 2 * 2 * 8 + 2
     assert f["t_first"] == pytest.approx(20.8e-9, abs=1e-15)
-    assert f["t_second"] == pytest.approx(21.1e-9, abs=1e-15)
-    assert f["t_last"] == pytest.approx(62.6e-9, abs=1e-15)
+    assert f["t_second"] == pytest.approx(21.05e-9, abs=1e-15)
+    assert f["t_last"] == pytest.approx(62.55e-9, abs=1e-15)
     # each corner is a breakpoint: with a 5 ns step cap the resistive circuit takes 35
     # points without them
     assert f["points"] > 50

@@ -1,5 +1,5 @@
 * known-answer deck for benches/lib/guard.ngs (tests/test_ngs.py)
-* accesses in cycles 0 and 2 of three: seven corners each, 0.8 to 2.6 ns after their edges
+* accesses in cycles 0 and 2 of three: eight corners each, 0.8 to 2.55 ns after their edges
 Vguard guard 0 PWL(0 0 1n 0)
 Rguard guard 0 1k
 .control

@@ -1,0 +1,77 @@
+# suksleep: the macro benches
+
+The macro benches simulate the whole macro at transistor level, with the column tiles and the
+replica column extracted from their layout. Each one includes benches/lib/macro.spice: the
+supply comes through the package (R = 2 ohm, L = 2 nH, C = 20 pF, Q = 5), every input comes
+from the bench's own supply through 50 ohm with 100 ps edges and changes 0.3 ns after a rising
+clock edge, and each Q bit drives 10 fF. The clock runs at 50 MHz. Each bench starts from the
+DC sleep operating point with the cells held in a stored pattern (benches/sleep_checkerboard.spice,
+or benches/sleep_address.spice for function pattern 4), which benches/lib/sleep_op.ngs judges
+before the transient goes on. Every figure is read on the transient's own time points.
+
+## Function
+
+| pattern | what it does |
+|---|---|
+| 1 | fast wake, write a checkerboard to all 64 words (word w is 1111 where row + column is odd), read all 64 back |
+| 2, 3 | the same with all ones and all zeros |
+| 4 | from the sleep point holding the address pattern (word A is A[5:2] xor A[1:0] xor 1010): fast wake and read all; a read on a SLEEP edge; a write of 0110 over word 9 on a SLEEP edge, a short sleep, a fast wake and the reads of words 9, 8 and 10; then a second transient from the sleep point: soft wake and read all |
+
+A read in cycle n is sampled 0.25 ns before the next rising edge, as a user's register with
+0.25 ns of setup time takes it. Every read that follows a mode change expects a word other than
+0000 and other than the word read before it, so that a lost access (Q at 0000) or one never
+made (Q unchanged) reads wrong.
+
+| figure | meaning |
+|---|---|
+| errors | bits read wrong |
+| reads, bits | words and bits compared |
+| sense_points | the fewest time points from 0.9 to 1.9 ns after any access's clock edge |
+| sense_step_ps | the longest time step from 0.8 to 2.6 ns after any access's clock edge |
+
+## Access
+
+The far row (15) and the far column (bit 3's column 15, beside the replica at the far end of
+the word lines): fast wake, write word 63 = 1111 and word 0 = 0000, read word 0, read word 63
+(Q rises), write word 63 = 0000, read word 63 (Q falls).
+
+| figure | meaning |
+|---|---|
+| t_access_ns | CLK's rising 50 % to the last Q bit's 50 %, the worse of the rise and the fall |
+| bl_diff_mv | the far column's bit-line difference at SAE's rise, the smaller of the two reads of row 15 |
+| vvdd_wl_drop_mv | die VDD less the far column's VVDD as word line 15 crosses 50 %, the largest of the four accesses to row 15, signed: negative where VVDD stands above the die's VDD |
+| do_before_sae | reads in which a sense amplifier's DO moved more than VDD / 10 between the clock edge and SAE's rise |
+| far_swing_wl_fall_mv | the far pair's difference as word line 15 falls, the smaller of the two reads of row 15 |
+| errors, reads | words read wrong, of reads |
+
+## Power
+
+Fast wake, then ten cycles of writes (odd) and reads (even) across rows, columns and data
+(0101 and 1010, so that every address and data bit changes). The window runs from the rising
+edge of cycle 1 to that of cycle 11, after the wake's charge has arrived.
+
+| figure | meaning |
+|---|---|
+| i_supply_ua | the mean current from the bench's source over the window |
+| droop_mv | the deepest any column's VVDD falls below the die's VDD in the window |
+| points | the time points inside the window |
+
+## Wake
+
+Two transients from the sleep point holding a checkerboard: a fast wake (FAST = 1, every finger
+at the first rising edge) and a soft wake (FAST = 0: the periphery and the trickle finger, then
+fingers 1, 2 and 3 on successive edges). No access.
+
+| figure | meaning |
+|---|---|
+| peak_fast_ma, peak_soft_ma | the largest supply current through the package inductor from the wake's edge to the end of the run |
+| peak_ratio_pct | the soft wake's peak over the fast wake's |
+| t_ready_fast_ns | from the fast wake's closing edge until every column's VVDD, the replica's and every bit line stay within 20 mV of the die's VDD |
+| vvdd_start_v | the far column's VVDD at the wake's start, beside the hold bench's clamped level |
+| nodes_ready | the nodes judged for t_ready_fast_ns |
+
+## Standby
+
+The macro asleep with the clock stopped; means over 20 to 60 ns of a transient. The figures
+are in the deck's own header: the supply current and its split into the array, the periphery
+and the always-on cells.
