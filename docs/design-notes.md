@@ -777,31 +777,84 @@ run, and leaves every row, pattern, corner and case in place.
   an RC took 48 points in 60 ns at reltol 3e-3 and trtol 14, and 2,095 at the defaults: the
   truncation-error estimate is fooled by a sine sampled too coarsely from the start. Rejected.
 - **Kept: corners through every access, trtol 14.** benches/lib/guard.ngs puts PWL corners on a
-  source of the bench's own (vguard, into 1 kohm, nothing else connected) from 0.8 to 2.6 ns
-  after the edge of every access, 300 ps apart, which covers the word line, SAE and the output
+  source of the bench's own (vguard, into 1 kohm, nothing else connected) from 0.8 to 2.55 ns
+  after the edge of every access, 250 ps apart, which covers the word line, SAE and the output
   latch at every corner; the rest of the cycle then runs at trtol 14. Corner trains tried on the
   17-cycle case (accepted points a write cycle and a read cycle; points from 0.9 to 1.9 ns after
-  each read's edge, fewest / longest step; transient time beside the kept settings' in the same
-  batch):
+  each read's edge, fewest, and the longest step there; transient time, and the time of the
+  fb66034 settings in the same batch):
 
   | trtol, corners | write cycle | read cycle | read window | transient |
   |---|---|---|---|---|
-  | 7, none (fb66034) | 118 | 122 | 15 / 81 ps | 200.6 s |
-  | 14, reads only, 0.8-2.6 ns every 200 ps | 73 | 114 | 29 / 82 ps | 156.4 s |
-  | 14, every access, 0.8-3.0 ns every 200 ps | 124 | 123 | 28 / 83 ps | (not faster) |
-  | 14, every access, 0.9-2.1 ns every 300 ps | 94 | 98 | 25 / 105 ps | 163.4 s |
-  | 7, reads only, 0.8-2.6 ns every 200 ps | 118 | 157 | 37 / 71 ps | (slower) |
+  | 7, none (fb66034) | 118 | 122 | 15, 81 ps | |
+  | 7, reads only, 0.8-2.6 ns every 200 ps | 118 | 157 | 37, 71 ps | 2,970 points in all (9 % more) |
+  | 14, reads only, 0.8-2.6 ns every 200 ps | 73 | 114 | 29, 82 ps | 156.4 s against 200.6 s |
+  | 14, every access, 0.8-3.0 ns every 200 ps | 124 | 123 | 28, 83 ps | 192.1 s against 208.1 s |
+  | 14, every access, 0.9-2.1 ns every 300 ps | 94 | 98 | 25, 105 ps | 163.4 s against 200.6 s |
 
   Writes get the corners too: without them a write's window held 5 to 10 points, up to 200 ps
-  apart. The function bench now prints sense_points (the fewest points from 0.9 to 1.9 ns after
-  any access's edge) and sense_step_ps (the longest step from 0.8 to 2.6 ns), and the project
-  rows function_sense_points (at least 17, every function run) and function_sense_step_ps
-  (reported) hold them in CI. benches/lib/window.ngs and guard.ngs have known-answer tests in
+  apart. Each corner costs about four points (the restart at a tenth of the spacing and its
+  doublings), so the train is as short and as sparse as the sensing at the slowest corner allows.
+  The function bench now prints sense_points (the fewest points from 0.9 to 1.9 ns after any
+  access's edge) and sense_step_ps (the longest step from 0.8 to 2.6 ns), and the project rows
+  function_sense_points (at least 17, every function run) and function_sense_step_ps (reported)
+  hold them in CI. benches/lib/window.ngs and guard.ngs have known-answer tests in
   tests/test_ngs.py.
 - **The kept settings on whole runs** (`signoff sim signoff/suksleep.toml function --corner C
-  --at pattern=N -j 2`, commit dbaafe8's tree for tt, 2026-12-26, seven macro runs on the
-  machine): tt pattern 1, 19.0 minutes, 0 of 256 bits wrong, sense_points 20, sense_step_ps 154;
-  tt pattern 4, 21.0 minutes, 0 of 528, 21 and 154 ps; the same pattern 4 at fb66034's settings,
-  started with them, took 25.0 minutes and read the same 132 words. On the merged tree (pattern
-  4's address pattern): ss pattern 1 and sf pattern 4 below. ss, -40 C, the 17-cycle case: every
-  word right, sense_points 18, sense_step_ps 139.
+  --at pattern=N`, 2026-12-26, five to seven macro runs on the machine; corners 300 ps apart from
+  0.8 to 2.6 ns): tt pattern 1, 19.0 minutes, 0 of 256 bits wrong, sense_points 20,
+  sense_step_ps 154; tt pattern 4, 21.0 minutes, 0 of 528, 21 and 154 ps, where the same
+  pattern 4 at fb66034's settings, started with it, took 25.0 minutes and read the same 132
+  words (commit dbaafe8's tree, the checkerboard start); ss pattern 1, 17.6 minutes, 0 of 256,
+  18 points and 149 ps; sf pattern 4, 22.0 minutes, 0 of 528, 20 points and 123 ps (the merged
+  tree, pattern 4's address pattern).
+- **The order of events at ss, -40 C** (the 17-cycle case on the merged tree with SAE, SA and
+  SAB of bit 0, DO[0], WL[0], WL[1] and RBL saved; times after each read's clock edge): the word
+  line crosses half the supply at 1.44 to 1.53 ns, SAE at 1.95 to 2.04 ns, SA and SAB stand half
+  the supply apart at 2.21 to 2.30 ns, and Q reads every word right. From SAE to that split the
+  steps were 10 to 100 ps (six to nine points). With corners 300 ps apart the case held 18
+  points from 0.9 to 1.9 ns, close to the row's 17, since at ss the access comes later in the
+  cycle; 250 ps apart it holds 22 (the longest step in the span 122 against 139 ps) for 3.4 %
+  more iterations, and the bench keeps 250 ps.
+- **Access, power and wake: chgtol 1e-15 and a longer step cap.** They ran with the step
+  capped at the 50 ps TSTEP and chgtol at its default. A tight run of the access bench at tt
+  (reltol 1e-4, chgtol 1e-16, 20 ps cap; 14,059 points, 13 minutes) read t_access 1.8827 ns,
+  bl_diff 771.1 mV and the far swing 1,534.3 mV. Against it (`signoff sim`, then the decks it
+  wrote rerun with the settings changed, 2026-12-26):
+
+  | access at tt | t_access_ns | bl_diff_mv | far swing (mV) | iterations |
+  |---|---|---|---|---|
+  | 50 ps cap, chgtol 1e-14 (fb66034) | 1.9333 | 801.6 | 1,542.7 | 11,676 |
+  | 1 ns cap, chgtol 1e-14 | 2.0407 | 867.4 | 1,551.4 | 6,024 |
+  | 200 ps cap, chgtol 1e-14 | 2.0408 | 867.8 | 1,551.4 | 5,756 |
+  | 50 ps cap, chgtol 1e-15 | 1.9032 | 785.6 | 1,536.3 | 13,893 |
+  | **1 ns cap, chgtol 1e-15 (kept)** | 1.9035 | 785.5 | 1,536.1 | 8,887 |
+  | 1 ns cap, chgtol 1e-15, reltol 3e-3 | 2.0317 | 850.9 | 1,553.6 | 4,668 |
+
+  The 50 ps cap had only hidden chgtol's default: with chgtol 1e-15 the cap can go, and the
+  figures move 1.5 % (t_access) and 2.0 % (bl_diff, 1.998 %) toward the tight run's, to within
+  1.1 % and 1.9 % of it. At fs: 2.3660 to 2.3360 ns, 546.9 to 541.7 mV, 1,111.8 to 1,102.9 mV.
+  Power, the same change: tt 121.773 to 121.577 uA and 44.02 to 43.59 mV of droop, fs 123.528
+  to 123.273 uA and 43.42 to 43.37 mV, with 2,390 points in the window where there were 4,242.
+  Wake needs a shorter cap: at fs the soft wake's peak read 0.6839 mA with a 1 ns cap, 0.6871
+  with 200 ps, 0.6958 with 100 ps and 0.7047 with 50 ps (chgtol 1e-15 each), against 0.7043
+  at fb66034's settings and 0.7039 mA in a tight run (reltol 1e-4, chgtol 1e-16, 20 ps cap):
+  the peaks of the package's 0.8 GHz ring need steps near 100 ps. It keeps 100 ps: fs 3.309 /
+  0.696 mA, 21.03 %, 3.95 ns against 3.338 / 0.704 mA, 21.10 %, 3.95 ns; tt 4.393 / 1.024 mA,
+  23.31 %, 3.75 ns against 4.392 / 1.026 mA, 23.35 %, 3.75 ns; 10,189 iterations against
+  14,753 at tt. Every figure moved less than 2 % at tt and fs; the standby bench (one run, 60 ns)
+  keeps its settings.
+- **The signed VVDD at the word line's rise (DR-28).** vvdd_wl_drop_mv kept only positive
+  values and printed 0 at every corner. Signed, the access bench reads -26.3 mV at tt (27 C),
+  -26.4 mV at -40 C and -25.9 mV at 125 C (`signoff sim ... access --corner tt`, commit
+  dbaafe8's tree, the largest of the four accesses by magnitude): as the word line rises, the
+  far column's VVDD stands 26 mV above the die's VDD, which dips with the access's current
+  through the package while the column's capacitance holds VVDD. The row holds the droop (at
+  most 20 mV) and the figure is printed signed, the largest of the four accesses.
+- **The hold bench's cost a sample.** One sample at tt, -40 C, alone on the machine: 1.5 s, of
+  which 0.8 s reading and expanding the netlist, 0.15 s for the tile's operating point, 0.23 s
+  for it again at gmin 1e-14, 0.03 s for the cell's leakage point and 0.3 s for the two
+  butterfly ramps. Tried: pinning the tile's VVDD and VDDP before the leakage point rather
+  than after it. At ff, -40 C it left the separate hold cell metastable in two of three samples
+  (cell_leak_na 3.97 nA, leak_qqb_ratio 0.008, where the unpinned point gave 6e-6 nA and 1.0):
+  rejected. The 2,000 samples stay at about 1.5 to 2 s each.
