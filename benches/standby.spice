@@ -21,7 +21,7 @@
 * The split (DR-18). ngspice cannot name a device current inside the column instances
 * (xdut.xcol[k]: the brackets end the name in .save and @-expressions), so the supply branches
 * are instantiated again here, each at the macro's own node voltages: E sources copy VDD,
-* EN_B[3:0], ENP_B, each column's VVDD and VDDP (they sense and draw nothing from the macro),
+* EN_B[3:0], ENP_B, ENPM_B, each column's VVDD and VDDP (they sense and draw nothing from the macro),
 * and the copies of the header and clamp cells draw from their own copies of VDD, whose
 * currents are the branches' (same cells, corner and temperature; the standby bench runs
 * without mismatch samples).
@@ -32,6 +32,7 @@ Een1 ren1 0 xdut.en_b[1] 0 1
 Een2 ren2 0 xdut.en_b[2] 0 1
 Een3 ren3 0 xdut.en_b[3] 0 1
 Eenp renp 0 xdut.enp_b 0 1
+Eenpm renpm 0 xdut.enpm_b 0 1
 Evv0 rvv0 0 xdut.xcol[0].vvdd 0 1
 xrh0 rvdda rvv0 ren3 ren2 ren1 ren0 header
 xrc0 rvdda rvv0 clamp
@@ -84,7 +85,7 @@ Evvr rvvr 0 xdut.xrep.vvdd 0 1
 xrhr rvdda rvvr ren3 ren2 ren1 ren0 header
 xrcr rvdda rvvr clamp
 Evp rvp 0 xdut.vddp 0 1
-xrp rvddp rvp renp ren1 per_hdr
+xrp rvddp rvp renp renpm per_hdr
 
 * gminfactor 2 (default 10): dynamic gmin stepping divides gmin by at most 2 a step; with the
 * default it failed at sf, -40 C (the sleep point's cells and clamps conduct femtoamperes there)

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=EN1_B}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MH: 240/0.3, main header, closed with header finger 1 (EN1_B), a stage after the trickle device, 40 fingers of 6 um: about 30 ohm at ss, 1.62 V; off-leakage nA at ff, 125 C} -20 50 0 0 0.2 0.2 {}
+T {MH: 240/0.3, main header, closed on EN1_B (the top's ENPM_B, which follows header finger 1) a stage after the trickle device, its edge 1 to 3 ns; 40 fingers of 6 um: about 30 ohm at ss, 1.62 V; off-leakage nA at ff, 125 C} -20 50 0 0 0.2 0.2 {}
 T {per_hdr: PMOS header of the gated periphery supply VDDP (DR-10): a trickle device on ENP_B, then the main header on EN1_B. L = 0.3 um: the kit's pfet at L = 0.15} -900 -400 0 0 0.2 0.2 {}
 T {leaks about 0.2 uA/um at ff, 125 C, 0.3 um about 1 pA/um. Width for VDDP droop: about 30 ohm on at ss, -40 C.} -900 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MHT L=1 W=8 nf=1 mult=1

@@ -42,20 +42,21 @@ C {lab_pin.sym} 640 -780 0 0 {name=l24 lab=ENP}
 C {lab_pin.sym} 640 -760 0 0 {name=l25 lab=QEN}
 C {lab_pin.sym} 640 -740 0 0 {name=l26 lab=EN_B[3:0]}
 C {lab_pin.sym} 640 -720 0 0 {name=l27 lab=ENP_B}
-C {lab_pin.sym} 640 -700 0 0 {name=l28 lab=QEN_B}
-C {lab_pin.sym} 640 -680 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 640 -660 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 640 -700 0 0 {name=l28a lab=ENPM_B}
+C {lab_pin.sym} 640 -680 0 0 {name=l28 lab=QEN_B}
+C {lab_pin.sym} 640 -660 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 640 -640 0 0 {name=l30 lab=VSS}
 T {Header drivers (VDD)} 640 -1000 0 0 0.2 0.2 {layer=4}
 T {EN_B[3:0] to the 17 column headers,} 640 -975 0 0 0.14 0.14 {}
-T {ENP_B to the periphery header} 640 -958 0 0 0.14 0.14 {}
+T {ENP_B, ENPM_B to the periphery header} 640 -958 0 0 0.14 0.14 {}
 C {per_hdr.sym} 1400 -700 0 0 {name=xphdr}
 C {lab_pin.sym} 1340 -800 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1340 -780 0 0 {name=l32 lab=VDDP}
 C {lab_pin.sym} 1340 -760 0 0 {name=l33 lab=ENP_B}
-C {lab_pin.sym} 1340 -740 0 0 {name=l34 lab=EN_B[1]}
+C {lab_pin.sym} 1340 -740 0 0 {name=l34 lab=ENPM_B}
 T {Periphery header (VDD to VDDP)} 1340 -1000 0 0 0.2 0.2 {layer=4}
 T {trickle device on ENP_B, then the main} 1340 -975 0 0 0.14 0.14 {}
-T {header on EN_B[1] (DR-10, DR-11)} 1340 -958 0 0 0.14 0.14 {}
+T {header on ENPM_B, with EN_B[1] (DR-11, DR-26)} 1340 -958 0 0 0.14 0.14 {}
 C {iso.sym} 2800 850 0 0 {name=xiso}
 C {lab_pin.sym} 2740 750 0 0 {name=l35 lab=QEN}
 C {lab_pin.sym} 2740 770 0 0 {name=l36 lab=QEN_B}
@@ -185,6 +186,11 @@ C {lab_pin.sym} 700 1470 0 0 {name=l114 lab=ENP_B}
 C {lab_pin.sym} 700 1530 0 0 {name=l115 lab=VSS}
 T {Cw_enpb: 5f, periphery header gate} 680 1550 0 0 0.13 0.13 {}
 T {line} 680 1566 0 0 0.13 0.13 {}
+C {capa.sym} 700 1700 0 0 {name=Cw_enpmb value=5f m=1}
+C {lab_pin.sym} 700 1670 0 0 {name=l128 lab=ENPM_B}
+C {lab_pin.sym} 700 1730 0 0 {name=l129 lab=VSS}
+T {Cw_enpmb: 5f, main periphery header} 680 1750 0 0 0.13 0.13 {}
+T {gate line} 680 1766 0 0 0.13 0.13 {}
 C {capa.sym} 1050 1500 0 0 {name=Cw_cs[3:0] value=10f m=1}
 C {lab_pin.sym} 1050 1470 0 0 {name=l116 lab=CS[3:0]}
 C {lab_pin.sym} 1050 1530 0 0 {name=l117 lab=VSS}

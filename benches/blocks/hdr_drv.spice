@@ -1,8 +1,13 @@
-* hdr_drv block bench: finger-line and periphery-header edges into their real loads
-* EN[3:0], ENP and QEN step low -> high (headers close, EN_B falls) at 2 ns, and back at 22 ns,
-* from {vdd} through 50 ohm with 100 ps edges. Loads: 17 finger-0 gates (0.42 x 1 um) + 20 fF;
-* 17 finger gates (0.5 x 0.15 um) + 20 fF on each of EN_B[1..3]; per_hdr on ENP_B with 1 pF of
-* periphery capacitance on VDDP (estimate); 22 clamp gates (0.42 x 0.15) + 10 fF on QEN_B.
+* hdr_drv block bench: header-line edges into the loads that the top puts on them
+* EN[3:0], ENP and QEN step up at 2 ns (a fast wake: every header closes, the lines fall) and
+* down at 22 ns (sleep entry), from {vdd} through 50 ohm with 100 ps edges.
+* Loads, as cells/suksleep.sch wires them: the 17 column headers (16 tiles and the replica) on
+* EN_B[3:0] with their VVDD at VDD, plus each drawn tile's header-line wire; per_hdr with its
+* trickle device on ENP_B and its main device on EN_B[1], VDDP from 0 V into 1 pF (the gated
+* periphery, estimate); sleep_hold and 5 fF of wire on ENP_B; iso's clamps and 10 fF on QEN_B.
+* Prints each line's closing (fall) and opening (rise) time, 90% to 10% of the supply;
+* t_vddp_up_ns (the input's 50% to VDDP at 90%) and vddp_inrush_ma (the largest supply current).
+
 vsup vdd 0 {vdd}
 vin in 0 pwl(0 0 2n 0 2.1n {vdd} 22n {vdd} 22.1n 0)
 ren0 in en0 50
@@ -11,22 +16,59 @@ ren2 in en2 50
 ren3 in en3 50
 renp in enp 50
 rqen in qen 50
-xdut en3 en2 en1 en0 enp qen enb3 enb2 enb1 enb0 enpb qenb vdd 0 hdr_drv
-* finger-0 gates of 17 column headers (source, drain, well on VDD: header idle)
-xg0 vdd enb0 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=17
-xg1 vdd enb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=17
-xg2 vdd enb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=17
-xg3 vdd enb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=17
-cw0 enb0 0 20f
-cw1 enb1 0 20f
-cw2 enb2 0 20f
-cw3 enb3 0 20f
-xph vddh vddp enpb enpb per_hdr
-cvddp vddp 0 1p
-xcl 0 qenb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=22
-cwq qenb 0 10f
+xdut en3 en2 en1 en0 enp qen enb3 enb2 enb1 enb0 enpb enpmb qenb vdd 0 hdr_drv
+
+* column headers, idle
+xh0 vdd vdd enb3 enb2 enb1 enb0 header
+xh1 vdd vdd enb3 enb2 enb1 enb0 header
+xh2 vdd vdd enb3 enb2 enb1 enb0 header
+xh3 vdd vdd enb3 enb2 enb1 enb0 header
+xh4 vdd vdd enb3 enb2 enb1 enb0 header
+xh5 vdd vdd enb3 enb2 enb1 enb0 header
+xh6 vdd vdd enb3 enb2 enb1 enb0 header
+xh7 vdd vdd enb3 enb2 enb1 enb0 header
+xh8 vdd vdd enb3 enb2 enb1 enb0 header
+xh9 vdd vdd enb3 enb2 enb1 enb0 header
+xh10 vdd vdd enb3 enb2 enb1 enb0 header
+xh11 vdd vdd enb3 enb2 enb1 enb0 header
+xh12 vdd vdd enb3 enb2 enb1 enb0 header
+xh13 vdd vdd enb3 enb2 enb1 enb0 header
+xh14 vdd vdd enb3 enb2 enb1 enb0 header
+xh15 vdd vdd enb3 enb2 enb1 enb0 header
+xh16 vdd vdd enb3 enb2 enb1 enb0 header
+
+* header-line wire: 17 tiles of the extracted col_tile (1.88, 1.54, 1.95 and 2.10 fF a tile on
+* EN_B[0..3], coupling to the other lines counted to ground)
+cw0 enb0 0 32f
+cw1 enb1 0 26f
+cw2 enb2 0 33f
+cw3 enb3 0 36f
+
+* periphery header and sleep pull-downs; VDDP from 0 V, its supply metered
+xph vddh vddp enpb enpmb per_hdr
 vmh vdd vddh 0
-.ic v(vddp)=0
+cvddp vddp 0 1p
+xsh enpb vddp sbl3 sbl2 sbl1 sbl0 sblb3 sblb2 sblb1 sblb0 0 sleep_hold
+csl0 sbl0 0 13f
+csl1 sbl1 0 13f
+csl2 sbl2 0 13f
+csl3 sbl3 0 13f
+cslb0 sblb0 0 13f
+cslb1 sblb1 0 13f
+cslb2 sblb2 0 13f
+cslb3 sblb3 0 13f
+cwenp enpb 0 5f
+cwenpm enpmb 0 5f
+
+* isolation: its clamps on QEN_B, the lines they clamp held low, Q into 10 fF
+xiso qen qenb 0 0 0 0 q3 q2 q1 q0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 iso
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cwqen qenb 0 10f
+
+.ic v(vddp)=0 v(sbl0)=0 v(sbl1)=0 v(sbl2)=0 v(sbl3)=0 v(sblb0)=0 v(sblb1)=0 v(sblb2)=0 v(sblb3)=0
 .tran 5p 42n
 .control
 run
@@ -35,26 +77,39 @@ let v9 = 0.9*vd
 let v1 = 0.1*vd
 let v5 = 0.5*vd
 meas tran tf0 trig v(enb0) val=$&v9 fall=1 targ v(enb0) val=$&v1 fall=1
-meas tran tr0 trig v(enb0) val=$&v1 rise=1 targ v(enb0) val=$&v9 rise=1
+meas tran tr0 trig v(enb0) val=$&v1 rise=1 td=21n targ v(enb0) val=$&v9 rise=1 td=21n
 meas tran tf1 trig v(enb1) val=$&v9 fall=1 targ v(enb1) val=$&v1 fall=1
-meas tran tr1 trig v(enb1) val=$&v1 rise=1 targ v(enb1) val=$&v9 rise=1
+meas tran tr1 trig v(enb1) val=$&v1 rise=1 td=21n targ v(enb1) val=$&v9 rise=1 td=21n
+meas tran tf2 trig v(enb2) val=$&v9 fall=1 targ v(enb2) val=$&v1 fall=1
+meas tran tr2 trig v(enb2) val=$&v1 rise=1 td=21n targ v(enb2) val=$&v9 rise=1 td=21n
 meas tran tf3 trig v(enb3) val=$&v9 fall=1 targ v(enb3) val=$&v1 fall=1
-meas tran tr3 trig v(enb3) val=$&v1 rise=1 targ v(enb3) val=$&v9 rise=1
+meas tran tr3 trig v(enb3) val=$&v1 rise=1 td=21n targ v(enb3) val=$&v9 rise=1 td=21n
 meas tran tfp trig v(enpb) val=$&v9 fall=1 targ v(enpb) val=$&v1 fall=1
-meas tran tup trig v(in) val=$&v5 rise=1 targ v(vddp) val=$&v9 rise=1
+meas tran trp trig v(enpb) val=$&v1 rise=1 td=21n targ v(enpb) val=$&v9 rise=1 td=21n
+meas tran tfm trig v(enpmb) val=$&v9 fall=1 targ v(enpmb) val=$&v1 fall=1
+meas tran trm trig v(enpmb) val=$&v1 rise=1 td=21n targ v(enpmb) val=$&v9 rise=1 td=21n
 meas tran tfq trig v(qenb) val=$&v9 fall=1 targ v(qenb) val=$&v1 fall=1
+meas tran trq trig v(qenb) val=$&v1 rise=1 td=21n targ v(qenb) val=$&v9 rise=1 td=21n
+meas tran tup trig v(in) val=$&v5 rise=1 targ v(vddp) val=$&v9 rise=1
 meas tran ipk max i(vmh) from=2n to=20n
 let t_en0_fall_ns = tf0*1e9
 let t_en0_rise_ns = tr0*1e9
 let t_en1_fall_ns = tf1*1e9
 let t_en1_rise_ns = tr1*1e9
+let t_en2_fall_ns = tf2*1e9
+let t_en2_rise_ns = tr2*1e9
 let t_en3_fall_ns = tf3*1e9
 let t_en3_rise_ns = tr3*1e9
 let t_enp_fall_ns = tfp*1e9
-let t_vddp_up_ns = tup*1e9
+let t_enp_rise_ns = trp*1e9
+let t_enpm_fall_ns = tfm*1e9
+let t_enpm_rise_ns = trm*1e9
 let t_qen_fall_ns = tfq*1e9
+let t_qen_rise_ns = trq*1e9
+let t_vddp_up_ns = tup*1e9
 let vddp_inrush_ma = ipk*1e3
-print t_en0_fall_ns t_en0_rise_ns t_en1_fall_ns t_en1_rise_ns t_en3_fall_ns t_en3_rise_ns
-print t_enp_fall_ns t_vddp_up_ns vddp_inrush_ma t_qen_fall_ns
+print t_en0_fall_ns t_en0_rise_ns t_en1_fall_ns t_en1_rise_ns t_en2_fall_ns t_en2_rise_ns
+print t_en3_fall_ns t_en3_rise_ns t_enp_fall_ns t_enp_rise_ns t_qen_fall_ns t_qen_rise_ns
+print t_enpm_fall_ns t_enpm_rise_ns t_vddp_up_ns vddp_inrush_ma
 .endc
 .end

@@ -96,8 +96,8 @@ Crdy ready 0 10f
 
 * ---- the macro's periphery, connected as in cells/suksleep.sch
 xwake clk rst_n sleep fast en3 en2 en1 en0 enp ready qen vdd 0 wake_seq
-xhdrdrv en3 en2 en1 en0 enp qen enb3 enb2 enb1 enb0 enpb qenb vdd 0 hdr_drv
-xphdr vdd vddp enpb enb1 per_hdr
+xhdrdrv en3 en2 en1 en0 enp qen enb3 enb2 enb1 enb0 enpb enpmb qenb vdd 0 hdr_drv
+xphdr vdd vddp enpb enpmb per_hdr
 xiso qen qenb do3 do2 do1 do0 q3 q2 q1 q0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5
 + wl4 wl3 wl2 wl1 wl0 rwl pchb cs3 cs2 cs1 cs0 vdd 0 iso
 xctrl clk ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready qen rbl rwl ra3 ra2 ra1 ra0 wlen pchb sae cs3
@@ -119,6 +119,7 @@ xhold enpb vddp sbl3 sbl2 sbl1 sbl0 sblb3 sblb2 sblb1 sblb0 0 sleep_hold
 Cw_rwl rwl 0 12f
 Cw_pchb pchb 0 5f
 Cw_enpb enpb 0 5f
+Cw_enpmb enpmb 0 5f
 Cw_cs3 cs3 0 10f
 Cw_cs2 cs2 0 10f
 Cw_cs1 cs1 0 10f
@@ -181,15 +182,28 @@ xwl13 wl13 wlload
 xwl14 wl14 wlload
 xwl15 wl15 wlload
 xwlr rwl wlload
-* the header fingers' gates of 16 columns (source, drain, well on VDD) and 20 fF of wire a line
-xg0 vdd enb0 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xg1 vdd enb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
-xg2 vdd enb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
-xg3 vdd enb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
-cw0 enb0 0 20f
-cw1 enb1 0 20f
-cw2 enb2 0 20f
-cw3 enb3 0 20f
+* the 16 columns' headers (VVDD on VDD: idle) and their header-line wire (16 tiles of the
+* extracted col_tile: 1.88, 1.54, 1.95, 2.10 fF a tile on EN_B[0..3])
+xhd0 vdd vdd enb3 enb2 enb1 enb0 header
+xhd1 vdd vdd enb3 enb2 enb1 enb0 header
+xhd2 vdd vdd enb3 enb2 enb1 enb0 header
+xhd3 vdd vdd enb3 enb2 enb1 enb0 header
+xhd4 vdd vdd enb3 enb2 enb1 enb0 header
+xhd5 vdd vdd enb3 enb2 enb1 enb0 header
+xhd6 vdd vdd enb3 enb2 enb1 enb0 header
+xhd7 vdd vdd enb3 enb2 enb1 enb0 header
+xhd8 vdd vdd enb3 enb2 enb1 enb0 header
+xhd9 vdd vdd enb3 enb2 enb1 enb0 header
+xhd10 vdd vdd enb3 enb2 enb1 enb0 header
+xhd11 vdd vdd enb3 enb2 enb1 enb0 header
+xhd12 vdd vdd enb3 enb2 enb1 enb0 header
+xhd13 vdd vdd enb3 enb2 enb1 enb0 header
+xhd14 vdd vdd enb3 enb2 enb1 enb0 header
+xhd15 vdd vdd enb3 enb2 enb1 enb0 header
+cw0 enb0 0 30f
+cw1 enb1 0 25f
+cw2 enb2 0 31f
+cw3 enb3 0 34f
 
 * as the macro benches: gmin stepping by at most a factor of 2 for the sleep point
 .option gmin=1e-15 klu bypass=1 gminfactor=2

@@ -200,11 +200,16 @@ Peak supply current through the package (2 ohm, 2 nH, 20 pF, Q = 5) from the DC 
 
 | corner | fast wake peak (mA) | soft wake peak (mA) | soft / fast | fast wake to read-ready (ns) | source |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4.39 | 1.03 | 23.4 % | 3.75 | CI run; char run (below) the same |
-| ss, 1.62 V, -40 C | | | 27.2 % | 6.2 (stretch limit 15) | CI run |
-| ff, 1.98 V, 125 C | | | 25.1 % | 3.3 | CI run |
-| sf, 1.62 V, -40 C | | | 29.5 % | 6.4 | CI run |
-| fs, 1.62 V, 125 C | | | 21.1 % | 3.95 | CI run |
+| tt, 1.8 V, 27 C | 3.82 | 0.74 | 19.4 % | 4.0 | signoff sim |
+| ss, 1.62 V, -40 C | 2.89 | 0.66 | 22.9 % | 6.1 (stretch limit 15) | signoff sim |
+| ff, 1.98 V, 125 C | 4.17 | 0.95 | 22.8 % | 3.6 | signoff sim |
+| sf, 1.62 V, -40 C | 3.04 | 0.75 | 24.7 % | 6.15 | signoff sim |
+| fs, 1.62 V, 125 C | 3.49 | 0.62 | 17.7 % | 4.35 | signoff sim |
+
+These are `signoff sim signoff/suksleep.toml wake --corner tt,ss,ff,sf,fs -j 2` with the main
+periphery header on its own line (ENPM_B, closing over 1.25 to 2.9 ns). The CI run before that
+change, with the main header on finger line 1, gave 23.4, 27.2, 25.1, 29.5 and 21.1 % and
+3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
 
 Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
 RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
@@ -215,7 +220,8 @@ peak_ratio_pct 23.356, t_ready_fast_ns 3.75, as the CI run; then its own run.sp 
 scripts/plot_datasheet.py. The fast wake closes every header finger and the periphery header at
 once and the package rings; the soft wake closes the periphery's trickle device and each
 column's long-L trickle finger at the first edge, then fingers 1 (with the periphery's main
-header), 2 and 3 on the next rising edges; the later spikes are the clock's edges.
+header, whose own line closes it over 1 to 3 ns), 2 and 3 on the next rising edges; the later
+spikes are the clock's edges.
 
 ![Supply current through the package during a fast and a soft wake at tt](img/wake_tt.png)
 

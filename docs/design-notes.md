@@ -648,3 +648,38 @@ macro runs beside it put the machine out of memory (above).
   validation runs, eight at once, took about a fifth longer than CI's function runs on
   53fe61a). Against DR-17's 60 minutes: not met (signoff/pending: ci_budget). The resolving
   settings are kept: a faster CI whose reads the integrator decides is not a check.
+
+### The header lines as the top wires them (DR-26)
+
+- **The hdr_drv bench drove another circuit than the macro's.** It hung per_hdr's main device
+  (240/0.3, about 0.63 pF of gate) on ENP_B, while the top puts it on EN_B[1], and loaded the
+  finger lines with gates of the first cut's sizes. Rewired as the top is (17 header cells, the
+  extracted tile's header-line wire, per_hdr on ENP_B and its line, sleep_hold, iso's clamps),
+  the old driver gave EN_B[1] closing edges of 0.88 ns (sf) to 1.94 ns (fs) and opening edges
+  of 1.18 to 1.63 ns, fingers 2 and 3 opening in 216 to 232 ps at ss and sf, and ENP_B closing
+  in 0.86 ns at sf, under the 1 ns its long-L inverter is there for (hdr_drv bench, every
+  corner, signoff sim on dc9be6f's circuit).
+- **Where fast-wake read-ready goes.** The wake bench at ss with the sense nodes saved (a
+  private rerun of its run.sp writing the fast wake's waveforms): the columns' VVDD is within
+  20 mV of VDD about 4.5 ns after the edge, and the last node to settle is a bit line, which
+  follows VVDD through the long-L precharge (1.52 V 4 ns after the edge, 6.2 ns to within
+  20 mV). The header lines do not set the 6.2 ns, so faster lines could not shorten it much.
+- **Attempt 1: a fast line of its own for the main periphery header (withdrawn).** A two-stage
+  driver from EN_B[1] (ENPM_B, 16/0.15 pull-down) closed it in 136 to 177 ps. Wake bench,
+  every corner: soft wake 40.2 % tt, 49.5 % ss, 40.6 % ff, 47.7 % sf, 42.7 % fs of fast wake
+  (fast 8.37 mA, soft 3.36 mA at tt); fast-wake ready 6.15 ns at ss. Cause: that gate takes
+  about 1 pC from the supply (0.63 pF over the full swing), twice the array's whole wake
+  charge, and a 150 ps edge draws it as a spike, in the soft wake's second stage as in the
+  fast wake.
+- **Kept: ENPM_B closes the main periphery header over 1.25 to 2.9 ns.** The second stage's
+  pull-down is 1.5/0.3; EN_B[1] now carries only the 17 finger-1 gates and closes in 82 to
+  127 ps like EN_B[2] and EN_B[3] (pull-downs 2/0.15, pull-ups 6/0.15: every finger edge
+  0.16 ns or less); ENP_B's pull-down is 0.42/1 (1.45 ns at sf). Rows hdr_* hold the edges at
+  every corner. Wake bench (signoff sim, every corner, before on dc9be6f, after on the kept
+  sizes): soft / fast 23.4 to 19.4 % tt, 27.2 to 22.9 % ss, 25.1 to 22.8 % ff, 29.5 to 24.7 %
+  sf, 21.1 to 17.7 % fs; fast-wake ready 3.75 to 4.0 ns tt, 6.2 to 6.1 ns ss, 3.3 to 3.6 ns
+  ff, 6.4 to 6.15 ns sf, 3.95 to 4.35 ns fs. Standby at ff, 125 C: 0.14469 to 0.14223 uA
+  (always-on share 0.0378 to 0.0349 uA; the new first stage's pull-up has L 0.25, since a pfet
+  off in sleep leaks 224 nA/um at L 0.15 and 0.03 nA/um at L 0.25 there).
+- **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
+  runs took 13.2 minutes before and 13.8 after for five corners, two at once.
