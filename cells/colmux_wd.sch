@@ -141,7 +141,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l49 lab=BL[0]}
 C {lab_pin.sym} 20 550 0 0 {name=l50 lab=WD}
 C {lab_pin.sym} -20 520 0 0 {name=l51 lab=WS0}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=VSS}
-T {MNP0: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 0.18 V takes 0.26 ns at tt, 0.30 ns at sf, -40 C (cell fighting)} -20 570 0 0 0.2 0.2 {}
+T {MNP0: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 10 % of VDD takes 0.26 ns at tt and 0.34 ns at fs, 1.62 V, 125 C, the slowest (cell fighting)} -20 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MNPB0 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -267,7 +267,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l105 lab=BL[1]}
 C {lab_pin.sym} 20 1330 0 0 {name=l106 lab=WD}
 C {lab_pin.sym} -20 1300 0 0 {name=l107 lab=WS1}
 C {lab_pin.sym} 20 1300 0 0 {name=l108 lab=VSS}
-T {MNP1: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 0.18 V takes 0.26 ns at tt, 0.30 ns at sf, -40 C (cell fighting)} -20 1350 0 0 0.2 0.2 {}
+T {MNP1: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 10 % of VDD takes 0.26 ns at tt and 0.34 ns at fs, 1.62 V, 125 C, the slowest (cell fighting)} -20 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1300 0 0 {name=MNPB1 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -393,7 +393,7 @@ C {lab_pin.sym} 20 2050 0 0 {name=l161 lab=BL[2]}
 C {lab_pin.sym} 20 2110 0 0 {name=l162 lab=WD}
 C {lab_pin.sym} -20 2080 0 0 {name=l163 lab=WS2}
 C {lab_pin.sym} 20 2080 0 0 {name=l164 lab=VSS}
-T {MNP2: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 0.18 V takes 0.26 ns at tt, 0.30 ns at sf, -40 C (cell fighting)} -20 2130 0 0 0.2 0.2 {}
+T {MNP2: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 10 % of VDD takes 0.26 ns at tt and 0.34 ns at fs, 1.62 V, 125 C, the slowest (cell fighting)} -20 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2080 0 0 {name=MNPB2 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -519,7 +519,7 @@ C {lab_pin.sym} 20 2830 0 0 {name=l217 lab=BL[3]}
 C {lab_pin.sym} 20 2890 0 0 {name=l218 lab=WD}
 C {lab_pin.sym} -20 2860 0 0 {name=l219 lab=WS3}
 C {lab_pin.sym} 20 2860 0 0 {name=l220 lab=VSS}
-T {MNP3: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 0.18 V takes 0.26 ns at tt, 0.30 ns at sf, -40 C (cell fighting)} -20 2910 0 0 0.2 0.2 {}
+T {MNP3: 1.5/0.15, write pass gate: with the 3 um driver, about 1.3 kohm in series; WEN to a 20 fF BL at 10 % of VDD takes 0.26 ns at tt and 0.34 ns at fs, 1.62 V, 125 C, the slowest (cell fighting)} -20 2910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=MNPB3 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -243,6 +243,7 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | 320.5 / 9.66 / 272.2 |
 | read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | 296.6 / 8.56 / 253.8 |
 | read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | 370.3 / 9.43 / 323.1 |
+| read SNM, 125 C | sf | 273.2 | 9.49 | 225.7 | not yet in CI | >= 50 | not run |
 | write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | 747.4 / 20.34 / 645.7 |
 | write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | 610.9 / 19.83 / 511.7 |
 | write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | 856.6 / 19.55 / 758.9 |
@@ -258,6 +259,12 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | 416.4 / 8.59 / 373.5 |
 | hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | 549.5 / 7.76 / 510.7 |
 | hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | 607.4 / 5.18 / 581.5 |
+
+Read SNM is weakest at sf (the faster nfet against the slower pfet) and falls with heat, so
+its worst point is sf at 125 C, not the locked sf corner at -40 C: the row above is `signoff sim
+signoff/suksleep.toml cell --corner sf --at temp=125 -j 1` (200 samples, the cell rows' seeds),
+which the project rows rsnm_mean_sf_hot and rsnm_sigma_sf_hot and the goal rsnm_m5s_sf_hot_mv
+hold in CI. Writing is hardest at fs, whose locked corner (125 C) is its worst point.
 
 The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
 200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the
