@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X1}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=T}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=SBL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MN1: 3/0.3, input pair: gate-only input, so nothing conducts between the sense lines and the latch, and the pair cannot regenerate before the tail fires; 3 x 0.3 um, the amp's widest and longest devices, since their mismatch is its offset; their gate charge dips both sense lines alike (about 130 mV common-mode, tt) as the tail falls} -20 50 0 0 0.2 0.2 {}
+T {MN1: 3/0.3, input pair: gate-only input, so nothing conducts between the sense lines and the latch, and the pair cannot regenerate before the tail fires; 3 x 0.3 um, the amp's longest devices, since their mismatch reaches the input whole (sigma(Vt) 4.7 mV); their gate charge dips both sense lines alike (about 130 mV common-mode, tt) as the tail falls} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN2 L=0.3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 440 30 0 0 {name=l6 lab=T}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=SBLB}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
 T {MN2: 3/0.3, input pair, matched to MN1} 400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MN3 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,8 +37,8 @@ C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=SAB}
 C {lab_pin.sym} 860 30 0 0 {name=l10 lab=X1}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=SA}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VSS}
-T {MN3: 1/0.15, latch NMOS over MN1: SBL above SBLB pulls SAB down first; short L: at 1/0.3 a 2 mV input took 0.7 ns to regenerate (tau about 90 ps), at 1/0.15 0.25 ns; its mismatch is divided by the pair gain} 820 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1
+T {MN3: 4/0.15, latch NMOS over MN1: SBL above SBLB pulls SAB down first; short L: at 1/0.3 a 2 mV input took 0.7 ns to regenerate (tau about 90 ps), at 1/0.15 0.25 ns; wide, because its Vt offset reaches the input almost whole (1.0 to 1.3 mV a mV): at 1 um the offset's sigma was 35 mV, at 4 um 12.6 mV (sa_offset bench, tt)} 820 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN4 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=SA}
 C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=X2}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=SAB}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-T {MN4: 1/0.15, latch NMOS over MN2, matched to MN3} 1240 50 0 0 0.2 0.2 {}
+T {MN4: 4/0.15, latch NMOS over MN2, matched to MN3} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

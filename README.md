@@ -62,8 +62,10 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | access_ns | 2.845 ns at -40 C, 2.752 ns at 125 C | <= 5 ns | ss, 1.62 V | extracted tiles, CI run |
 | access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.933 ns, 802 mV; ff 1.557 ns, 762 mV; fs 2.366 ns, 547 mV; sf 2.531 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere | see row | every corner | extracted tiles, CI run |
 | far pair's swing at WL's fall (reported, DR-15) | 1,543 mV tt, 1,112 mV fs (least) | none | every corner | extracted tiles, CI run |
-| sense_amp_least_input (project): least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B released 0.3 ns before to 0.2 ns after SAE | 0.5 tt, 3 ss, 0.5 ff, 1 sf, 0.5 fs mV | <= 10 mV | every corner | schematic, CI run |
+| sense_amp_least_input (project): least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B released 0.3 ns before to 0.2 ns after SAE | 0.5 tt, 6 ss, 0.5 ff, 2.5 sf, 0.5 fs mV with the latch NMOS at 4/0.15 (0.5, 3, 0.5, 1, 0.5 mV at 1/0.15 in the CI run) | <= 10 mV | every corner | schematic, signoff sim |
+| sa_offset_sigma (project): the sense amplifier's offset with mismatch, sigma of 200 samples (mean beside it, reported; sa_offset bench, DR-28) | 12.6 mV tt (mean 0.67), 9.97 mV sf (mean 0.44); every read clean | <= 20 mV | tt, sf | schematic, signoff sim |
 | read SNM, mean - 5 sigma | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | schematic, CI run |
+| read SNM at its worst point (project rows rsnm_*_sf_hot, goal rsnm_m5s_sf_hot_mv): sf, 1.62 V, 125 C, mean - 5 sigma | 225.7 mV (mean 273.2, sigma 9.49 mV) | >= 50 mV | sf, 125 C | schematic, signoff sim |
 | write margin, mean - 5 sigma | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | schematic, CI run |
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |

@@ -111,6 +111,46 @@ resets) and T at 1.79 V; from the clock edge to SAE, SA, SAB and T stayed above 
 DO[3] did not move. The order is the intended one: word line, release, SAE, tail, decision,
 DO, Q; the precharge returns only after DO.
 
+## Offset with mismatch (DR-28)
+
+The sa_offset bench (benches/blocks/sa_offset.spice) finds one mismatch sample's offset in one
+transient: seven reads through a real colmux_wd, 2.5 ns apart, each input set by bisection on
+the flip point between -64 and +64 mV (1 mV), the transient halted after each read and resumed
+with the next input. Rows sa_offset_sigma (at most 20 mV, the plan's budget), sa_offset_mean
+(reported) and sa_offset_reads (every read judged clean) run it on 200 samples at tt and sf.
+
+- **The first cut's offset was 35 mV of sigma.** With the latch NMOS MN3/MN4 at 1/0.15:
+  sigma 35.1 mV, mean 0.46 mV, from -96 to +106 mV over 200 samples at tt (first form of the
+  bench, nine reads between -128 and +128 mV). Cause, from threshold shifts put on one device
+  of each pair through a source in series with its gate (mismatch off, tt): a 10 mV shift of
+  the input device MN1 moved the offset by 9.5 mV, of the latch NMOS MN3 by 13 mV, of MP1, the
+  resets MR1 and MR3 and the output buffers by less than the 0.5 mV step. So the latch NMOS'
+  mismatch reaches the input whole and more, and at 1/0.15 its sigma(Vt) is 20.4 mV by the
+  kit's expression (the input pair's at 3/0.3 is 4.7 mV): 1.41 x 20.4 x 1.3 = 37 mV.
+- **Fix: MN3/MN4 at 4/0.15.** The same shifts at other sizes (mismatch off, tt) gave
+  estimates of 18 mV at 2/0.15, 13.6 mV at 3/0.15, 11.3 mV at 4/0.15, 14.7 mV at 2/0.3 and
+  11.5 mV at 3/0.3; L stays 0.15 for the regeneration (above). Measured, 200 samples:
+  sigma 12.6 mV and mean 0.67 mV at tt, 9.97 mV and 0.44 mV at sf, every read clean
+  (sa_offset bench, signoff sim). Doubling the latch PMOS as well (2/0.15) changed nothing at
+  ss (least input 6 mV) and was not kept.
+- **A read judged before its output latch had moved.** The first judgement 0.2 ns after SAE's
+  fall caught one read of 1,400 at sf (sample 17, input 1 mV against an offset of 1.5 mV) with
+  DO at 0.73 V: near the flip point at -40 C the latch took about 1 ns from SAE's rise to
+  decide and the output latch 0.3 ns more, and DO was still falling (waveform of that sample's
+  run). The bench now judges 0.8 ns after SAE's fall; the same 200 samples gave the same sigma
+  and no unclean read.
+- **What the wider latch costs** (sense_amp bench, every corner, signoff sim): SAE to DO rise /
+  fall 0.348 / 0.490 ns at tt (0.333 / 0.474 before), 0.524 / 0.757 ns at ss (0.493 / 0.726),
+  0.268 / 0.370 at ff, 0.434 / 0.653 at sf, 0.454 / 0.618 at fs; least input 0.5 mV at tt, ff
+  and fs, 2.5 mV at sf (1 before), 6 mV at ss (3 before; the row's limit is 10 mV), every 128 mV
+  end right. Access bench (extracted tiles): 2.893 ns at ss, -40 C (2.845 before), 2.774 ns at
+  ss, 125 C (2.752), 1.951 ns at tt (1.933), 2.385 ns at fs (2.366); far pair at SAE and
+  every read as before.
+- **Cost.** About 1.65 s a sample on a loaded machine (0.8 s to load the kit and netlist, 1 s
+  of transient): 5.6 core-minutes for 200 samples at tt, 5.7 at sf. A maximum step of 50 ps
+  instead of 20 ps saved a fifth but moved 3 of 12 samples by the 1 mV step; removing iso
+  (DO now loads iso's two NAND gates) saved a quarter and moved none.
+
 ## signoff/pending
 
 - sense_amp_offset: removed. Offset with mismatch off 0.06 mV at tt, sf and ff, -0.06 mV at fs, 0.56 mV at ss (sense_amp bench, every

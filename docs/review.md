@@ -1,15 +1,15 @@
 # suksleep: review table
 
-Each finding of the design review (DR-1 to DR-21, and of the built macro DR-26), the test or run that covers it in this
-project, and its result at typical. Results name their run. "CI run" is `bash .ci/run` on a
-clean clone of commit fb66034 (README.md, Results: 68.3 minutes, every row judged at its
-corners; the macro benches on the extracted column tiles, the cell, model and sense-amplifier
-benches on the schematic). "Earlier CI runs" are the same on 0584f37 (58.9 minutes), 7d28023
-(66.4 minutes), before the model and the hand-kept periphery schematics, c8f1527 (61.5
-minutes), before the cells were held by switches in the macro benches' operating point, and
-53fe61a (58.6 minutes, every figure as in the CI run), before the function bench resolved each
-read's sensing. "First CI run" is the same on commit 0b645ac, before the tiles were drawn
-(schematic).
+Each finding of the design review (DR-1 to DR-21; of the built macro, DR-24, DR-26 and DR-28),
+the test or run that covers it in this project, and its result at typical. Results name their
+run. "CI run" is `bash .ci/run` on a clean clone of commit fb66034 (README.md, Results: 68.3
+minutes, every row judged at its corners; the macro benches on the extracted column tiles, the
+cell, model and sense-amplifier benches on the schematic). "Earlier CI runs" are the same on
+0584f37 (58.9 minutes), 7d28023 (66.4 minutes), before the model and the hand-kept periphery
+schematics, c8f1527 (61.5 minutes), before the cells were held by switches in the macro benches'
+operating point, and 53fe61a (58.6 minutes, every figure as in the CI run), before the function
+bench resolved each read's sensing. "First CI run" is the same on commit 0b645ac, before the
+tiles were drawn (schematic).
 
 | DR | finding | test or run here | result at typical |
 |---|---|---|---|
@@ -35,3 +35,5 @@ read's sensing. "First CI run" is the same on commit 0b645ac, before the tiles w
 | DR-20 | the main job showed nothing for 18 minutes | the function bench resumes in stretches of eight cycles and prints progress and each word written and read back; scripts/main.sh follows the log (`make main`) | `make main` prints "progress:" every eight cycles and each word as it goes (signoff sim of pattern 1 at tt: 64 writes and 64 reads, each on its own line, and 17 progress lines) |
 | DR-21 | a failed `linearize` left the benches indexing a raw grid | benches/lib/at.ngs, cross.ngs, mean.ngs on the real time vector (tests/test_ngs.py); benches/lib/grid.ngs checks the grid where one is indexed; every bench's log is read (`suksleep.measure log`: a failed `meas`, a `linearize` that made nothing, an unset variable or a transient fall-back fails the run) | access at tt, 1.62 V, 125 C (the case), extracted tiles: t_access_ns 2.332 ns (was printed as 9.55 ns on the raw grid; the first cut's Q crossed at 2.06 / 1.92 ns, and the new sense amplifier adds about 0.2 ns), 0 errors, sleep point accepted at the first try (signoff sim) |
 | DR-26 | the header driver was benched on another circuit than the macro's | hdr_drv bench wired and loaded as the top (17 header cells, the tiles' extracted header-line wire, per_hdr, sleep_hold, iso); the main periphery header on a line of its own (hdr_drv: ENPM_B, two stages from EN_B[1]) that closes it over 1 to 3 ns; rows hdr_* on every line's edges at every corner; wake bench before and after | fingers 0.082 to 0.156 ns, ENPM_B 1.25 to 2.93 ns (hdr_drv, every corner); wake 19.4 % tt, fast-wake ready 6.1 ns at ss against 6.2 before (signoff sim; docs/design-notes.md: a 150 ps ENPM_B put soft wake at 40 to 50 %) |
+| DR-24 | the read margin's worst point was run by no row | project rows rsnm_mean_sf_hot, rsnm_sigma_sf_hot and goal rsnm_m5s_sf_hot_mv (sf, 1.62 V, 125 C, 200 samples, the cell rows' seeds); the crossing ff, 1.62 V, 125 C added to crossings/crossings.toml; the write-time comment of colmux_wd now names fs, the write's slowest corner | read SNM mean - 5 sigma 225.7 mV at sf, 125 C (mean 273.2, sigma 9.49 mV; signoff sim), against 252.9 mV at the locked sf, -40 C; crossing results in docs/crossings.md |
+| DR-28 | the sense amplifier's offset was never simulated with mismatch | sa_offset bench: seven reads in one transient, bisection on the flip point to 1 mV; rows sa_offset_sigma (at most 20 mV), sa_offset_mean (reported), sa_offset_reads, 200 samples at tt and sf; the latch NMOS widened from 1/0.15 to 4/0.15 (its mismatch reached the input whole) | sigma 12.6 mV at tt (35.1 mV with the first cut's latch), 9.97 mV at sf; means 0.67 and 0.44 mV (signoff sim; docs/notes-sense.md) |
