@@ -59,8 +59,8 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | function_tt, pattern 4: from the DC sleep point, fast wake, read all, SLEEP-edge read and write; again from the DC sleep point, soft wake, read all | 0 of 528 bits wrong (132 words) | 0 | tt | extracted tiles, CI run |
 | function_all, patterns 1 and 4 | 0 bits wrong at every corner, -40 C included (ss, sf) | 0 | all five | extracted tiles, CI run |
 | function_address (project), patterns 5 and 6: the address pattern written to all 64 words, words 0-31 read back in one run and 32-63 in the other | 0 of 256 bits wrong (128 each) | 0 | tt | extracted tiles, CI run |
-| access_ns | 2.845 ns at -40 C, 2.752 ns at 125 C | <= 5 ns | ss, 1.62 V | extracted tiles, CI run |
-| access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.933 ns, 802 mV; ff 1.557 ns, 762 mV; fs 2.366 ns, 547 mV; sf 2.531 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere | see row | every corner | extracted tiles, CI run |
+| access_ns | 2.893 ns at -40 C, 2.774 ns at 125 C with the latch NMOS at 4/0.15 (2.845 and 2.752 ns in the CI run before) | <= 5 ns | ss, 1.62 V | extracted tiles, signoff sim |
+| access at the other corners: time; far BL difference at SAE (project, >= 120 mV); VVDD drop at WL rise (project, <= 20 mV); reads whose DO moved before SAE (project, 0); words wrong (project, 0) | tt 1.951 ns, 802 mV; ff 1.571 ns, 763 mV; fs 2.385 ns, 547 mV; sf 2.554 ns, 1,152 mV; ss 125 C 592 mV; 0 mV, 0 and 0 everywhere (latch NMOS at 4/0.15; the CI run before: 1.933, 1.557, 2.366, 2.531 ns) | see row | every corner | extracted tiles, signoff sim |
 | far pair's swing at WL's fall (reported, DR-15) | 1,543 mV tt, 1,112 mV fs (least) | none | every corner | extracted tiles, CI run |
 | sense_amp_least_input (project): least input resolved right, both signs, reltol 1e-3 and 2e-3, PCH_B released 0.3 ns before to 0.2 ns after SAE | 0.5 tt, 6 ss, 0.5 ff, 2.5 sf, 0.5 fs mV with the latch NMOS at 4/0.15 (0.5, 3, 0.5, 1, 0.5 mV at 1/0.15 in the CI run) | <= 10 mV | every corner | schematic, signoff sim |
 | sa_offset_sigma (project): the sense amplifier's offset with mismatch, sigma of 200 samples (mean beside it, reported; sa_offset bench, DR-28) | 12.6 mV tt (mean 0.67), 9.97 mV sf (mean 0.44); every read clean | <= 20 mV | tt, sf | schematic, signoff sim |
@@ -84,8 +84,8 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | aged_rsnm_m5s (stretch): read SNM mean - 5 sigma, pull-up abs(Vth) +110 mV, pull-down Vth +125 mV | 289.3 mV | >= 20 mV | ss | model, CI run |
 | access_ff_cold (project): words read wrong at ff, 1.98 V, -40 C (a crossing; the sleep point's second try) | 0 | 0 | ff, -40 C | extracted tiles, CI run |
 
-Crossings of the ranges (outside CI, `make crossings`): 56 runs, every row met
-(docs/crossings.md).
+Crossings of the ranges (outside CI, `make crossings`): 64 runs over eight crossings, fast and hot
+at low supply (ff, 1.62 V, 125 C) included, every row met (docs/crossings.md).
 
 ## On a fresh machine
 

@@ -30,8 +30,12 @@ failures too, in docs/char.md with its exact command, date and commit (2026-12-2
 commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, and they
 agree with the CI runs where both ran (within 0.04 %, standby's always-on share aside): active current 121.775 uA at tt (CI run 121.773 uA), standby
 0.1435 uA at ff 125 C (as the CI run on 7d28023; 0.1447 uA in the CI run),
-every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
-`signoff/pending` lists what is unmet or not built.
+every margin's mean - 5 sigma). "signoff sim" marks a figure taken by `signoff sim` after the
+main periphery header got its own line (DR-26) and the sense amplifier's latch NMOS went to
+4/0.15 (DR-28), on the extracted tiles where the bench is a macro bench; each names the CI run's
+figure from before those changes beside it. The setup and hold figures were not taken again
+since. Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is
+unmet or not built.
 
 ## Pins
 
@@ -136,7 +140,7 @@ edge, negative hold that it may change before it. Worst of a rising and a fallin
 | SLEEP: setup, entry (SLEEP rising) | 190 | 200 | 90 | 80 |
 | SLEEP: hold, stays asleep (SLEEP falling after the edge) | -480 | -370 | -190 | -190 |
 | SLEEP: hold, stays awake (SLEEP rising after the edge) | -180 | -190 | -80 | -70 |
-| read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | 1.4225 * |
+| read access, clock to valid Q (ns) | 2.893 (signoff sim) | 2.774 (signoff sim) | 1.571 (signoff sim) | 1.4225 * |
 
 Every A, D and WE pin has the same figure at each corner (each goes straight into a dffr of
 ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window earlier (more setup, less hold). The
@@ -154,12 +158,16 @@ access_ff_cold.
 
 | read access (ns) | -40 C | 27 C | 125 C | source |
 |---|---|---|---|---|
-| ss, 1.62 V | 2.845 | 2.783 | 2.752 | CI run (-40, 125 C; limit 5 ns); char run (27 C) |
-| tt, 1.8 V | 1.925 | 1.933 | 2.002 | char runs (-40, 125 C); CI run (27 C) |
-| ff, 1.98 V | 1.4225 * | | 1.557 | signoff sim (-40 C, above); CI run (125 C) |
-| fs, 1.62 V | | | 2.366 | CI run |
-| sf, 1.62 V | 2.531 | | | CI run |
+| ss, 1.62 V | 2.893 | 2.783 | 2.774 | signoff sim (-40, 125 C; limit 5 ns); char run (27 C) |
+| tt, 1.8 V | 1.946 | 1.951 | 2.018 | signoff sim |
+| ff, 1.98 V | 1.4225 * | | 1.571 | signoff sim |
+| fs, 1.62 V | | | 2.385 | signoff sim |
+| sf, 1.62 V | 2.554 | | | signoff sim |
 
+"signoff sim" is `signoff sim signoff/suksleep.toml access --corner C --at temp=T -j 1` with the
+sense amplifier's latch NMOS at 4/0.15 (DR-28, docs/notes-sense.md), which adds 0.013 to
+0.048 ns to the CI run's figures before it (ss 2.845 and 2.752 ns, tt 1.933, ff 1.557, fs 2.366,
+sf 2.531 ns); the ff, -40 C figure (\*) and the char run at ss, 27 C were taken before it.
 The char runs are `signoff sim signoff/suksleep.toml access --corner C --at temp=T --samples 0`
 (scripts/ds_runs.sh, 2026-12-25, commit 7abb003): 0 words wrong, 0 reads whose DO moved before
 SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 755 mV (ss, 27 C).
@@ -214,8 +222,8 @@ change, with the main header on finger line 1, gave 23.4, 27.2, 25.1, 29.5 and 2
 Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
 RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
 datasheet-wake` (scripts/wake_wave.sh: `signoff sim signoff/suksleep.toml wake --corner tt
---samples 0`, 2026-12-26, commit 4ea461b, which printed peak_fast_ma 4.3917, peak_soft_ma 1.0257,
-peak_ratio_pct 23.356, t_ready_fast_ns 3.75, as the CI run; then its own run.sp rerun with a
+--samples 0`, 2026-12-26, commit 7249c29, which printed peak_fast_ma 3.9792, peak_soft_ma 0.74106,
+peak_ratio_pct 18.623, t_ready_fast_ns 4.05, as the tt row above; then its own run.sp rerun with a
 `wrdata` of i(lpkg) before each transient's `linearize`, which printed the same ratio), drawn by
 scripts/plot_datasheet.py. The fast wake closes every header finger and the periphery header at
 once and the package rings; the soft wake closes the periphery's trickle device and each

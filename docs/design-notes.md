@@ -683,3 +683,32 @@ macro runs beside it put the machine out of memory (above).
   off in sleep leaks 224 nA/um at L 0.15 and 0.03 nA/um at L 0.25 there).
 - **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
   runs took 13.2 minutes before and 13.8 after for five corners, two at once.
+
+### The read margin's worst point and the fast, hot, low-supply crossing (DR-24)
+
+- **Read SNM at sf, 1.62 V, 125 C**, the cell rows' 200 samples and seeds (`signoff sim
+  signoff/suksleep.toml cell --corner sf --at temp=125 -j 1`): mean 273.17 mV, sigma 9.487 mV,
+  mean - 5 sigma 225.7 mV, against 252.9 mV at the locked sf, -40 C. Project rows
+  rsnm_mean_sf_hot and rsnm_sigma_sf_hot (in signoff/parts/rows.toml, which names locked
+  corners) and the goal rsnm_m5s_sf_hot_mv hold it; signoff validate takes a goal in a project
+  part. The run took 3.7 CPU-minutes on a loaded machine (1.1 s a sample; about 0.4 s on a quiet
+  one).
+- **The crossing ff, 1.62 V, 125 C** joins crossings/crossings.toml and scripts/crossings.sh.
+  crossings_report.py wrote docs/crossings.md whole from the logs of one `make crossings`, so
+  a run of one corner would have dropped the others' results: it now replaces the rows of the
+  benches and corners it has logs for and keeps the rest (tests/test_crossings_report.py).
+  Runs: every block's shortest bench at ff_162_125; hdr_drv and sense_amp again at the seven
+  other crossings (the header driver and the sense amplifier changed, DR-26 and DR-28); the
+  access bench at all eight. The other benches' rows at the other crossings are from the
+  earlier `make crossings` and were not run again.
+- **Texts.** cells/colmux_wd.sch gave the write's time at sf, -40 C (0.30 ns); the write is
+  slowest at fs (colmux_wd bench, every corner: 0.255 ns tt, 0.332 ss, 0.225 ff, 0.301 sf,
+  0.337 fs), so the comment now names fs. No other text of the project put writing at sf or
+  the lowest clamped VVDD at fs (README.md, docs/, doc/, benches/, cells/, signoff/ searched).
+
+### What these rows add to CI
+
+The hdr_drv bench, which no row ran before, runs at five corners (about 9 s each); the cell
+bench's 200 samples at sf, 125 C (1.4 to 3.7 core-minutes); the sa_offset bench's 200 samples
+at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample). About 13 to
+16 core-minutes in all, every run a short one.
