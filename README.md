@@ -70,9 +70,9 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |
 | hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile, CI run |
-| standby_ua | 0.1422 uA: array 0.1069, periphery 0.0004, always-on 0.0349 uA, with the main periphery header's own driver (0.1447 uA in the CI run before it; 0.1524 uA on c8f1527 and 0.1435 uA on 7d28023 with one circuit: the always-on share moves by several nA between solutions, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, signoff sim (CI run before) |
-| wake_ratio_pct (peak soft / peak fast through the package) | 19.4 % tt (0.74 / 3.82 mA), 22.9 % ss, 22.8 % ff, 24.7 % sf, 17.7 % fs (CI run before the main periphery header's own driver: 23.4, 27.2, 25.1, 29.5, 21.1 %) | <= 40 % | every corner | extracted tiles, signoff sim |
-| fast_wake_ready_ns (stretch) | 6.1 ns ss (4.0 tt, 3.6 ff, 6.15 sf, 4.35 fs; before the main periphery header's own driver 6.2, 3.75, 3.3, 6.4, 3.95 ns in the CI run) | <= 15 ns | ss | extracted tiles, signoff sim |
+| standby_ua | 0.1428 uA: array 0.1071, periphery 0.0004, always-on 0.0353 uA, with the main periphery header's own driver and the sense amplifier's wider latch (0.1447 uA in the CI run before them; 0.1524 uA on c8f1527 and 0.1435 uA on 7d28023 with one circuit: the always-on share moves by several nA between solutions, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, signoff sim (CI run before) |
+| wake_ratio_pct (peak soft / peak fast through the package) | 18.6 % tt (0.74 / 3.98 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs (CI run before the main periphery header's own driver: 23.4, 27.2, 25.1, 29.5, 21.1 %) | <= 40 % | every corner | extracted tiles, signoff sim |
+| fast_wake_ready_ns (stretch) | 6.1 ns ss (4.05 tt, 3.6 ff, 6.15 sf, 4.35 fs; before the main periphery header's own driver 6.2, 3.75, 3.3, 6.4, 3.95 ns in the CI run) | <= 15 ns | ss | extracted tiles, signoff sim |
 | header-line edges (project, hdr_drv bench with the top's loads, DR-26): finger lines EN_B[1..3] closing and opening; trickle lines EN_B[0] and ENP_B closing; the main periphery header's line ENPM_B closing | fingers 0.082 to 0.156 ns; EN_B[0] 2.87 ns least (sf), ENP_B 1.45 ns least (sf); ENPM_B 1.25 (sf) to 2.93 ns (fs) | <= 0.2 ns; >= 1 ns; >= 1 and <= 5 ns | every corner | schematic, signoff sim |
 | active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |

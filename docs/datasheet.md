@@ -208,14 +208,15 @@ Peak supply current through the package (2 ohm, 2 nH, 20 pF, Q = 5) from the DC 
 
 | corner | fast wake peak (mA) | soft wake peak (mA) | soft / fast | fast wake to read-ready (ns) | source |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3.82 | 0.74 | 19.4 % | 4.0 | signoff sim |
-| ss, 1.62 V, -40 C | 2.89 | 0.66 | 22.9 % | 6.1 (stretch limit 15) | signoff sim |
-| ff, 1.98 V, 125 C | 4.17 | 0.95 | 22.8 % | 3.6 | signoff sim |
-| sf, 1.62 V, -40 C | 3.04 | 0.75 | 24.7 % | 6.15 | signoff sim |
-| fs, 1.62 V, 125 C | 3.49 | 0.62 | 17.7 % | 4.35 | signoff sim |
+| tt, 1.8 V, 27 C | 3.98 | 0.74 | 18.6 % | 4.05 | signoff sim |
+| ss, 1.62 V, -40 C | 2.95 | 0.71 | 24.1 % | 6.1 (stretch limit 15) | signoff sim |
+| ff, 1.98 V, 125 C | 4.35 | 0.95 | 21.8 % | 3.6 | signoff sim |
+| sf, 1.62 V, -40 C | 3.09 | 0.75 | 24.5 % | 6.15 | signoff sim |
+| fs, 1.62 V, 125 C | 3.63 | 0.64 | 17.6 % | 4.35 | signoff sim |
 
-These are `signoff sim signoff/suksleep.toml wake --corner tt,ss,ff,sf,fs -j 2` with the main
-periphery header on its own line (ENPM_B, closing over 1.25 to 2.9 ns). The CI run before that
+These are `signoff sim signoff/suksleep.toml wake --corner tt,ss,ff,sf,fs -j 1` with the main
+periphery header on its own line (ENPM_B, closing over 1.25 to 2.9 ns) and the sense amplifier's
+latch NMOS at 4/0.15. The CI run before that
 change, with the main header on finger line 1, gave 23.4, 27.2, 25.1, 29.5 and 21.1 % and
 3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
 

@@ -681,6 +681,10 @@ macro runs beside it put the machine out of memory (above).
   ff, 6.4 to 6.15 ns sf, 3.95 to 4.35 ns fs. Standby at ff, 125 C: 0.14469 to 0.14223 uA
   (always-on share 0.0378 to 0.0349 uA; the new first stage's pull-up has L 0.25, since a pfet
   off in sleep leaks 224 nA/um at L 0.15 and 0.03 nA/um at L 0.25 there).
+- **Again with the sense amplifier's wider latch NMOS** (DR-28, docs/notes-sense.md; the gated
+  periphery's capacitance grew a little): wake bench, every corner, one run at a time:
+  18.6 % tt (fast 3.98 mA, soft 0.74 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs;
+  fast-wake ready 4.05, 6.1, 3.6, 6.15, 4.35 ns. Standby at ff, 125 C 0.14281 uA.
 - **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
   runs took 13.2 minutes before and 13.8 after for five corners, two at once.
 

@@ -133,6 +133,11 @@ with the next input. Rows sa_offset_sigma (at most 20 mV, the plan's budget), sa
   sigma 12.6 mV and mean 0.67 mV at tt, 9.97 mV and 0.44 mV at sf, every read clean
   (sa_offset bench, signoff sim). Doubling the latch PMOS as well (2/0.15) changed nothing at
   ss (least input 6 mV) and was not kept.
+- **The other corners**, once outside CI, 50 samples each (seeds 1 to 50, `signoff sim
+  signoff/suksleep.toml sa_offset --corner C --samples 50 -j 1`): sigma 12.5 mV at ss, 15.5 mV
+  at ff, 14.3 mV at fs (means 1.2, 2.2 and 2.1 mV), every read clean. The same 50 seeds give
+  14.1 mV at tt and 11.7 mV at sf (12.6 and 9.97 over 200), so ff is the largest, about a tenth
+  above tt, and still under the 20 mV budget; the CI rows run tt and sf.
 - **A read judged before its output latch had moved.** The first judgement 0.2 ns after SAE's
   fall caught one read of 1,400 at sf (sample 17, input 1 mV against an offset of 1.5 mV) with
   DO at 0.73 V: near the flip point at -40 C the latch took about 1 ns from SAE's rise to
