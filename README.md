@@ -74,7 +74,7 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | wake_ratio_pct (peak soft / peak fast through the package) | 18.6 % tt (0.74 / 3.98 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs (CI run before the main periphery header's own driver: 23.4, 27.2, 25.1, 29.5, 21.1 %) | <= 40 % | every corner | extracted tiles, signoff sim |
 | fast_wake_ready_ns (stretch) | 6.1 ns ss (4.05 tt, 3.6 ff, 6.15 sf, 4.35 fs; before the main periphery header's own driver 6.2, 3.75, 3.3, 6.4, 3.95 ns in the CI run) | <= 15 ns | ss | extracted tiles, signoff sim |
 | header-line edges (project, hdr_drv bench with the top's loads, DR-26): finger lines EN_B[1..3] closing and opening; trickle lines EN_B[0] and ENP_B closing; the main periphery header's line ENPM_B closing | fingers 0.082 to 0.156 ns; EN_B[0] 2.87 ns least (sf), ENP_B 1.45 ns least (sf); ENPM_B 1.25 (sf) to 2.93 ns (fs) | <= 0.2 ns; >= 1 ns; >= 1 and <= 5 ns | every corner | schematic, signoff sim |
-| active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
+| active_ua | 123.3 uA with the sense amplifier's wider latch NMOS and the main periphery header's own line (121.8 uA in the CI run before them; 103.3 uA on the schematic tiles before that); header droop 44.0 mV | <= 150 uA | tt | extracted tiles, signoff sim |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
 | planted faults (four) | per_hdr_gate_vss (periphery header left on): caught by standby_ua; bitcell_pd_pg_swapped (pull-down and pass-gate widths exchanged): caught by model_rsnm_m5s (-2.39 mV at ff in a `--only faults` run); wake_seq_skip_t2 (a soft-wake stage skipped): caught by seq_failures (3,780 failures in that run); clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; every corner; RTL; layout | CI run (faults 3 of 3, tiles 1 of 1) |

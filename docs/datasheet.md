@@ -179,6 +179,10 @@ All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.
 2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run lie within
 0.04 % of the CI runs' figures: 121.775 uA (CI run: 121.773 uA) and 0.1435 uA (CI run on 7d28023; 0.1447 uA in the CI run,
 the always-on share)). These runs held the cells by `.ic`, before 53fe61a.
+These runs are from before the main periphery header's own line and the sense amplifier's wider
+latch NMOS (DR-26, DR-28): with both, `signoff sim signoff/suksleep.toml power --corner tt -j 1`
+reads 123.3 uA and 44.0 mV at 27 C, and the standby bench 0.1428 uA at ff, 125 C (array 0.1071,
+periphery 0.0004, always-on 0.0353 uA); the other temperatures were not run again.
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
 |---|---|---|---|---|---|---|

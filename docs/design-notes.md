@@ -685,6 +685,9 @@ macro runs beside it put the machine out of memory (above).
   periphery's capacitance grew a little): wake bench, every corner, one run at a time:
   18.6 % tt (fast 3.98 mA, soft 0.74 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs;
   fast-wake ready 4.05, 6.1, 3.6, 6.15, 4.35 ns. Standby at ff, 125 C 0.14281 uA.
+- **The planted fault** tests/faults/per_hdr_gate_vss.patch now ties per_hdr's main device to
+  VSS in place of ENPM_B. Applied to a copy and run at ff, 125 C (standby bench, signoff sim):
+  861.0 uA, so standby_ua still catches it (not run through `signoff run --only faults`).
 - **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
   runs took 13.2 minutes before and 13.8 after for five corners, two at once.
 

@@ -150,7 +150,8 @@ with the next input. Rows sa_offset_sigma (at most 20 mV, the plan's budget), sa
   and fs, 2.5 mV at sf (1 before), 6 mV at ss (3 before; the row's limit is 10 mV), every 128 mV
   end right. Access bench (extracted tiles): 2.893 ns at ss, -40 C (2.845 before), 2.774 ns at
   ss, 125 C (2.752), 1.951 ns at tt (1.933), 2.385 ns at fs (2.366); far pair at SAE and
-  every read as before.
+  every read as before. Active current at tt (power bench, with the header driver's change too):
+  123.3 uA against 121.8 uA in the CI run before.
 - **Cost.** About 1.65 s a sample on a loaded machine (0.8 s to load the kit and netlist, 1 s
   of transient): 5.6 core-minutes for 200 samples at tt, 5.7 at sf. A maximum step of 50 ps
   instead of 20 ps saved a fifth but moved 3 of 12 samples by the 1 mV step; removing iso
