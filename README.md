@@ -50,8 +50,11 @@ the **extracted** column tiles and replica column (capacitance only) with the re
 on its schematic; the cell, model and sense_amp benches on the schematic; the hold bench on the
 extracted tile with a schematic bit cell for its butterflies (signoff's own summary labels
 every row "schematic"; `signoff/pending`, tool_netlist_label). Mismatch rows: 200 fixed-seed
-samples a corner. Limits are the specification's; what is unmet or not built is in
-`signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
+samples a corner. "signoff sim" marks a figure taken by `signoff sim` after the main periphery
+header got its own line (DR-26) and the sense amplifier's latch NMOS went to 4/0.15 (DR-28), or
+a new row's; the function rows were run at tt only since (patterns 1 and 4, 0 bits wrong), and the
+CI run's figure stands for every row not so marked. Limits are the specification's; what is
+unmet or not built is in `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 | row | figure | limit | corner | source |
 |---|---|---|---|---|

@@ -688,6 +688,9 @@ macro runs beside it put the machine out of memory (above).
 - **The planted fault** tests/faults/per_hdr_gate_vss.patch now ties per_hdr's main device to
   VSS in place of ENPM_B. Applied to a copy and run at ff, 125 C (standby bench, signoff sim):
   861.0 uA, so standby_ua still catches it (not run through `signoff run --only faults`).
+- **Function with both changes** (signoff sim, tt, one run each): pattern 1, 64 words, and
+  pattern 4 (fast wake, read all, SLEEP-edge read and write, soft wake, read all), 132 words:
+  0 bits wrong; 23 and 25 minutes. The function rows at the other corners were not run.
 - **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
   runs took 13.2 minutes before and 13.8 after for five corners, two at once.
 
