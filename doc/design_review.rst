@@ -1,53 +1,195 @@
-Design review: cases that held
-==============================
+Design review
+=============
 
-Cases from a second review of the plan, each checked against the built macro; the run that
-shows it, and what changed.
+Every case that the reviews found, in the plan (DR-1 to DR-13), in the first cut (DR-14 to
+DR-21) and in the built macro (DR-22 to DR-31), and the cases of a second review of the plan
+that the design already held. Severity: high where the macro could fail, or a binding row could
+be wrong or go unmeasured; medium where a figure, a check or a cost was wrong; low where a
+report or a document fell short; held where the design already met the case. The figures of the
+runs named here are in README.md (the last CI run) and docs/design-notes.md; what is still open
+is in signoff/pending.
 
-Read on the SLEEP edge
-----------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 33 28
 
-A read accepted on the rising edge that sees SLEEP = 1 must still be on Q at the next rising
-edge, which a synchronous user samples. READY falls on the falling edge between, so Q may not
-be isolated by READY. The sequencer has a second output, QEN, a copy of READY that falls only
-at the rising edge that opens the headers and rises with READY; QEN drives the Q isolation
-(iso) and, through ctrl, the sense amplifiers' DO reset. Function pattern 4 reads word 5 on a
-SLEEP edge and samples Q 0.25 ns before the next rising edge. The word read there is 1010 and
-the word read before it 0110, so a read lost to an early QEN (Q at 0000) or never made (Q
-still 0110) reads wrong. With QEN following READY, pattern 4 at tt read word 5 as 0000
-(docs/design-notes.md).
-
-Read mux in sleep
------------------
-
-In sleep the bit lines sit at the clamped VVDD and VDDP collapses, so a PMOS read mux whose
-gate driver ran on VDDP would conduct from the bit lines into the sense-line precharge and
-bypass the periphery header. colmux_wd has a VDD port: the read-select and write-select gates
-run on VDD with CS at the bottom of each stack, and iso clamps CS low in sleep, so the mux
-gates sit at VDD and the write-pass gates at 0 whatever RDEN, WEN and D float to. The
-colmux_wd bench draws 0.0044 nA from the bit lines in sleep at tt and 0.66 nA at ff, 125 C.
-The hold bench loads its column tile with a sleeping colmux_wd.
-
-Soft wake from the clamped supply
----------------------------------
-
-A soft wake started right after a transient sleep begins with VVDD still near VDD and proves
-nothing about retention behind the trickle finger. Function pattern 4 runs a second transient
-from the DC sleep operating point with its address pattern stored, soft-wakes, and reads all
-64 words.
-
-Swapped data bits and aliased addresses
----------------------------------------
-
-Checkerboard, all ones and all zeros cannot tell DO[0] from DO[2], nor row 1 from row 3.
-Function pattern 4 starts from a DC sleep operating point in which word A holds
-A[5:2] xor A[1:0] xor 1010 (benches/sleep_address.spice), so the 16 rows of each column
-address hold 16 different words, the 4 columns of each row 4 different words, and every pair
-of bits differs in half the words. Its 128 reads after the two wakes therefore check the read
-path's row and column decoding and bit order at every corner (rows function_all and
-function_address). Its SLEEP-edge write puts 0110 over word 9's 1001 and is read back, with
-words 8 and 10 beside it. At block level, the row decoder selects exactly one word line for
-each row address (row_decoder_one_hot), and ctrl registers A[5:2] and D bit for bit
-(ctrl_registers), selects exactly one CS for each column address (ctrl_cs_one_hot) and, through
-the column muxes, writes exactly the addressed column of each bit (ctrl_write_column), each at
-every corner.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - DR-1
+     - A changes 0.3 ns after CLK and moves the word line mid-pulse; a write lands in another word
+     - high
+     - ctrl registers A[5:0], D, WE and CE
+     - Function and access benches change A, D, CE and WE 0.3 ns after each edge
+   * - DR-2
+     - RWL rose with WLEN, skipping the decoder and word line: 40 to 60 mV on the far pair at SAE
+     - high
+     - RWL from an always-selected dummy decoder row; replica at the far end, storage tied
+     - access_bl_diff (at least 120 mV, every corner)
+   * - DR-3
+     - SAE and the read mux acted on writes; the sense lines were never precharged
+     - high
+     - SAE on reads only; read mux on CS and RDEN; sense-line precharge on PCH_B
+     - Access bench (Q both ways, a read after a write, access_errors); function pattern 1
+   * - DR-4
+     - RBL at the clamped level reached a VDD gate in sleep: crowbar current, a threshold crossing cold
+     - medium
+     - ctrl on VDDP, held reset while QEN is low; iso clamps the array's controls
+     - Standby bench, the periphery's share
+   * - DR-5
+     - Transient sleeps never reached the clamped supply; READY a whole cycle after the wake
+     - high
+     - Pattern 4, standby and wake start from the DC sleep point; READY on the falling edge; read-ready judged on the analog nodes
+     - Function pattern 4; wake bench (vvdd_start_v, t_ready_fast_ns)
+   * - DR-6
+     - The cold hold operating point rested on gmin, could be metastable, or fell back silently
+     - medium
+     - gmin 1e-15 checked at 1e-14; cells held while the point is solved; a fall-back voids the run
+     - hold_qqb; hold_gmin, missed at -40 C (open: the leakage there is below gmin's)
+   * - DR-7
+     - The write driver stayed on through precharge: 3 to 4 pJ a write, a bit line left low
+     - high
+     - WEN = WLEN AND WE, the self-timed pulse
+     - active_ua; function pattern 1
+   * - DR-8
+     - CI needed 300 to 500 core-minutes
+     - medium
+     - Pattern 4 from an operating point; KLU with bypass; faults aimed at short rows
+     - Bench costs in docs/design-notes.md; DR-22
+   * - DR-9
+     - Mismatch taken as 20 mV where the kit gives 56 mV at minimum size
+     - high
+     - Cell at L = 0.30; the model takes the kit's own expression
+     - rsnm, wm and hsnm rows, 200 samples at every corner; model_rsnm_error
+   * - DR-10
+     - The periphery alone leaked 1.6 to 2.5 uA at ff, 125 C
+     - high
+     - The periphery behind its own header, opened in sleep
+     - standby_ua; planted fault per_hdr_gate_vss
+   * - DR-11
+     - Soft wake's 40 % could not be met with equal fingers
+     - high
+     - A long-L trickle finger of 1/48 of the header, closed over a nanosecond or more
+     - wake_ratio_pct at every corner; hdr_trickle_close
+   * - DR-12
+     - READY raced ctrl's registers; a clock stopped after SLEEP left the headers closed
+     - high
+     - READY on the falling edge; the clock may stop from the second edge after SLEEP
+     - Function pattern 4 (SLEEP-edge read and write); the sequencer's bench
+   * - DR-13
+     - A header sized for the precharge surge broke standby
+     - medium
+     - Long-L precharge; the header sized for VVDD at the word line's rise
+     - access_vvdd_wl; the standby bench's array share
+   * - DR-14
+     - The sense amplifier decided before SAE and raced when it fired
+     - high
+     - Isolation before the tail fires, reset before each read, output latch after SAE, equal loads
+     - sense_amp_least_input; access_do_before_sae
+   * - DR-15
+     - 300 mV of bit-line swing cannot be had with 16 rows
+     - medium
+     - The full swing is the design point; the replica still times SAE for the slowest far cell
+     - far_swing_wl_fall_mv (reported); access_bl_diff
+   * - DR-16
+     - The gated periphery had no DC level in sleep; no figure at -40 C
+     - high
+     - sleep_hold pulls VDDP and the sense lines low; periphery n-wells on VDDP; gmin stepping by 2
+     - Every macro bench at -40 C; access_ns at ss, -40 C
+   * - DR-17
+     - CI near its hard limit; a read decided by the time step
+     - medium
+     - Function rows first; the sleep point held by switches; each read's sensing resolved
+     - Bench costs in docs/design-notes.md; function_sense_points
+   * - DR-18
+     - The standby bench promised a split it never printed
+     - low
+     - The array, periphery and always-on currents printed beside the total
+     - Standby bench
+   * - DR-19
+     - Schematics written by scripts; ctrl a flat grid of transistors
+     - low
+     - Hand-kept schematics, ctrl and row_decoder from gate cells; the writers removed
+     - LVS of the drawn tiles (tiles.toml); function and access at tt before and after
+   * - DR-20
+     - The main job showed nothing for 18 minutes
+     - low
+     - Progress and every word printed as the run goes
+     - make main
+   * - DR-21
+     - A failed linearize left the benches indexing a raw grid (9.55 ns printed for 2.06 ns)
+     - medium
+     - Measures on the real time vector; the grid checked where one is indexed; the log read
+     - tests/test_ngs.py; the access bench at tt, 1.62 V, 125 C
+   * - DR-22
+     - CI did not fit a machine half as fast: three function runs cut by their time-out
+     - high
+     - The address check folded into pattern 4; the function bench at trtol 14 with corners through each access; access, power and wake without the 50 ps cap; time-outs for a machine twice as slow
+     - The CI run, with each bench's core-minutes (docs/design-notes.md); ci_budget in signoff/pending while missed
+   * - DR-23
+     - Pattern 4's reads after a mode change expected 0000, so a lost access passed
+     - high
+     - Pattern 4 holds the address pattern; every such read expects a word other than 0000 and other than the one before it
+     - Pattern 4 at every corner; the run with qen = ready (outside CI) fails
+   * - DR-24
+     - The read margin's worst point (sf, 125 C) was run by no row
+     - medium
+     - Project rows there; the crossing ff, 1.62 V, 125 C; the texts on the write and clamp corners corrected
+     - rsnm_mean_sf_hot, rsnm_sigma_sf_hot and their goal; docs/crossings.md
+   * - DR-25
+     - The aged read SNM was taken for data that toggles; calibration words never do
+     - medium
+     - Open: the aging mode, static data first, is not built yet
+     - signoff/pending
+   * - DR-26
+     - The header driver was benched on another circuit than the macro's
+     - medium
+     - The main periphery header on a line of its own; the hdr_drv bench wired and loaded as the top
+     - The hdr_* edge rows at every corner; fast_wake_ready_ns
+   * - DR-27
+     - A pending 'tool:' row that was no tool fault
+     - low
+     - The row removed; README says what each figure holds extracted
+     - README
+   * - DR-28
+     - VVDD's drop printed 0 always; the sense amplifier's offset never run with mismatch; the yield combined nothing; RWL's load lighter than a word line's
+     - low
+     - The drop signed; an offset bench with mismatch, and the latch NMOS widened from 1/0.15 to 4/0.15 (35 mV of offset sigma before). Open: the combined yield and RWL's load
+     - access_vvdd_wl; sa_offset_sigma; signoff/pending
+   * - DR-29
+     - The drift law counted the acceleration twice
+     - medium
+     - Corrected in the plan; open until the aging mode is built
+     - signoff/pending
+   * - DR-30
+     - The sleep stress was taken at 1.62 V whatever the supply
+     - medium
+     - Corrected in the plan; open until the aging mode is built
+     - signoff/pending
+   * - DR-31
+     - A drawn gate cell would stand in for every size of it
+     - medium
+     - row_decoder to be drawn as one flat leaf; not drawn yet
+     - signoff/pending
+   * - Read on the SLEEP edge
+     - A read taken on the SLEEP edge must still be on Q at the next edge, after READY falls
+     - held
+     - None needed: QEN falls only at the edge that opens the headers
+     - Function pattern 4 (word 5 on the SLEEP edge)
+   * - Read mux in sleep
+     - A PMOS read mux driven from VDDP would conduct from the bit lines in sleep
+     - held
+     - None needed: its gates run on VDD and iso clamps CS low
+     - colmux_wd bench (sleep leakage); the hold bench's sleeping colmux_wd
+   * - Soft wake from the clamped supply
+     - A soft wake right after a transient sleep starts near VDD and proves no retention
+     - held
+     - None needed: pattern 4 runs its soft wake from the DC sleep point
+     - Function pattern 4, second transient
+   * - Swapped data bits and aliased addresses
+     - Checkerboard, all ones and all zeros cannot tell DO[0] from DO[2], nor row 1 from row 3
+     - held
+     - None needed: pattern 4's stored words differ across rows, columns and bits
+     - Pattern 4 at every corner; row_decoder_one_hot; ctrl_cs_one_hot, ctrl_registers, ctrl_write_column

@@ -21,7 +21,7 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
  always-on (VDD): wake_seq, hdr_drv, iso (Q = DO AND QEN, WL/CS/PCH_B clamps), clamps,
                   sleep_hold (VDDP, SBL[3:0], SBLB[3:0] held at 0 while ENP_B is high)
  SLEEP,FAST,RST_N,CLK -> wake_seq -- EN[3:0],ENP --> hdr_drv -- EN_B[3:0] --> 17 column headers
-                           |-- READY --> ctrl                |-- ENP_B, EN_B[1] --> per_hdr --> VDDP
+                           |-- READY --> ctrl                |-- ENP_B, ENPM_B --> per_hdr --> VDDP
                            '-- QEN ----> iso, ctrl (reset, sense-amp DO reset)
  gated periphery (VDDP, n-wells on VDDP): ctrl, row_decoder, colmux_wd x4 (mux and select gates
                   on VDD), sense_amp x4
@@ -50,8 +50,11 @@ the **extracted** column tiles and replica column (capacitance only) with the re
 on its schematic; the cell, model and sense_amp benches on the schematic; the hold bench on the
 extracted tile with a schematic bit cell for its butterflies (signoff's own summary labels
 every row "schematic"; `signoff/pending`, tool_netlist_label). Mismatch rows: 200 fixed-seed
-samples a corner. Limits are the specification's; what is unmet or not built is in
-`signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
+samples a corner. "signoff sim" marks a figure taken by `signoff sim` after the main periphery
+header got its own line (DR-26) and the sense amplifier's latch NMOS went to 4/0.15 (DR-28), or
+a new row's; the function rows were run at tt only since (patterns 1 and 4, 0 bits wrong), and the
+CI run's figure stands for every row not so marked. Limits are the specification's; what is
+unmet or not built is in `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 | row | figure | limit | corner | source |
 |---|---|---|---|---|
@@ -66,14 +69,16 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | row_decoder_one_hot (project): each row address selects exactly one word line | 0 errors (256 word lines compared) | 0 | every corner | schematic, signoff sim on fa17994 |
 | ctrl_cs_one_hot, ctrl_registers, ctrl_write_column (project): ctrl with the decoder, column muxes and sense amplifiers; one CS for each column address, RA = A[5:2] and DI = D, each write pulling only the addressed column's line of each bit | 0, 0 and 0 errors (40 selects, 64 bits, 256 lines) | 0 | every corner | schematic, signoff sim on fa17994 |
 | read SNM, mean - 5 sigma | 318.5 tt, 324.5 ss, 270.7 ff, 252.9 sf, 322.8 fs mV | >= 50 mV | all five | schematic, CI run |
+| read SNM at its worst point (project rows rsnm_*_sf_hot, goal rsnm_m5s_sf_hot_mv): sf, 1.62 V, 125 C, mean - 5 sigma | 225.7 mV (mean 273.2, sigma 9.49 mV) | >= 50 mV | sf, 125 C | schematic, signoff sim |
 | write margin, mean - 5 sigma | 644.8 tt, 510.2 ss, 753.6 ff, 644.8 sf, 428.7 fs mV | >= 150 mV | all five | schematic, CI run |
 | hold SNM, mean - 5 sigma (1.62 V), -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile, CI run |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | all five, both ends | extracted tile, CI run |
 | hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile, CI run |
-| standby_ua | 0.1447 uA: array 0.1065, periphery 0.0004, always-on 0.0378 uA (0.1524 uA on c8f1527 and 0.1435 uA on 7d28023 with the same circuit: the always-on share moves by several nA between solutions, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, CI run |
-| wake_ratio_pct (peak soft / peak fast through the package) | 23.4 % tt (4.39 / 1.03 mA), 27.2 % ss, 25.1 % ff, 29.5 % sf, 21.1 % fs | <= 40 % | every corner | extracted tiles, CI run |
-| fast_wake_ready_ns (stretch) | 6.2 ns ss (3.75 tt, 3.3 ff, 6.4 sf, 3.95 fs) | <= 15 ns | ss | extracted tiles, CI run |
-| active_ua | 121.8 uA (103.3 uA on the schematic tiles before) | <= 150 uA | tt | extracted tiles, CI run |
+| standby_ua | 0.1428 uA: array 0.1071, periphery 0.0004, always-on 0.0353 uA, with the main periphery header's own driver and the sense amplifier's wider latch (0.1447 uA in the CI run before them; 0.1524 uA on c8f1527 and 0.1435 uA on 7d28023 with one circuit: the always-on share moves by several nA between solutions, docs/design-notes.md) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles, signoff sim (CI run before) |
+| wake_ratio_pct (peak soft / peak fast through the package) | 18.6 % tt (0.74 / 3.98 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs (CI run before the main periphery header's own driver: 23.4, 27.2, 25.1, 29.5, 21.1 %) | <= 40 % | every corner | extracted tiles, signoff sim |
+| fast_wake_ready_ns (stretch) | 6.1 ns ss (4.05 tt, 3.6 ff, 6.15 sf, 4.35 fs; before the main periphery header's own driver 6.2, 3.75, 3.3, 6.4, 3.95 ns in the CI run) | <= 15 ns | ss | extracted tiles, signoff sim |
+| header-line edges (project, hdr_drv bench with the top's loads, DR-26): finger lines EN_B[1..3] closing and opening; trickle lines EN_B[0] and ENP_B closing; the main periphery header's line ENPM_B closing | fingers 0.082 to 0.156 ns; EN_B[0] 2.87 ns least (sf), ENP_B 1.45 ns least (sf); ENPM_B 1.25 (sf) to 2.93 ns (fs) | <= 0.2 ns; >= 1 ns; >= 1 and <= 5 ns | every corner | schematic, signoff sim |
+| active_ua | 123.3 uA with the sense amplifier's wider latch NMOS and the main periphery header's own line (121.8 uA in the CI run before them; 103.3 uA on the schematic tiles before that); header droop 44.0 mV | <= 150 uA | tt | extracted tiles, signoff sim |
 | header_droop_mv (reported) | 44.0 tt, 39.0 ss, 54.8 ff, 35.1 sf, 43.4 fs mV | none | every corner | extracted tiles, CI run |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 ns / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | CI run (seq_bench, seq_flow) |
 | planted faults (four) | per_hdr_gate_vss (periphery header left on): caught by standby_ua; bitcell_pd_pg_swapped (pull-down and pass-gate widths exchanged): caught by model_rsnm_m5s (-2.39 mV at ff in a `--only faults` run); wake_seq_skip_t2 (a soft-wake stage skipped): caught by seq_failures (3,780 failures in that run); clamp_drain_no_contact: caught by LVS (tiles) | caught | ff; every corner; RTL; layout | CI run (faults 3 of 3, tiles 1 of 1) |
@@ -83,8 +88,8 @@ samples a corner. Limits are the specification's; what is unmet or not built is 
 | aged_rsnm_m5s (stretch): read SNM mean - 5 sigma, pull-up abs(Vth) +110 mV, pull-down Vth +125 mV | 289.3 mV | >= 20 mV | ss | model, CI run |
 | access_ff_cold (project): words read wrong at ff, 1.98 V, -40 C (a crossing; the sleep point's second try) | 0 | 0 | ff, -40 C | extracted tiles, CI run |
 
-Crossings of the ranges (outside CI, `make crossings`): 56 runs, every row met
-(docs/crossings.md).
+Crossings of the ranges (outside CI, `make crossings`): 64 runs over eight crossings, fast and hot
+at low supply (ff, 1.62 V, 125 C) included, every row met (docs/crossings.md).
 
 ## On a fresh machine
 

@@ -30,8 +30,12 @@ failures too, in docs/char.md with its exact command, date and commit (2026-12-2
 commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, and they
 agree with the CI runs where both ran (within 0.04 %, standby's always-on share aside): active current 121.775 uA at tt (CI run 121.773 uA), standby
 0.1435 uA at ff 125 C (as the CI run on 7d28023; 0.1447 uA in the CI run),
-every margin's mean - 5 sigma). Nothing here is signed off: only SIGNOFF PASS is, and
-`signoff/pending` lists what is unmet or not built.
+every margin's mean - 5 sigma). "signoff sim" marks a figure taken by `signoff sim` after the
+main periphery header got its own line (DR-26) and the sense amplifier's latch NMOS went to
+4/0.15 (DR-28), on the extracted tiles where the bench is a macro bench; each names the CI run's
+figure from before those changes beside it. The setup and hold figures were not taken again
+since. Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is
+unmet or not built.
 
 ## Pins
 
@@ -136,7 +140,7 @@ edge, negative hold that it may change before it. Worst of a rising and a fallin
 | SLEEP: setup, entry (SLEEP rising) | 190 | 200 | 90 | 80 |
 | SLEEP: hold, stays asleep (SLEEP falling after the edge) | -480 | -370 | -190 | -190 |
 | SLEEP: hold, stays awake (SLEEP rising after the edge) | -180 | -190 | -80 | -70 |
-| read access, clock to valid Q (ns) | 2.845 (CI run) | 2.752 (CI run) | 1.557 (CI run) | 1.4225 * |
+| read access, clock to valid Q (ns) | 2.893 (signoff sim) | 2.774 (signoff sim) | 1.571 (signoff sim) | 1.4225 * |
 
 Every A, D and WE pin has the same figure at each corner (each goes straight into a dffr of
 ctrl); CE goes through NAND(CE, READY) and an inverter first, which moves its window earlier (more setup, less hold). The
@@ -154,12 +158,16 @@ access_ff_cold.
 
 | read access (ns) | -40 C | 27 C | 125 C | source |
 |---|---|---|---|---|
-| ss, 1.62 V | 2.845 | 2.783 | 2.752 | CI run (-40, 125 C; limit 5 ns); char run (27 C) |
-| tt, 1.8 V | 1.925 | 1.933 | 2.002 | char runs (-40, 125 C); CI run (27 C) |
-| ff, 1.98 V | 1.4225 * | | 1.557 | signoff sim (-40 C, above); CI run (125 C) |
-| fs, 1.62 V | | | 2.366 | CI run |
-| sf, 1.62 V | 2.531 | | | CI run |
+| ss, 1.62 V | 2.893 | 2.783 | 2.774 | signoff sim (-40, 125 C; limit 5 ns); char run (27 C) |
+| tt, 1.8 V | 1.946 | 1.951 | 2.018 | signoff sim |
+| ff, 1.98 V | 1.4225 * | | 1.571 | signoff sim |
+| fs, 1.62 V | | | 2.385 | signoff sim |
+| sf, 1.62 V | 2.554 | | | signoff sim |
 
+"signoff sim" is `signoff sim signoff/suksleep.toml access --corner C --at temp=T -j 1` with the
+sense amplifier's latch NMOS at 4/0.15 (DR-28, docs/notes-sense.md), which adds 0.013 to
+0.048 ns to the CI run's figures before it (ss 2.845 and 2.752 ns, tt 1.933, ff 1.557, fs 2.366,
+sf 2.531 ns); the ff, -40 C figure (\*) and the char run at ss, 27 C were taken before it.
 The char runs are `signoff sim signoff/suksleep.toml access --corner C --at temp=T --samples 0`
 (scripts/ds_runs.sh, 2026-12-25, commit 7abb003): 0 words wrong, 0 reads whose DO moved before
 SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 755 mV (ss, 27 C).
@@ -171,6 +179,10 @@ All from the extracted tiles (char runs: `make datasheet-runs`, scripts/ds_runs.
 2026-12-25, commits 7b77115 and 7abb003; the 27 C power run and the ff 125 C standby run lie within
 0.04 % of the CI runs' figures: 121.775 uA (CI run: 121.773 uA) and 0.1435 uA (CI run on 7d28023; 0.1447 uA in the CI run,
 the always-on share)). These runs held the cells by `.ic`, before 53fe61a.
+These runs are from before the main periphery header's own line and the sense amplifier's wider
+latch NMOS (DR-26, DR-28): with both, `signoff sim signoff/suksleep.toml power --corner tt -j 1`
+reads 123.3 uA and 44.0 mV at 27 C, and the standby bench 0.1428 uA at ff, 125 C (array 0.1071,
+periphery 0.0004, always-on 0.0353 uA); the other temperatures were not run again.
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
 |---|---|---|---|---|---|---|
@@ -200,22 +212,29 @@ Peak supply current through the package (2 ohm, 2 nH, 20 pF, Q = 5) from the DC 
 
 | corner | fast wake peak (mA) | soft wake peak (mA) | soft / fast | fast wake to read-ready (ns) | source |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4.39 | 1.03 | 23.4 % | 3.75 | CI run; char run (below) the same |
-| ss, 1.62 V, -40 C | | | 27.2 % | 6.2 (stretch limit 15) | CI run |
-| ff, 1.98 V, 125 C | | | 25.1 % | 3.3 | CI run |
-| sf, 1.62 V, -40 C | | | 29.5 % | 6.4 | CI run |
-| fs, 1.62 V, 125 C | | | 21.1 % | 3.95 | CI run |
+| tt, 1.8 V, 27 C | 3.98 | 0.74 | 18.6 % | 4.05 | signoff sim |
+| ss, 1.62 V, -40 C | 2.95 | 0.71 | 24.1 % | 6.1 (stretch limit 15) | signoff sim |
+| ff, 1.98 V, 125 C | 4.35 | 0.95 | 21.8 % | 3.6 | signoff sim |
+| sf, 1.62 V, -40 C | 3.09 | 0.75 | 24.5 % | 6.15 | signoff sim |
+| fs, 1.62 V, 125 C | 3.63 | 0.64 | 17.6 % | 4.35 | signoff sim |
+
+These are `signoff sim signoff/suksleep.toml wake --corner tt,ss,ff,sf,fs -j 1` with the main
+periphery header on its own line (ENPM_B, closing over 1.25 to 2.9 ns) and the sense amplifier's
+latch NMOS at 4/0.15. The CI run before that
+change, with the main header on finger line 1, gave 23.4, 27.2, 25.1, 29.5 and 21.1 % and
+3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
 
 Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
 RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
 datasheet-wake` (scripts/wake_wave.sh: `signoff sim signoff/suksleep.toml wake --corner tt
---samples 0`, 2026-12-26, commit 4ea461b, which printed peak_fast_ma 4.3917, peak_soft_ma 1.0257,
-peak_ratio_pct 23.356, t_ready_fast_ns 3.75, as the CI run; then its own run.sp rerun with a
+--samples 0`, 2026-12-26, commit 7249c29, which printed peak_fast_ma 3.9792, peak_soft_ma 0.74106,
+peak_ratio_pct 18.623, t_ready_fast_ns 4.05, as the tt row above; then its own run.sp rerun with a
 `wrdata` of i(lpkg) before each transient's `linearize`, which printed the same ratio), drawn by
 scripts/plot_datasheet.py. The fast wake closes every header finger and the periphery header at
 once and the package rings; the soft wake closes the periphery's trickle device and each
 column's long-L trickle finger at the first edge, then fingers 1 (with the periphery's main
-header), 2 and 3 on the next rising edges; the later spikes are the clock's edges.
+header, whose own line closes it over 1 to 3 ns), 2 and 3 on the next rising edges; the later
+spikes are the clock's edges.
 
 ![Supply current through the package during a fast and a soft wake at tt](img/wake_tt.png)
 
@@ -237,6 +256,7 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | 320.5 / 9.66 / 272.2 |
 | read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | 296.6 / 8.56 / 253.8 |
 | read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | 370.3 / 9.43 / 323.1 |
+| read SNM, 125 C | sf | 273.2 | 9.49 | 225.7 | not yet in CI | >= 50 | not run |
 | write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | 747.4 / 20.34 / 645.7 |
 | write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | 610.9 / 19.83 / 511.7 |
 | write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | 856.6 / 19.55 / 758.9 |
@@ -252,6 +272,12 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | hold SNM, 1.62 V, 125 C | sf | 413.7 | 9.47 | 366.4 | 366.4 | >= 80 | 416.4 / 8.59 / 373.5 |
 | hold SNM, 1.62 V, -40 C | fs | 547.9 | 10.71 | 494.3 | 494.3 | >= 80 | 549.5 / 7.76 / 510.7 |
 | hold SNM, 1.62 V, 125 C | fs | 606.5 | 6.04 | 576.3 | 576.3 | >= 80 | 607.4 / 5.18 / 581.5 |
+
+Read SNM is weakest at sf (the faster nfet against the slower pfet) and falls with heat, so
+its worst point is sf at 125 C, not the locked sf corner at -40 C: the row above is `signoff sim
+signoff/suksleep.toml cell --corner sf --at temp=125 -j 1` (200 samples, the cell rows' seeds),
+which the project rows rsnm_mean_sf_hot and rsnm_sigma_sf_hot and the goal rsnm_m5s_sf_hot_mv
+hold in CI. Writing is hardest at fs, whose locked corner (125 C) is its worst point.
 
 The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
 200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the

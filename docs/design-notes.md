@@ -858,3 +858,77 @@ run, and leaves every row, pattern, corner and case in place.
   than after it. At ff, -40 C it left the separate hold cell metastable in two of three samples
   (cell_leak_na 3.97 nA, leak_qqb_ratio 0.008, where the unpinned point gave 6e-6 nA and 1.0):
   rejected. The 2,000 samples stay at about 1.5 to 2 s each.
+
+### The header lines as the top wires them (DR-26)
+
+- **The hdr_drv bench drove another circuit than the macro's.** It hung per_hdr's main device
+  (240/0.3, about 0.63 pF of gate) on ENP_B, while the top puts it on EN_B[1], and loaded the
+  finger lines with gates of the first cut's sizes. Rewired as the top is (17 header cells, the
+  extracted tile's header-line wire, per_hdr on ENP_B and its line, sleep_hold, iso's clamps),
+  the old driver gave EN_B[1] closing edges of 0.88 ns (sf) to 1.94 ns (fs) and opening edges
+  of 1.18 to 1.63 ns, fingers 2 and 3 opening in 216 to 232 ps at ss and sf, and ENP_B closing
+  in 0.86 ns at sf, under the 1 ns its long-L inverter is there for (hdr_drv bench, every
+  corner, signoff sim on dc9be6f's circuit).
+- **Where fast-wake read-ready goes.** The wake bench at ss with the sense nodes saved (a
+  private rerun of its run.sp writing the fast wake's waveforms): the columns' VVDD is within
+  20 mV of VDD about 4.5 ns after the edge, and the last node to settle is a bit line, which
+  follows VVDD through the long-L precharge (1.52 V 4 ns after the edge, 6.2 ns to within
+  20 mV). The header lines do not set the 6.2 ns, so faster lines could not shorten it much.
+- **Attempt 1: a fast line of its own for the main periphery header (withdrawn).** A two-stage
+  driver from EN_B[1] (ENPM_B, 16/0.15 pull-down) closed it in 136 to 177 ps. Wake bench,
+  every corner: soft wake 40.2 % tt, 49.5 % ss, 40.6 % ff, 47.7 % sf, 42.7 % fs of fast wake
+  (fast 8.37 mA, soft 3.36 mA at tt); fast-wake ready 6.15 ns at ss. Cause: that gate takes
+  about 1 pC from the supply (0.63 pF over the full swing), twice the array's whole wake
+  charge, and a 150 ps edge draws it as a spike, in the soft wake's second stage as in the
+  fast wake.
+- **Kept: ENPM_B closes the main periphery header over 1.25 to 2.9 ns.** The second stage's
+  pull-down is 1.5/0.3; EN_B[1] now carries only the 17 finger-1 gates and closes in 82 to
+  127 ps like EN_B[2] and EN_B[3] (pull-downs 2/0.15, pull-ups 6/0.15: every finger edge
+  0.16 ns or less); ENP_B's pull-down is 0.42/1 (1.45 ns at sf). Rows hdr_* hold the edges at
+  every corner. Wake bench (signoff sim, every corner, before on dc9be6f, after on the kept
+  sizes): soft / fast 23.4 to 19.4 % tt, 27.2 to 22.9 % ss, 25.1 to 22.8 % ff, 29.5 to 24.7 %
+  sf, 21.1 to 17.7 % fs; fast-wake ready 3.75 to 4.0 ns tt, 6.2 to 6.1 ns ss, 3.3 to 3.6 ns
+  ff, 6.4 to 6.15 ns sf, 3.95 to 4.35 ns fs. Standby at ff, 125 C: 0.14469 to 0.14223 uA
+  (always-on share 0.0378 to 0.0349 uA; the new first stage's pull-up has L 0.25, since a pfet
+  off in sleep leaks 224 nA/um at L 0.15 and 0.03 nA/um at L 0.25 there).
+- **Again with the sense amplifier's wider latch NMOS** (DR-28, docs/notes-sense.md; the gated
+  periphery's capacitance grew a little): wake bench, every corner, one run at a time:
+  18.6 % tt (fast 3.98 mA, soft 0.74 mA), 24.1 % ss, 21.8 % ff, 24.5 % sf, 17.6 % fs;
+  fast-wake ready 4.05, 6.1, 3.6, 6.15, 4.35 ns. Standby at ff, 125 C 0.14281 uA.
+- **The planted fault** tests/faults/per_hdr_gate_vss.patch now ties per_hdr's main device to
+  VSS in place of ENPM_B. Applied to a copy and run at ff, 125 C (standby bench, signoff sim):
+  861.0 uA, so standby_ua still catches it (not run through `signoff run --only faults`).
+- **Function with both changes** (signoff sim, tt, one run each): pattern 1, 64 words, and
+  pattern 4 (fast wake, read all, SLEEP-edge read and write, soft wake, read all), 132 words:
+  0 bits wrong; 23 and 25 minutes. The function rows at the other corners were not run.
+- **Cost.** The hdr_drv bench takes about 9 s a corner (five corners, one core); the wake
+  runs took 13.2 minutes before and 13.8 after for five corners, two at once.
+
+### The read margin's worst point and the fast, hot, low-supply crossing (DR-24)
+
+- **Read SNM at sf, 1.62 V, 125 C**, the cell rows' 200 samples and seeds (`signoff sim
+  signoff/suksleep.toml cell --corner sf --at temp=125 -j 1`): mean 273.17 mV, sigma 9.487 mV,
+  mean - 5 sigma 225.7 mV, against 252.9 mV at the locked sf, -40 C. Project rows
+  rsnm_mean_sf_hot and rsnm_sigma_sf_hot (in signoff/parts/rows.toml, which names locked
+  corners) and the goal rsnm_m5s_sf_hot_mv hold it; signoff validate takes a goal in a project
+  part. The run took 3.7 CPU-minutes on a loaded machine (1.1 s a sample; about 0.4 s on a quiet
+  one).
+- **The crossing ff, 1.62 V, 125 C** joins crossings/crossings.toml and scripts/crossings.sh.
+  crossings_report.py wrote docs/crossings.md whole from the logs of one `make crossings`, so
+  a run of one corner would have dropped the others' results: it now replaces the rows of the
+  benches and corners it has logs for and keeps the rest (tests/test_crossings_report.py).
+  Runs: every block's shortest bench at ff_162_125; hdr_drv and sense_amp again at the seven
+  other crossings (the header driver and the sense amplifier changed, DR-26 and DR-28); the
+  access bench at all eight. The other benches' rows at the other crossings are from the
+  earlier `make crossings` and were not run again.
+- **Texts.** cells/colmux_wd.sch gave the write's time at sf, -40 C (0.30 ns); the write is
+  slowest at fs (colmux_wd bench, every corner: 0.255 ns tt, 0.332 ss, 0.225 ff, 0.301 sf,
+  0.337 fs), so the comment now names fs. No other text of the project put writing at sf or
+  the lowest clamped VVDD at fs (README.md, docs/, doc/, benches/, cells/, signoff/ searched).
+
+### What these rows add to CI
+
+The hdr_drv bench, which no row ran before, runs at five corners (about 9 s each); the cell
+bench's 200 samples at sf, 125 C (1.4 to 3.7 core-minutes); the sa_offset bench's 200 samples
+at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample). About 13 to
+16 core-minutes in all, every run a short one.
