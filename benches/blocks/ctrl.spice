@@ -21,6 +21,9 @@
 * of bit i for A[1:0] = k is 4 i + k, as in the top. The word lines carry no array, so they rise earlier than in the macro and
 * the window opens early. CS rises with WLEN (both about 0.6 ns after the clock edge at tt);
 * the array sees the access from the word line's rise.
+* chgtol 1e-15 C: the logic's nodes hold a few femtocoulombs; with it the step needs no 50 ps cap
+* (the same counts with a 0.5 ns cap, in 7,308 Newton iterations where 50 ps took 15,350)
+.option chgtol=1e-15
 .include $ROOT/build/netlist/ctrl.spice
 .include $ROOT/build/netlist/row_decoder.spice
 .csparam vddc={vdd}
@@ -153,7 +156,7 @@ save clk wlen cs3 cs2 cs1 cs0 ra3 ra2 ra1 ra0 di3 di2 di1 di0
 save bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0
 save blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0
 save wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-tran 10p 220n 0 50p
+tran 10p 220n 0 0.5n
 
 set cs_errors = 0
 set cs_checked = 0
