@@ -15,9 +15,10 @@
 * chgtol 1e-15 C (default 1e-14): the sense amplifier's, the latch's and the logic's nodes hold a
 * few femtocoulombs, and with the default their truncation error was judged against chgtol, not
 * their own charge. With it the step needs no 50 ps cap: a 1 ns cap reads the figures of a
-* tight run (docs/design-notes.md, the macro benches' cost). gminfactor 2: dynamic gmin stepping
-* found the sleep point at sf, -40 C only with steps of at most 2.
-.option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15
+* tight run. reltol 3e-3: a mean current and a droop, which moved 0.2 to 1.3 % at tt and fs for
+* half the iterations (docs/design-notes.md, the macro benches' cost). gminfactor 2: dynamic gmin
+* stepping found the sleep point at sf, -40 C only with steps of at most 2.
+.option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15 reltol=3e-3
 .save i(vsup) v(vdd)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
