@@ -932,3 +932,30 @@ The hdr_drv bench, which no row ran before, runs at five corners (about 9 s each
 bench's 200 samples at sf, 125 C (1.4 to 3.7 core-minutes); the sa_offset bench's 200 samples
 at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample). About 13 to
 16 core-minutes in all, every run a short one.
+- **Further settings tried on the function bench after the merge** (the 17-cycle case on the
+  deck of the CI run on efbb7fe, tt, four at once, 2026-12-26; transient time, Newton
+  iterations, points a write and a read cycle):
+
+  | settings beside the kept ones (trtol 14, corners 250 ps apart) | transient | iterations | write / read cycle | words wrong |
+  |---|---|---|---|---|
+  | none | 167.3 s | 9,027 | 106 / 109 | 0 |
+  | vntol 1e-4 V, abstol 1e-9 A | 137.7 s | 8,525 | 104 / 109 | 2 |
+  | trtol 25 | 147.5 s | 7,836 | 91 / 93 | 0 |
+  | trtol 25, vntol 1e-4 V, abstol 1e-9 A | 126.6 s | 7,433 | 92 / 93 | 0 |
+
+  With the Newton tolerances loosened, the first two writes after the fast wake (words 0 and 1,
+  cycles 1 and 2) did not take: those words read back as the address pattern's 1010 and 1011,
+  which the sleep point held. The kept settings write them. The write's outcome depends on the
+  Newton tolerance there, so vntol and abstol keep their defaults in every macro bench; the
+  cause was not traced further (not run: the waveform of those writes at the loose setting).
+  trtol 25 read every word but was not run on whole patterns or at other corners, so the bench
+  keeps trtol 14, which the CI runs cover.
+- **Power at reltol 3e-3.** On the decks of the CI run on efbb7fe: tt 123.140 to 123.391 uA and
+  43.61 to 43.85 mV of droop, fs 125.105 to 126.724 uA and 43.48 to 43.61 mV, in about half the
+  Newton iterations (13,575 to 7,193 at tt). Kept. The wake bench at reltol 3e-3 moved the fast
+  wake's peak 2.9 % at tt (3.899 to 3.786 mA) and the ratio 3.3 %: not kept.
+- **The shim in front of python3.** On this machine `python3` is a version manager's shim that
+  costs about 0.11 s before the interpreter starts (0.22 s for `python3 -c pass`, 0.11 s for the
+  interpreter it selects). The benches start python3 about 4,700 times a CI run (the hold, cell
+  and offset benches' measurements after each sample, and the model bench), about 8 core-minutes,
+  so .ci/run puts the interpreter itself first on PATH (build/bin/python3).
