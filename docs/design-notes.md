@@ -959,3 +959,42 @@ at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample).
   interpreter it selects). The benches start python3 about 4,700 times a CI run (the hold, cell
   and offset benches' measurements after each sample, and the model bench), about 8 core-minutes,
   so .ci/run puts the interpreter itself first on PATH (build/bin/python3).
+
+### CI runs after DR-22's changes
+
+- **The run on efbb7fe** (`bash .ci/run` on a clean clone, `../shared` beside it, empty HOME, 8
+  cores, nothing else running, 2026-12-26): 67.6 minutes (4,056 s; signoff's spec group 3,921 s,
+  faults 105 s), suksleep SIGNOFF OPEN (spec 82 of 83, hold_gmin listed; goals 21 of 21; faults 3
+  of 3), tiles SIGNOFF PASS. Every function run read every word right. Core-minutes from the
+  runs' own file times, with the span in which each bench ran:
+
+  | bench | runs | core-minutes | minutes into the spec group |
+  |---|---|---|---|
+  | function | 12 | 269.2 | 0 to 45.8 |
+  | hold | 2,001 | 75.3 | 31.8 to 56.5 |
+  | model | 1,005 | 29.1 | 50.9 to 62.2 |
+  | access | 8 | 28.2 | 22.7 to 65.3 |
+  | cell | 1,205 | 27.2 | 24.3 to 59.3 |
+  | power | 5 | 23.9 | 47.1 to 55.7 |
+  | wake | 5 | 19.2 | 47.1 to 51.1 |
+  | sa_offset | 400 | 12.4 | 57.3 to 59.2 |
+  | sense_amp | 5 | 10.3 | 59.2 to 61.4 |
+  | ctrl | 5 | 5.0 | 60.4 to 62.2 |
+  | row_decoder, standby, seq_flow, seq_bench, hdr_drv | 17 | 6.2 | |
+  | all | | 505.8 | 65.3 |
+
+  The tt pattern-1 run took 21.5 minutes, pattern 4 24.3; the function runs took 18.5 (fs
+  pattern 1) to 25.7 minutes (ss pattern 4), against 19.4 to 24.6 in the run on fb66034, whose
+  settings the same-batch comparisons above put 16 to 20 % slower: the machine ran slower that
+  day (the previous run's notes saw a fifth between days), and pattern 1 now writes over the
+  address pattern. The four function runs that start when the first eight end (sf and fs,
+  patterns 1 and 4) end at 40 to 46 minutes; the 240 core-minutes of every other bench then
+  run on the cores left over, so the run ends when its work does: 506 core-minutes on 8 cores
+  is at least 63 minutes.
+- **Why 45 minutes is out of reach with the locked rows.** 45 minutes on 8 cores is 360
+  core-minutes. The function rows alone took 269 of them here (1,613 cycles, about 10 s a cycle
+  with eight runs at once), and the rows' fixed counts of small runs (2,000 hold samples, 1,000
+  cell and 1,000 model samples, 400 offset samples) cost about 1.5 to 2 s each, mostly in
+  starting ngspice and expanding the kit's devices and in the measurement after each run,
+  about 145 core-minutes; the macro benches at every corner add about 70. Cutting the function
+  cycle further loses the read's decision (above), and the samples' counts are locked.
