@@ -18,24 +18,13 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit fb66034 (2026-12-26; its figures are in
-README.md, Results, and equal those of the CI run on 53fe61a); every figure of it named here is
-within 0.03 % of the earlier CI runs on
-c8f1527 (2026-12-26), 0584f37 and 7d28023 (2026-12-25) but standby, 0.1447 uA (0.1524 and
-0.1435 uA then: the always-on share moves by several nA between solutions of the same circuit;
-53fe61a holds the cells through the sleep operating point by switches instead of `.ic`, the
-same point, and the periphery's hand-kept schematics changed the netlist's order before).
-"char run" is one of the runs outside CI, made by the targets of mk/datasheet.mk and recorded,
-failures too, in docs/char.md with its exact command, date and commit (2026-12-25 and 26,
-commits 7b77115 to 646d736; nothing that simulates the macro changed after 7d28023, and they
-agree with the CI runs where both ran (within 0.04 %, standby's always-on share aside): active current 121.775 uA at tt (CI run 121.773 uA), standby
-0.1435 uA at ff 125 C (as the CI run on 7d28023; 0.1447 uA in the CI run),
-every margin's mean - 5 sigma). "signoff sim" marks a figure taken by `signoff sim` after the
-main periphery header got its own line (DR-26) and the sense amplifier's latch NMOS went to
-4/0.15 (DR-28), on the extracted tiles where the bench is a macro bench; each names the CI run's
-figure from before those changes beside it. The setup and hold figures were not taken again
-since. Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what is
-unmet or not built.
+"CI run" is `bash .ci/run` on a clean clone of commit a54cf59 (2026-12-26; README.md, Results,
+gives its figures). Its circuit is the macro with the main periphery header on a line of its own
+(DR-26) and the sense amplifier's latch NMOS at 4/0.15 (DR-28). "char run" is one of the runs
+outside CI, made by the targets of mk/datasheet.mk and recorded, failures too, in docs/char.md
+with its exact command, date and commit; the char runs date from before those two changes, which
+the text says where it quotes them. Nothing here is signed off: only SIGNOFF PASS is, and `signoff/pending` lists what
+is unmet or not built.
 
 ## Pins
 
@@ -256,7 +245,7 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 | read SNM | ff | 321.0 | 10.08 | 270.7 | 270.7 | >= 50 | 320.5 / 9.66 / 272.2 |
 | read SNM | sf | 297.1 | 8.84 | 252.9 | 252.9 | >= 50 | 296.6 / 8.56 / 253.8 |
 | read SNM | fs | 370.9 | 9.62 | 322.8 | 322.8 | >= 50 | 370.3 / 9.43 / 323.1 |
-| read SNM, 125 C | sf | 273.2 | 9.49 | 225.7 | not yet in CI | >= 50 | not run |
+| read SNM, 125 C | sf | 273.2 | 9.49 | 225.7 | 225.7 | >= 50 | not run |
 | write margin | tt | 746.8 | 20.40 | 644.8 | 644.8 | >= 150 | 747.4 / 20.34 / 645.7 |
 | write margin | ss | 610.4 | 20.04 | 510.2 | 510.2 | >= 150 | 610.9 / 19.83 / 511.7 |
 | write margin | ff | 854.5 | 20.18 | 753.6 | 753.6 | >= 150 | 856.6 / 19.55 / 758.9 |
@@ -276,8 +265,8 @@ sigma / mean - 5 sigma (**model**, docs/model.md), at the same corner and condit
 Read SNM is weakest at sf (the faster nfet against the slower pfet) and falls with heat, so
 its worst point is sf at 125 C, not the locked sf corner at -40 C: the row above is `signoff sim
 signoff/suksleep.toml cell --corner sf --at temp=125 -j 1` (200 samples, the cell rows' seeds),
-which the project rows rsnm_mean_sf_hot and rsnm_sigma_sf_hot and the goal rsnm_m5s_sf_hot_mv
-hold in CI. Writing is hardest at fs, whose locked corner (125 C) is its worst point.
+and the project rows rsnm_mean_sf_hot and rsnm_sigma_sf_hot and the goal rsnm_m5s_sf_hot_mv hold
+it in CI (the same figures in the CI run). Writing is hardest at fs, whose locked corner (125 C) is its worst point.
 
 The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
 200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the
@@ -321,13 +310,12 @@ hsnm_q.dat and hsnm_qb.dat.
 ## Function
 
 Function bench, CI run, **extracted**: checkerboard, all ones and all zeros written to all 64
-words and read back, and a checkerboard kept through sleep with a fast and a soft wake, at tt;
-the checkerboard and the retention pattern at every corner, -40 C included. 0 bits wrong in
-every run. The retention pattern is now an address-sensitive one: word A holds
-A[5:2] xor A[1:0] xor 1010 through sleep and both wakes, so its reads also check the
-decoding and the bit order, and every read after a mode change expects a word that a lost
-access cannot show. With it, 0 of 528 bits wrong at tt, ss and fs (`signoff sim`, commit
-2b8d604, **extracted**); ff and sf not yet run with it.
+words and read back at tt, the checkerboard at every corner, and at every corner a pattern kept
+through sleep with a fast and a soft wake (pattern 4). Word A holds A[5:2] xor A[1:0] xor 1010
+through sleep and both wakes, so pattern 4's reads also check the decoding and the bit order,
+and every read after a mode change expects a word that a lost access cannot show. 0 bits wrong
+in every run, -40 C included. Each access's sensing window held 18 time points or more (0.9 to
+1.9 ns after the clock edge; the least at ss, pattern 4).
 
 ## Area
 
