@@ -1,26 +1,5 @@
-* ctrl block bench: column selects, registers and the column written, over eight accesses
-* ctrl drives its own next stages: the row decoder (RA, WLEN; its RWL back into ctrl), four
-* colmux_wd (CS, RDEN, WEN, DI, PCH_B) with a precharged pair of bit lines on each mux input,
-* and four sense amplifiers (SAE, RST_B). RBL is held high, so no read trips the replica and
-* each pulse lasts until the delayed clock falls; CS, RA and DI are registered for the whole cycle.
-* Every input comes from {vdd} through 50 ohm with 100 ps edges, changing 0.3 ns after the
-* rising edge; VDDP is the supply itself (per_hdr is benched alone). QEN and READY rise at 5 ns,
-* releasing the registers from reset. Rising clock edges at tc(n) = 20 ns (n + 1); the word
-* registered at tc(n) is accessed in cycle n:
-*   n   0     1     2       3       4       5       6       7       8       9
-*   A   63    0     21      42      63      51      14      37      24      0
-*   op  idle  read  read    read    read    write   write   write   write   idle
-*   D   0     0     0       0       0       0101    1010    0011    1100    0
-* Prints cs_errors (per cycle, a CS other than A[1:0]'s above 0.1 vdd or A[1:0]'s below 0.9 vdd
-* from the addressed word line's rise to the next clock edge; in an idle cycle any CS above
-* 0.1 vdd from 1 ns after the edge; plus checks that could not be made), cs_checked, and
-* bit_errors (RA[3:0] against A[5:2] and DI[3:0] against D, 1 ns after that word line's rise)
-* with bits_checked; line_errors (per access, from the word line's rise to the next edge: the
-* line that a write must pull low, BL of the addressed column for a 0 and BLB for a 1, still
-* above 0.1 vdd, or any other of the 32 bit lines below 0.5 vdd) with lines_checked. The column
-* of bit i for A[1:0] = k is 4 i + k, as in the top. The word lines carry no array, so they rise earlier than in the macro and
-* the window opens early. CS rises with WLEN (both about 0.6 ns after the clock edge at tt);
-* the array sees the access from the word line's rise.
+* ctrl block bench
+
 * chgtol 1e-15 C: the logic's nodes hold a few femtocoulombs; with it the step needs no 50 ps cap
 * (the same counts with a 0.5 ns cap, in 7,308 Newton iterations where 50 ps took 15,350)
 .option chgtol=1e-15
@@ -125,6 +104,10 @@ let w8[2] = 4
 let w8[3] = 8
 
 * ---- schedule: cycle n's inputs are registered at tc(n) = (n + 1) tper
+*   n   0     1     2       3       4       5       6       7       8       9
+*   A   63    0     21      42      63      51      14      37      24      0
+*   op  idle  read  read    read    read    write   write   write   write   idle
+*   D   0     0     0       0       0       0101    1010    0011    1100    0
 let ncyc = 10
 let ce = vector(ncyc) * 0 + 1
 let we = vector(ncyc) * 0

@@ -1,13 +1,4 @@
-* hdr_drv block bench: header-line edges into the loads that the top puts on them
-* EN[3:0], ENP and QEN step up at 2 ns (a fast wake: every header closes, the lines fall) and
-* down at 22 ns (sleep entry), from {vdd} through 50 ohm with 100 ps edges.
-* Loads, as cells/suksleep.sch wires them: the 17 column headers (16 tiles and the replica) on
-* EN_B[3:0] with their VVDD at VDD, plus each drawn tile's header-line wire; per_hdr with its
-* trickle device on ENP_B and its main device on ENPM_B, VDDP from 0 V into 1 pF (the gated
-* periphery, estimate); sleep_hold and 5 fF of wire on ENP_B; 5 fF on ENPM_B; iso's clamps and
-* 10 fF on QEN_B.
-* Prints each line's closing (fall, 90% to 10% of the supply) and opening (rise, 10% to 90%) time;
-* t_vddp_up_ns (the input's 50% to VDDP at 90%) and vddp_inrush_ma (the largest supply current).
+* header driver bench
 
 vsup vdd 0 {vdd}
 vin in 0 pwl(0 0 2n 0 2.1n {vdd} 22n {vdd} 22.1n 0)

@@ -1,14 +1,4 @@
-* sense_amp offset bench: the input at which one mismatch sample's decision turns over
-* One transient of seven reads, 2.5 ns apart, each through a real colmux_wd (column 0 selected):
-* PCH_B low precharges the sense lines, its release 0.3 ns before SAE's rise lets BL[0] - BLB[0]
-* through the mux, SAE stays high 1.2 ns, and DO is read 0.8 ns after SAE's fall, held by the
-* output latch, 0.2 ns before the next read's release. The transient halts there; the next read's input is set by bisection on the
-* flip point between -64 and +64 mV (1 mV after seven reads) and the run resumes, so every read
-* starts from the amplifier's own reset. One bit line is pulled below {vdd} by abs(dv), as a
-* read does; dv > 0 (BL[0] high) must read 1. DO drives iso's NAND input (its two gates).
-* Prints offset_mv (the flip point; 999 or -999 when it lies outside the range),
-* reads_undecided (reads whose DO sat between 10 % and 90 % of the supply when judged) and
-* reads_judged.
+* sense amplifier offset bench
 
 .csparam vddc={vdd}
 vsup vdd 0 {vdd}

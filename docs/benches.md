@@ -75,3 +75,54 @@ fingers 1, 2 and 3 on successive edges). No access.
 The macro asleep with the clock stopped; means over 20 to 60 ns of a transient. The figures
 are in the deck's own header: the supply current and its split into the array, the periphery
 and the always-on cells.
+
+## Block benches
+
+Each block bench drives one block from {vdd} through 50 ohm with 100 ps edges and loads it with
+its next stages.
+
+### ctrl
+
+ctrl drives the row decoder (RA, WLEN; its RWL comes back into ctrl), four colmux_wd (CS, RDEN,
+WEN, DI, PCH_B) with a precharged pair of bit lines on each mux input, and four sense amplifiers
+(SAE, RST_B). VDDP is the supply itself. RBL is held high, so no read trips the replica and
+each pulse lasts until the delayed clock falls. QEN and READY rise at 5 ns and release the
+registers from reset. Eight accesses follow (four reads, four writes of 0101, 1010, 0011 and
+1100) at addresses that change every address bit. The word lines carry no array, so they rise
+earlier than in the macro, and each check's window opens at the addressed word line's rise.
+
+| figure | meaning |
+|---|---|
+| cs_errors, cs_checked | per cycle, a CS other than A[1:0]'s above 0.1 VDD, or A[1:0]'s below 0.9 VDD, from the word line's rise to the next clock edge; in an idle cycle any CS above 0.1 VDD; and every check that could not be made |
+| bit_errors, bits_checked | RA[3:0] against A[5:2] and DI[3:0] against D, 1 ns after the word line's rise |
+| line_errors, lines_checked | per access, the line a write must pull low still above 0.1 VDD, or any other of the 32 bit lines below 0.5 VDD |
+
+### sa_offset
+
+One transient of seven reads, 2.5 ns apart, each through a real colmux_wd with column 0
+selected: PCH_B's release 0.3 ns before SAE's rise lets BL[0] - BLB[0] through the mux, SAE
+stays high for 1.2 ns, and DO is read 0.8 ns after SAE's fall. The transient halts there, the
+next read's input is set by bisection on the flip point between -64 and +64 mV (1 mV after
+seven reads), and the run resumes, so every read starts from the amplifier's own reset. One bit
+line is pulled below the supply by the input's magnitude, as a read does; a positive input
+(BL[0] high) must read 1.
+
+| figure | meaning |
+|---|---|
+| offset_mv | the flip point (999 or -999 where it lies outside the range) |
+| reads_undecided, reads_judged | reads whose DO sat between 10 % and 90 % of the supply when judged, of reads |
+
+### hdr_drv
+
+EN[3:0], ENP and QEN step up at 2 ns (a fast wake: every header closes and its line falls) and
+down at 22 ns (sleep entry). The lines carry what cells/suksleep.sch puts on them: the 17 column
+headers on EN_B[3:0] with each drawn tile's header-line wire; per_hdr's trickle device, sleep_hold
+and 5 fF of wire on ENP_B; per_hdr's main device and 5 fF on ENPM_B, with VDDP from 0 V into 1 pF
+(the gated periphery, estimated); iso's clamps and 10 fF on QEN_B.
+
+| figure | meaning |
+|---|---|
+| t_en0_fall_ns ... t_enpm_fall_ns | each line's closing edge, 90 % to 10 % of the supply |
+| t_en1_rise_ns ... | each line's opening edge, 10 % to 90 % |
+| t_vddp_up_ns | the input's 50 % to VDDP at 90 % |
+| vddp_inrush_ma | the largest supply current |
