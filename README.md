@@ -36,13 +36,15 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml) on a clean clone of commit a54cf59 with `../shared` beside it and an empty
-HOME, 8 cores, nothing else running: CI_TIME. suksleep ends SIGNOFF OPEN (spec SPEC_ITEMS items
+signoff/tiles.toml) on a clean clone of commit ce9f004 with `../shared` beside it and an empty
+HOME, 8 cores, nothing else running, 2026-12-26: 64.0 minutes (3,842 s; signoff's spec group
+3,726 s, the tt pattern-1 function run 21.2 minutes). suksleep ends SIGNOFF OPEN (spec 82 of 83 items
 passed, the one miss being hold_gmin, which `signoff/pending` lists; the lock, the 21 goals and
 the three planted faults of this configuration passed) and tiles SIGNOFF PASS (DRC, LVS,
-extraction, its rows and the planted layout fault). The run is over the 45 minutes that the
-budget allows on this machine (`signoff/pending`, ci_budget; docs/design-notes.md gives each
-bench's cost). Only SIGNOFF PASS is signed off.
+extraction, its rows and the planted layout fault). Every figure in the table below is that run's. The run
+is over the budget, 45 minutes on a machine where the tt pattern-1 run takes about 20 minutes
+(about 48 minutes here): `signoff/pending`, ci_budget, and docs/design-notes.md, which gives each
+bench's core-minutes. Only SIGNOFF PASS is signed off.
 
 What each figure is simulated on:
 
@@ -73,11 +75,11 @@ Mismatch rows draw 200 fixed-seed samples a corner. Limits are the specification
 | hold SNM, mean - 5 sigma, 1.62 V, -40 / 125 C | 399.8 / 521.1 tt, 402.2 / 537.6 ss, 397.5 / 496.1 ff, 305.5 / 366.4 sf, 494.3 / 576.3 fs mV | >= 80 mV | all five | extracted tile |
 | hold_qqb (project): least abs(Q - QB) over VVDD_clamp | 0.99999 or more | >= 0.8 | tt, both ends | extracted tile |
 | hold_gmin (project): VVDD_clamp moved by gmin 1e-15 to 1e-14 | 0.04 mV or less at 125 C; 51.1 to 55.8 mV at -40 C, missed (listed) | <= 5 mV | tt, both ends | extracted tile |
-| standby_ua | STANDBY | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles |
+| standby_ua | 0.1428 uA (array 0.1071, periphery 0.0004, always-on 0.0353) | <= 2 uA | ff, 1.98 V, 125 C | extracted tiles |
 | wake_ratio_pct (soft wake's peak over fast wake's, through the package) | 18.9 tt, 23.3 ss, 22.2 ff, 24.7 sf, 17.2 fs % | <= 40 % | every corner | extracted tiles |
 | fast_wake_ready_ns (stretch) | 6.15 ns | <= 15 ns | ss | extracted tiles |
-| active_ua | ACTIVE | <= 150 uA | tt | extracted tiles |
-| header_droop_mv (reported) | DROOP | none | every corner | extracted tiles |
+| active_ua | 123.4 uA | <= 150 uA | tt | extracted tiles |
+| header_droop_mv (reported) | 43.9 tt, 38.0 ss, 55.5 ff, 34.5 sf, 43.6 fs mV | none | every corner | extracted tiles |
 | header-line edges (project, DR-26): EN_B[1..3] closing and opening; EN_B[0], ENP_B and ENPM_B closing | 0.082 to 0.156 ns; 2.87 (sf) to 6.83 ns, 1.45 (sf) to 3.80 ns, 1.25 (sf) to 2.93 ns (fs) | <= 0.2 ns; >= 1 ns; >= 1 ns; 1 to 5 ns | every corner | schematic |
 | sense_amp_least_input (project) | 0.5 tt, 6 ss, 0.5 ff, 2.5 sf, 0.5 fs mV | <= 10 mV | every corner | schematic |
 | sa_offset_sigma (project, DR-28); mean beside it | 12.6 mV tt (mean 0.67), 9.97 mV sf (mean 0.44) | <= 20 mV | tt, sf | schematic |

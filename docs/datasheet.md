@@ -18,8 +18,8 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit a54cf59 (2026-12-26; README.md, Results,
-gives its figures). Its circuit is the macro with the main periphery header on a line of its own
+"CI run" is `bash .ci/run` on a clean clone of commit ce9f004 (2026-12-26, 64.0 minutes; README.md,
+Results, gives its figures). Its circuit is the macro with the main periphery header on a line of its own
 (DR-26) and the sense amplifier's latch NMOS at 4/0.15 (DR-28). "char run" is one of the runs
 outside CI, made by the targets of mk/datasheet.mk and recorded, failures too, in docs/char.md
 with its exact command, date and commit; the char runs date from before those two changes, which
@@ -156,7 +156,10 @@ access_ff_cold.
 "signoff sim" is `signoff sim signoff/suksleep.toml access --corner C --at temp=T -j 1` with the
 sense amplifier's latch NMOS at 4/0.15 (DR-28, docs/notes-sense.md), which adds 0.013 to
 0.048 ns to the CI run's figures before it (ss 2.845 and 2.752 ns, tt 1.933, ff 1.557, fs 2.366,
-sf 2.531 ns); the ff, -40 C figure (\*) and the char run at ss, 27 C were taken before it.
+sf 2.531 ns); the ff, -40 C figure (\*) and the char run at ss, 27 C were taken before it. These
+signoff sim runs capped the step at 50 ps with chgtol at ngspice's default; the CI run (chgtol
+1e-15, a 1 ns cap: docs/design-notes.md, the macro benches' cost) reads ss 2.861 ns (-40 C) and
+2.757 ns (125 C), tt 1.918, ff 1.514, sf 2.539 and fs 2.363 ns at the rows' corners.
 The char runs are `signoff sim signoff/suksleep.toml access --corner C --at temp=T --samples 0`
 (scripts/ds_runs.sh, 2026-12-25, commit 7abb003): 0 words wrong, 0 reads whose DO moved before
 SAE, far bit-line difference at SAE 1,028 mV (tt, -40 C), 665 mV (tt, 125 C), 755 mV (ss, 27 C).
@@ -171,7 +174,9 @@ the always-on share)). These runs held the cells by `.ic`, before 53fe61a.
 These runs are from before the main periphery header's own line and the sense amplifier's wider
 latch NMOS (DR-26, DR-28): with both, `signoff sim signoff/suksleep.toml power --corner tt -j 1`
 reads 123.3 uA and 44.0 mV at 27 C, and the standby bench 0.1428 uA at ff, 125 C (array 0.1071,
-periphery 0.0004, always-on 0.0353 uA); the other temperatures were not run again.
+periphery 0.0004, always-on 0.0353 uA); the other temperatures were not run again. The CI run
+on ce9f004 (power bench at reltol 3e-3) reads 123.39 uA and 43.85 mV at tt, 27 C, and the
+same 0.1428 uA at ff, 125 C.
 
 | figure | corner | -40 C | 27 C | 85 C | 125 C | limit |
 |---|---|---|---|---|---|---|
@@ -201,23 +206,25 @@ Peak supply current through the package (2 ohm, 2 nH, 20 pF, Q = 5) from the DC 
 
 | corner | fast wake peak (mA) | soft wake peak (mA) | soft / fast | fast wake to read-ready (ns) | source |
 |---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 3.98 | 0.74 | 18.6 % | 4.05 | signoff sim |
-| ss, 1.62 V, -40 C | 2.95 | 0.71 | 24.1 % | 6.1 (stretch limit 15) | signoff sim |
-| ff, 1.98 V, 125 C | 4.35 | 0.95 | 21.8 % | 3.6 | signoff sim |
-| sf, 1.62 V, -40 C | 3.09 | 0.75 | 24.5 % | 6.15 | signoff sim |
-| fs, 1.62 V, 125 C | 3.63 | 0.64 | 17.6 % | 4.35 | signoff sim |
+| tt, 1.8 V, 27 C | 3.90 | 0.74 | 18.9 % | 4.05 | CI run |
+| ss, 1.62 V, -40 C | 2.97 | 0.69 | 23.3 % | 6.15 (stretch limit 15) | CI run |
+| ff, 1.98 V, 125 C | 4.26 | 0.95 | 22.2 % | 3.6 | CI run |
+| sf, 1.62 V, -40 C | 3.05 | 0.75 | 24.7 % | 6.15 | CI run |
+| fs, 1.62 V, 125 C | 3.62 | 0.62 | 17.2 % | 4.35 | CI run |
 
-These are `signoff sim signoff/suksleep.toml wake --corner tt,ss,ff,sf,fs -j 1` with the main
-periphery header on its own line (ENPM_B, closing over 1.25 to 2.9 ns) and the sense amplifier's
-latch NMOS at 4/0.15. The CI run before that
-change, with the main header on finger line 1, gave 23.4, 27.2, 25.1, 29.5 and 21.1 % and
-3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
+The CI run's wake bench caps the step at 100 ps with chgtol 1e-15 (docs/design-notes.md, the
+macro benches' cost). Before that change, `signoff sim signoff/suksleep.toml wake --corner
+tt,ss,ff,sf,fs -j 1` on the same circuit (50 ps cap, chgtol at ngspice's default) gave 18.6, 24.1,
+21.8, 24.5 and 17.6 % and the same ready times but 6.1 ns at ss. The CI run before the main
+periphery header had a line of its own (it was on finger line 1) gave 23.4, 27.2, 25.1, 29.5 and
+21.1 % and 3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
 
 Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
 RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
 datasheet-wake` (scripts/wake_wave.sh: `signoff sim signoff/suksleep.toml wake --corner tt
 --samples 0`, 2026-12-26, commit 7249c29, which printed peak_fast_ma 3.9792, peak_soft_ma 0.74106,
-peak_ratio_pct 18.623, t_ready_fast_ns 4.05, as the tt row above; then its own run.sp rerun with a
+peak_ratio_pct 18.623, t_ready_fast_ns 4.05, as the earlier signoff sim at tt, before the wake
+bench's 100 ps cap; then its own run.sp rerun with a
 `wrdata` of i(lpkg) before each transient's `linearize`, which printed the same ratio), drawn by
 scripts/plot_datasheet.py. The fast wake closes every header finger and the periphery header at
 once and the package rings; the soft wake closes the periphery's trickle device and each

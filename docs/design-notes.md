@@ -991,6 +991,39 @@ at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample).
   patterns 1 and 4) end at 40 to 46 minutes; the 240 core-minutes of every other bench then
   run on the cores left over, so the run ends when its work does: 506 core-minutes on 8 cores
   is at least 63 minutes.
+- **The run on ce9f004** (the same way, 2026-12-26; after it only text changed): 64.0 minutes
+  (3,842 s; spec group 3,726 s, faults 84 s, pytest 95 passed), suksleep SIGNOFF OPEN (spec 82
+  of 83, hold_gmin listed; goals 21 of 21; faults 3 of 3), tiles SIGNOFF PASS. Of its 1,415
+  figures, 1,409 equal the efbb7fe run's; the six that moved are the power bench's, now at
+  reltol 3e-3 (active_ua 123.140 to 123.391 uA; header droop 43.6 to 43.9 mV at tt, 38.9 to
+  38.0 ss, 54.4 to 55.5 ff, 35.2 to 34.5 sf, 43.5 to 43.6 fs). The tt pattern-1 run took 21.2
+  minutes. Core-minutes from the runs' own file times, and each bench's longest run against its
+  time-out:
+
+  | bench | runs | core-minutes | longest run (minutes) | time-out (minutes) |
+  |---|---|---|---|---|
+  | function | 12 | 271.7 | 25.7 (sf pattern 4) | 60 |
+  | hold | 2,001 | 73.5 | 0.15 | 30 |
+  | model | 1,005 | 27.7 | 0.12 | 30 |
+  | cell | 1,205 | 26.6 | 0.04 | 30 |
+  | access | 8 | 22.9 | 3.4 | 15 |
+  | wake | 5 | 17.5 | 3.8 | 15 |
+  | power | 5 | 13.6 | 2.8 | 15 |
+  | sa_offset | 400 | 11.4 | 0.04 | 30 |
+  | sense_amp | 5 | 9.2 | 1.9 | 30 |
+  | ctrl | 5 | 4.1 | 0.9 | 30 |
+  | row_decoder, standby, seq_flow, hdr_drv, seq_bench | 13 | 5.9 | 1.7 (standby; seq_flow 1.3) | 10 (seq_flow) to 30 |
+  | all | | 483.9 | | |
+
+  The function runs took 19.3 (fs pattern 1) to 25.7 minutes; the first eight ended at 20.6 to
+  25.6 minutes and the last four at 40.8 to 46.8; the spec group's runs ended at 62.0 minutes.
+  Every run took under half its time-out here, and would on a machine twice as slow (the
+  longest function run 51 of 60 minutes, wake 7.6 of 15). 484 core-minutes on 8 cores is 60.5
+  minutes at the least; the run's span, 62.0, is within 3 % of that. Scaled to a machine where
+  the tt pattern-1 run takes 20 minutes, the run would take about 60 minutes against the
+  budget's 45.
+- **The run on CI's machine.** The same commit, ce9f004, passed CI there in 3,534 s (58.9
+  minutes); its logs are not kept, so its tt pattern-1 time is not known.
 - **Why 45 minutes is out of reach with the locked rows.** 45 minutes on 8 cores is 360
   core-minutes. The function rows alone took 269 of them here (1,613 cycles, about 10 s a cycle
   with eight runs at once), and the rows' fixed counts of small runs (2,000 hold samples, 1,000
