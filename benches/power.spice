@@ -19,8 +19,7 @@
 * half the iterations (docs/design-notes.md, the macro benches' cost). gminfactor 2: dynamic gmin
 * stepping found the sleep point at sf, -40 C only with steps of at most 2.
 .option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15 reltol=3e-3
-.save i(vsup) v(vdd)
-.save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
+.save i(vsup) v(vdd) v(xdut.vddp) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
 + v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
 + v(xdut.xcol[8].vvdd) v(xdut.xcol[9].vvdd) v(xdut.xcol[10].vvdd) v(xdut.xcol[11].vvdd)

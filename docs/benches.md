@@ -1,4 +1,4 @@
-# suksleep: the macro benches
+# suksleep: the benches
 
 The macro benches simulate the whole macro at transistor level, with the column tiles and the
 replica column extracted from their layout. Each one includes benches/lib/macro.spice: the

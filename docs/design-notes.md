@@ -1017,8 +1017,11 @@ at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample).
 
   The function runs took 19.3 (fs pattern 1) to 25.7 minutes; the first eight ended at 20.6 to
   25.6 minutes and the last four at 40.8 to 46.8; the spec group's runs ended at 62.0 minutes.
-  Every run took under half its time-out here, and would on a machine twice as slow (the
-  longest function run 51 of 60 minutes, wake 7.6 of 15). 484 core-minutes on 8 cores is 60.5
+  Every run took under half its time-out here, but not on a machine twice as slow: there the
+  longest function run would take about 51 of its 60 minutes and the longest wake run 7.6 of
+  15. The time-outs are now function 110, access and wake 20 minutes (power 15, standby 15 and
+  the default 30 hold at least four times the longest run here), so that each run stays under
+  half its time-out on such a machine. 484 core-minutes on 8 cores is 60.5
   minutes at the least; the run's span, 62.0, is within 3 % of that. Scaled to a machine where
   the tt pattern-1 run takes 20 minutes, the run would take about 60 minutes against the
   budget's 45.
