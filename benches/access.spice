@@ -206,9 +206,11 @@ while cyc <= 6
   let cyc = cyc + 1
 end
 
-* the far pair's swing as word line 15 falls, reads of cycles 4 and 6 (reported: DR-15)
+* the far pair's swing as word line 15 falls, reads of cycles 4 and 6 (reported: DR-15), and
+* the word line's longest time high between its half-supply crossings (for the pass gates' duty)
 let swing = 10
 let nwf = 0
+let wlhigh = 0
 let cyc = 4
 while cyc <= 6
   let t0 = (cyc + 1) * tper
@@ -225,6 +227,9 @@ while cyc <= 6
   if tx < 0
     echo "access: word line 15 never fell in cycle $&cyc"
     quit 1
+  end
+  if tx - t0 > wlhigh
+    let wlhigh = tx - t0
   end
   let ih = 1
   let ts = tx
@@ -280,6 +285,8 @@ echo "sae_rises = $&nsae"
 echo "do_before_sae = $&early"
 echo "wl_falls = $&nwf"
 echo "far_swing_wl_fall_mv = $&far_swing_wl_fall_mv"
+let wl_high_ns = wlhigh * 1e9
+echo "wl_high_ns = $&wl_high_ns"
 echo "errors = $acc_errors"
 echo "reads = $acc_reads"
 .endc

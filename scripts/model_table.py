@@ -5,7 +5,7 @@
 
 CORNERS_DIR is the --out folder of `signoff sim signoff/suksleep.toml model --corner
 tt,ss,ff,sf,fs --samples 0` (each corner at its own supply and temperature: read SNM, write
-margin, the aged read SNM); HOLD_DIR that of the same run with --at vdd=1.62 --at temp=-40,125
+margin, the aged read SNM for static and toggled data); HOLD_DIR that of the same run with --at vdd=1.62 --at temp=-40,125
 (hold SNM at the clamped supply, as the hold rows set it). Each run folder's command.log holds
 the model's `name = value` lines (suksleep/model.py). A run folder without its figures fails.
 """
@@ -51,18 +51,21 @@ def main(argv: list[str]) -> int:
             "is the **model's** (mean, sigma and mean - 5 sigma of the smaller lobe or side, from Vth-shift",
             "runs of the schematic cell at that corner and the kit's mismatch expression); yield is that of",
             "all 272 cells at the specification's margin (read 50 mV, write 150 mV, hold 80 mV) and at",
-            "mean - 5 sigma. Transistor Monte Carlo figures are in README.md (CI run).",
+            "mean - 5 sigma. The aged cell has the specification's drifts (pull-up |Vth| +110 mV, pull-down",
+            "Vth +125 mV) on the pull-up of its 1 side and the pull-down of its 0 side (static data, the",
+            "aged row) or on both halves (toggled data). Transistor Monte Carlo figures are in README.md",
+            "(CI run); the model through a mission profile is in docs/aging.md.",
             "",
-            "| corner | read SNM mean / sigma / m-5s (mV) | write margin mean / sigma / m-5s (mV) | aged read SNM m-5s (mV) | yield of 272 cells at m-5s, read / write |",
+            "| corner | read SNM mean / sigma / m-5s (mV) | write margin mean / sigma / m-5s (mV) | aged read SNM m-5s, static / toggled (mV) | yield of 272 cells at m-5s, read / write |",
             "|---|---|---|---|---|"]
     for c in CORNERS:
         run = corners / c
         f = figures(run)
         r = need(f, run, "rsnm_mean_mv", "rsnm_sigma_mv", "rsnm_m5s_mv", "rsnm_yield272_at_m5s")
         w = need(f, run, "wm_mean_mv", "wm_sigma_mv", "wm_m5s_mv", "wm_yield272_at_m5s")
-        (a,) = need(f, run, "aged_rsnm_m5s_mv")
+        a, at = need(f, run, "aged_rsnm_m5s_mv", "aged_toggled_rsnm_m5s_mv")
         rows.append(f"| {c} | {r[0]:.1f} / {r[1]:.2f} / {r[2]:.1f} | {w[0]:.1f} / {w[1]:.2f} / {w[2]:.1f} "
-                    f"| {a:.1f} | {r[3]:.5f} / {w[3]:.5f} |")
+                    f"| {a:.1f} / {at:.1f} | {r[3]:.5f} / {w[3]:.5f} |")
     rows += ["",
              "Hold SNM at the clamped supply (1.62 V; the model's own column asleep, as the hold bench",
              "holds it: header open, clamp, precharge on, 16 schematic cells, the sleeping column mux and",

@@ -21,12 +21,19 @@ Read SNM: WL high, bit lines at the precharge level, the cell behind its closed 
 bench's circuit, benches/lib/cell_fixture.spice). Write margin: the same cell, one bit line swept
 down with the other held (the cell bench's sweep), each side's flip point; the margin is the
 smaller side. The aged read SNM (the specification's stretch row): pull-up |Vth| raised 110 mV
-and pull-down Vth raised 125 mV in both halves, then the same model around that aged cell.
+and pull-down Vth raised 125 mV on the devices that a stored value stresses (static data: the
+pull-up on the 1 side and the pull-down on the 0 side), then the same model around that aged
+cell, whose sensitivities come from its own runs of all six devices, since the shift breaks the
+mirror. Data that toggles ages both halves alike; that case (both halves shifted, the cell still
+mirrored) is printed beside it as aged_toggled_rsnm.
 
 `python3 -m suksleep.model bench` is signoff's command bench `model` (signoff/parts/model.toml):
 one ngspice run in $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. In a mismatch sample
 it also measures that sample's own read SNM, the cell bench's way, and prints rsnm_err_mv, the
 model's mean less that sample's SNM; the row model_rsnm_error takes its mean over 200 samples.
+At the aged row's corner (ss) the sample's cell is then measured again with the static-data
+shifts on top of its own draw (aged_rsnm_sample_mv), for the check of the aged model against
+transistors (aged_rsnm_mc_mean against aged_rsnm_model_mean).
 Every figure printed here is the model's, except rsnm_sample_mv and rsnm_lin_err_mv (the model's
 straight line evaluated at the sample's own threshold shifts, less the sample's SNM: how far the
 sample strays from linear).
@@ -47,9 +54,11 @@ import numpy as np
 from suksleep.measure import MeasureError, check_log, read_curve, read_wrdata, flip_point, snm_lobes
 
 N_CELLS = 272          # 16 x 16 array and the 16 cells of the replica column
+N_ARRAY = 256          # the array alone, for the combined yield
 LIMITS_MV = {"rsnm": 50.0, "wm": 150.0, "hsnm": 80.0}   # the specification's margins, for the yield
 AGED_PU_MV = 110.0     # pull-up |Vth| raised (aged read SNM)
 AGED_PD_MV = 125.0     # pull-down Vth raised
+AGED_CORNER = "ss"     # the aged row's corner, where the samples are aged too
 
 
 # ---- normal arithmetic ------------------------------------------------------------------------
@@ -366,31 +375,52 @@ def _write_sweeps(tag: str, devs: dict[str, Device], shifts: dict[str, float]) -
             + "alterparam ns = 1\nreset\n")
 
 
-def plan(devs: dict[str, Device], sigma: dict[str, float], sample: bool, full: bool) -> list[tuple[str, str, dict[str, float]]]:
-    """The runs: (tag, kind, shifts). kind: read (a butterfly) or write (two sweeps). Shifted
-    devices are the first half's when the cell is mirrored, all six when not."""
-    keys = ["pg1", "pd1", "pu1"] if mirrored(devs) else sorted(devs)
-    runs: list[tuple[str, str, dict[str, float]]] = [("nom", "read", {})]
-    runs += [(f"{k}{'p' if s > 0 else 'm'}", "read", {k: s * sigma[k]}) for k in keys for s in (1, -1)]
-    if full:
-        runs += [("wnom", "write", {})]
-        runs += [(f"w{k}{'p' if s > 0 else 'm'}", "write", {k: s * sigma[k]}) for k in keys for s in (1, -1)]
-        aged = aged_shifts()
-        runs += [("anom", "read", aged)]
-        runs += [(f"a{k}{'p' if s > 0 else 'm'}", "read", dict(aged, **{k: aged.get(k, 0.0) + s * sigma[k]}))
-                 for k in keys for s in (1, -1)]
+def shifted_runs(prefix: str, kind: str, base: dict[str, float], keys: list[str],
+                 sigma: dict[str, float]) -> list[tuple[str, str, dict[str, float]]]:
+    """A cell with threshold shifts `base` (V), then the same with each of `keys` moved by
+    +sigma and -sigma more: the runs of one margin and its sensitivities."""
+    runs = [(f"{prefix}nom", kind, dict(base))]
+    runs += [(f"{prefix}{k}{'p' if s > 0 else 'm'}", kind, dict(base, **{k: base.get(k, 0.0) + s * sigma[k]}))
+             for k in keys for s in (1, -1)]
     return runs
 
 
-def aged_shifts() -> dict[str, float]:
-    """delvto shifts (V) of the aged cell. In the kit's BSIM4 a positive delvto lowers a pfet's
+def shift_keys(devs: dict[str, Device], base: dict[str, float]) -> list[str]:
+    """The devices whose sensitivities are run: the first half's when the cell and its shifts are
+    mirror images, all six when not."""
+    same = all(abs(base.get(f"{r}1", 0.0) - base.get(f"{r}2", 0.0)) < 1e-12 for r in ("pg", "pd", "pu"))
+    return ["pg1", "pd1", "pu1"] if mirrored(devs) and same else sorted(devs)
+
+
+def plan(devs: dict[str, Device], sigma: dict[str, float], sample: bool, full: bool) -> list[tuple[str, str, dict[str, float]]]:
+    """The runs: (tag, kind, shifts). kind: read (a butterfly) or write (two sweeps). Prefixes:
+    none for the read SNM, w the write margin, a the aged cell with static data, t the aged cell
+    with data that toggles."""
+    runs = shifted_runs("", "read", {}, shift_keys(devs, {}), sigma)
+    if full:
+        runs += shifted_runs("w", "write", {}, shift_keys(devs, {}), sigma)
+        for prefix, data in (("a", "static"), ("t", "toggled")):
+            aged = aged_shifts(data)
+            runs += shifted_runs(prefix, "read", aged, shift_keys(devs, aged), sigma)
+    return runs
+
+
+def aged_shifts(data: str = "static", pu_mv: float = None, pd_mv: float = None) -> dict[str, float]:
+    """delvto shifts (V) of the aged cell. Static data holds Q at 1: the pull-up on Q's side and
+    the pull-down on QB's side carry the stress (the mirror image, Q at 0, has the same margin).
+    Toggled data ages both halves alike. In the kit's BSIM4 a positive delvto lowers a pfet's
     |Vth| (the model's vth0 is negative), so the pull-ups' |Vth| rises by a negative delvto."""
-    return {"pu1": -AGED_PU_MV * 1e-3, "pu2": -AGED_PU_MV * 1e-3,
-            "pd1": AGED_PD_MV * 1e-3, "pd2": AGED_PD_MV * 1e-3}
+    pu = -(AGED_PU_MV if pu_mv is None else pu_mv) * 1e-3
+    pd = (AGED_PD_MV if pd_mv is None else pd_mv) * 1e-3
+    if data == "static":
+        return {"pu1": pu, "pd2": pd}
+    if data == "toggled":
+        return {"pu1": pu, "pu2": pu, "pd1": pd, "pd2": pd}
+    raise MeasureError(f"data {data!r}: neither static nor toggled")
 
 
 def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
-         runs: list[tuple[str, str, dict[str, float]]], sample: bool) -> str:
+         runs: list[tuple[str, str, dict[str, float]]], sample: bool, aged_sample: bool = False) -> str:
     out = ["* suksleep model bench (written by suksleep/model.py): the cell bench's circuit",
            f".include {header}", f".include {netlist}", fixture, ".control",
            "set wr_singlescale", "set wr_vecnames"]
@@ -398,6 +428,11 @@ def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
         # the sample's own cell, as the cell bench measures it; then its draw, for the straight line
         out += ["op", _butterfly("smp").rstrip()]
         out += [f"print {d.probe()}" for d in devs.values()]
+        if aged_sample:
+            # the same sample aged by static data, its shifts on top of its own draw
+            for k, v in aged_shifts("static").items():
+                out += [f"let dv = {devs[k].probe()} + {v!r}", f"alter {devs[k].probe()} = $&dv"]
+            out.append(_butterfly("asmp").rstrip())
     # mismatch off: the nominal cell (a reset keeps a sample's draw, so this is reversible)
     out += ["alterparam mc_mm_switch = 0", "reset", "op"]
     for k, d in devs.items():
@@ -580,48 +615,85 @@ def bench() -> int:
     sigma = {k: kit_vth_sigma(dv.model, dv.w, dv.l, dv.mult, mf) for k, dv in devs.items()}
     full = not sample   # write margin and the aged cell in the nominal run only
     runs = plan(devs, sigma, sample, full)
-    text = run_ngspice(d, "model", deck(env["HEADER"], env["NETLIST"], fixture, devs, runs, sample))
+    # the aged sample only where aged_rsnm_mc_mean takes it
+    aged_sample = sample and os.environ.get("SIGNOFF_CORNER") == AGED_CORNER
+    text = run_ngspice(d, "model", deck(env["HEADER"], env["NETLIST"], fixture, devs, runs, sample, aged_sample))
 
     mv = 1e3
     for k in sorted(devs):
         print(f"sigma_vth_{k}_mv = {sigma[k] * mv:.3f}")
-    read = {tag: lobes_of(d, tag) for tag, kind, _ in runs if kind == "read" and not tag.startswith("a")}
-    s_read = sensitivities(read, devs, sigma)
-    rs = margin(read["nom"], s_read, sigma)
+    rs, s_read, read_nom = margin_of(d, runs, "", "read", devs, sigma)
     report("rsnm", rs, LIMITS_MV["rsnm"] * 1e-3)
     for k in sorted(devs):
         print(f"rsnm_s_lobe1_{k} = {s_read[k][0] + 0.0:.4f}")
         print(f"rsnm_s_lobe2_{k} = {s_read[k][1] + 0.0:.4f}")
     if sample:
-        smp_lobes = lobes_of(d, "smp")
-        smp = min(smp_lobes)
+        smp = min(lobes_of(d, "smp"))
         print(f"rsnm_sample_mv = {smp * mv:.2f}")
         print(f"rsnm_err_mv = {(rs.mean - smp) * mv:.3f}")
+        if aged_sample:
+            print(f"aged_rsnm_sample_mv = {min(lobes_of(d, 'asmp')) * mv:.2f}")
         dsmp, dnom = log_values(text)
         if sorted(dnom) != sorted(devs) or sorted(dsmp) != sorted(dv.name for dv in devs.values()):
             raise MeasureError("the log lacks a device's sample or nominal delvto")
         shift = {k: dsmp[dv.name] - dnom[k] for k, dv in devs.items()}
-        lin = [read["nom"][i] + sum(s_read[k][i] * shift[k] for k in devs) for i in (0, 1)]
+        lin = [read_nom[i] + sum(s_read[k][i] * shift[k] for k in devs) for i in (0, 1)]
         print(f"rsnm_lin_err_mv = {(min(lin) - smp) * mv:.3f}")
     if full:
-        write = {tag[1:]: write_sides(d, tag) for tag, kind, _ in runs if kind == "write"}
-        wm = margin(write["nom"], sensitivities(write, devs, sigma), sigma)
+        wm, _, _ = margin_of(d, runs, "w", "write", devs, sigma)
         report("wm", wm, LIMITS_MV["wm"] * 1e-3)
-        aged = {tag[1:]: lobes_of(d, tag) for tag, kind, _ in runs if kind == "read" and tag.startswith("a")}
-        ag = margin(aged["nom"], sensitivities(aged, devs, sigma), sigma)
+        ag, _, _ = margin_of(d, runs, "a", "read", devs, sigma)
         report("aged_rsnm", ag, None)
+        at, _, _ = margin_of(d, runs, "t", "read", devs, sigma)
+        report("aged_toggled_rsnm", at, None)
+
         # hold: the clamped supply from one column asleep, then the butterfly there (WL = 0)
-        m = _CLAMP.search(run_ngspice(d, "clamp", clamp_deck(env["HEADER"], env["NETLIST"])))
-        if not m:
-            raise MeasureError(f"{d / 'clamp.log'}: no vvdd_clamp_v")
-        vc = float(m.group(1))
+        vc = clamp_level(d, "clamp", env["HEADER"], env["NETLIST"])
         print(f"hold_vvdd_clamp_v = {vc:.4f}")
-        hruns = [(f"h{t}", k, sh) for t, k, sh in plan(devs, sigma, False, False)]
+        hruns = shifted_runs("h", "read", {}, shift_keys(devs, {}), sigma)
         run_ngspice(d, "hold", deck(env["HEADER"], env["NETLIST"], hold_fixture(vc), devs, hruns, False))
-        hold = {tag[1:]: lobes_of(d, tag) for tag, _, _ in hruns}
-        hs = margin(hold["nom"], sensitivities(hold, devs, sigma), sigma)
+        hs, _, _ = margin_of(d, hruns, "h", "read", devs, sigma)
         report("hsnm", hs, LIMITS_MV["hsnm"] * 1e-3)
+        print(f"yield256_combined_at_limits = {combined_yield(rs, wm, hs):.9f}")
     return 0
+
+
+def margin_of(d: Path, runs: list[tuple[str, str, dict[str, float]]], prefix: str, kind: str,
+              devs: dict[str, Device], sigma: dict[str, float],
+              sigma_margin: dict[str, float] | None = None) -> tuple[Margin, dict, tuple[float, float]]:
+    """The margin of the runs under `prefix` (read: butterflies, write: the two sweeps), with
+    their sensitivities and nominal lobes. The sensitivities are taken over the runs' own steps
+    (sigma); the margin's spread uses sigma_margin where the devices' spread has grown (aging)."""
+    tags = [t for t, k, _ in runs if k == kind and t.startswith(prefix)
+            and (t[len(prefix):] == "nom" or t[len(prefix):-1] in devs)]
+    if f"{prefix}nom" not in tags:
+        raise MeasureError(f"no nominal {kind} run under {prefix!r}")
+    read = lobes_of if kind == "read" else write_sides
+    values = {t[len(prefix):]: read(d, t) for t in tags}
+    sens = sensitivities(values, devs, sigma)
+    return margin(values["nom"], sens, sigma_margin or sigma), sens, values["nom"]
+
+
+def clamp_level(d: Path, name: str, header: str, netlist: str) -> float:
+    """VVDD_clamp of one column asleep (clamp_deck), at the header's corner, supply and temperature."""
+    m = _CLAMP.search(run_ngspice(d, name, clamp_deck(header, netlist)))
+    if not m:
+        raise MeasureError(f"{d / name}.log: no vvdd_clamp_v")
+    return float(m.group(1))
+
+
+def combined_yield(read: Margin, write: Margin, hold: Margin, cells: int = N_ARRAY) -> float:
+    """Yield of the array's cells with read, write and hold combined at the specification's limits.
+    A cell fails when any of the three falls below its limit; the three share the cell's devices,
+    so their failures are correlated, and the sum of the three probabilities (the union bound)
+    is taken: never below the true probability, and within its square of it for rare failures."""
+    return yield_of(combined_p(read, write, hold), cells)
+
+
+def combined_p(read: Margin, write: Margin, hold: Margin) -> float:
+    """A cell's probability of failing read, write or hold at the limits (the union bound)."""
+    p = sum(p_below(m.lobes, LIMITS_MV[k] * 1e-3) for k, m in (("rsnm", read), ("wm", write), ("hsnm", hold)))
+    return min(p, 1.0)
 
 
 def report(name: str, m: Margin, limit_v: float | None) -> None:

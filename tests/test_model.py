@@ -184,6 +184,10 @@ def test_missing_sweep_fails(tmp_path):
 
 def test_aged_shifts_signs():
     # pull-up |Vth| up: a negative delvto on a pfet; pull-down Vth up: a positive one on an nfet
-    a = md.aged_shifts()
+    a = md.aged_shifts("toggled")
     assert a["pu1"] == a["pu2"] == pytest.approx(-0.110)
     assert a["pd1"] == a["pd2"] == pytest.approx(0.125)
+    # static data, Q held at 1: the pull-up on Q's side and the pull-down on QB's side only
+    assert md.aged_shifts() == pytest.approx({"pu1": -0.110, "pd2": 0.125})
+    with pytest.raises(MeasureError):
+        md.aged_shifts("sometimes")

@@ -1,0 +1,4 @@
+# a deliberately broken profile: a table header never closed
+title = "garbled"
+years = 1
+[[phase

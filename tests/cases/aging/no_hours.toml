@@ -1,0 +1,10 @@
+title = "a phase without its hours"
+years = 1
+wl_high_ns = 1.5
+rows = 16
+[[phase]]
+name = "drive"
+mode = "active"
+vdd = 1.8
+temp = 25
+reads_per_s = 0
