@@ -141,8 +141,8 @@ is in signoff/pending.
    * - DR-25
      - The aged read SNM was taken for data that toggles; calibration words never do
      - medium
-     - Open: the aging mode, static data first, is not built yet
-     - signoff/pending
+     - aged_rsnm_m5s takes static data (the pull-up on the 1 side, the pull-down on the 0 side), with the toggled case beside it; sensitivities of the aged cell from its own runs
+     - aged_rsnm_m5s, aged_toggled_rsnm_m5s; aged_rsnm_mc_mean against aged_rsnm_model_mean (goal aged_model_error_mv, 200 samples at ss); aging_eol_rsnm_m5s
    * - DR-26
      - The header driver was benched on another circuit than the macro's
      - medium
@@ -156,18 +156,18 @@ is in signoff/pending.
    * - DR-28
      - VVDD's drop printed 0 always; the sense amplifier's offset never run with mismatch; the yield combined nothing; RWL's load lighter than a word line's
      - low
-     - The drop signed; an offset bench with mismatch, and the latch NMOS widened from 1/0.15 to 4/0.15 (35 mV of offset sigma before). Open: the combined yield and RWL's load
-     - access_vvdd_wl; sa_offset_sigma; signoff/pending
+     - The drop signed; an offset bench with mismatch, and the latch NMOS widened from 1/0.15 to 4/0.15 (35 mV of offset sigma before); the yield of the 256 array cells with read, write and hold combined (union bound). Open: RWL's load
+     - access_vvdd_wl; sa_offset_sigma; model_yield256 and docs/aging.md; signoff/pending
    * - DR-29
      - The drift law counted the acceleration twice
      - medium
-     - Corrected in the plan; open until the aging mode is built
-     - signoff/pending
+     - dVth = D t_eq^n, AF the drift's acceleration at a fixed time (suksleep/aging.py)
+     - tests/test_aging.py: 110 and 125 mV at the reference, 110 AF for a phase of known AF (55.42 mV at 1.8 V, 85 C), a split phase unchanged
    * - DR-30
      - The sleep stress was taken at 1.62 V whatever the supply
      - medium
-     - Corrected in the plan; open until the aging mode is built
-     - signoff/pending
+     - Each phase names its VDD; a sleep phase's stress is the clamped VVDD of a hold operating point at that VDD and temperature
+     - The aging bench prints each phase's stress voltage (phaseN_stress_v); docs/aging.md
    * - DR-31
      - A drawn gate cell would stand in for every size of it
      - medium

@@ -124,7 +124,8 @@ def life_to_limit(cell: ag.Cell, profile: ag.Profile, stress_v: list[float], tag
 def _commit() -> str:
     try:
         r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                "suksleep", "benches", "cells", "signoff", "layout", "Makefile", "mk"],
                                capture_output=True, text=True, check=True).stdout.strip()
         return r.stdout.strip() + (" with changes" if dirty else "")
     except (OSError, subprocess.CalledProcessError):
@@ -220,7 +221,8 @@ def report(paths: list[Path], out: Path) -> int:
     L += ["", "## Margins through life", "",
           "Mean - 5 sigma in mV (the smaller lobe or side), static and toggled data, and the yield of",
           "the 256 array cells with read (50 mV), write (150 mV) and hold (80 mV) combined (the union",
-          "bound of the three failures; 1 - x where it rounds to 1):", ""]
+          "bound of the three failures; 1 - x where it rounds to 1, a normal tail so deep that it",
+          "says only that no cell is expected to fail):", ""]
     L += ["| corner | years | read SNM static / toggled | write margin static / toggled | hold SNM static / toggled | yield of 256 cells static / toggled |",
           "|---|---|---|---|---|---|"]
     for t in tables:

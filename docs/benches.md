@@ -42,6 +42,7 @@ the word lines): fast wake, write word 63 = 1111 and word 0 = 0000, read word 0,
 | vvdd_wl_drop_mv | die VDD less the far column's VVDD as word line 15 crosses 50 %, the largest of the four accesses to row 15, signed: negative where VVDD stands above the die's VDD |
 | do_before_sae | reads in which a sense amplifier's DO moved more than VDD / 10 between the clock edge and SAE's rise |
 | far_swing_wl_fall_mv | the far pair's difference as word line 15 falls, the smaller of the two reads of row 15 |
+| wl_high_ns | word line 15's longest time between its 50 % crossings in those reads (the pass gates' stress duty in the aging mode) |
 | errors, reads | words read wrong, of reads |
 
 ## Power
@@ -126,3 +127,32 @@ and 5 fF of wire on ENP_B; per_hdr's main device and 5 fF on ENPM_B, with VDDP f
 | t_en1_rise_ns ... | each line's opening edge, 10 % to 90 % |
 | t_vddp_up_ns | the input's 50 % to VDDP at 90 % |
 | vddp_inrush_ma | the largest supply current |
+
+## Model and aging
+
+The model and aging benches are command benches (suksleep/model.py, suksleep/aging.py) on the
+cell bench's circuit (benches/lib/cell_fixture.spice) with signoff's header and netlist.
+
+The model bench's nominal run gives the read SNM, the write margin, the hold SNM at its own
+column's clamped supply, and the aged read SNM for static data (the pull-up on the 1 side
+|Vth| +110 mV, the pull-down on the 0 side Vth +125 mV) and for toggled data (both halves).
+A mismatch sample also measures its own read SNM, and at ss that sample aged by static data.
+
+| figure | meaning |
+|---|---|
+| rsnm_*, wm_*, hsnm_* | the model's read SNM, write margin and hold SNM: lobes, mean, sigma, mean - 5 sigma, yield of 272 cells |
+| aged_rsnm_*, aged_toggled_rsnm_* | the same for the aged cell, static and toggled data |
+| yield256_combined_at_limits | the 256 array cells' yield with read, write and hold at 50, 150 and 80 mV (union bound) |
+| rsnm_sample_mv, rsnm_err_mv | a sample's own read SNM, and the model's mean less it |
+| aged_rsnm_sample_mv | the sample's read SNM with the static shifts on its own draw (ss) |
+
+The aging bench turns the mission profile (suksleep/mission_profile.toml) into each stressed
+device's drift after the profile's 15 years and runs the read SNM of the cell aged by it at the
+run's corner and temperature. Each sleep phase's stress comes from a hold operating point of one
+column at that phase's supply and temperature.
+
+| figure | meaning |
+|---|---|
+| phaseN_stress_v, phaseN_teq_s | phase N's cell supply, and its share of the stored-1 pull-up's equivalent time at 1.98 V, 125 C |
+| eol_dvth_K_mv | device K's drift at the end of life, static data (eol_toggled_*: toggled) |
+| eol_rsnm_mean_mv, eol_rsnm_sigma_mv, eol_rsnm_m5s_mv | the aged cell's read SNM, the devices' spread widened by the drift's trap-number term |

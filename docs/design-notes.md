@@ -1,7 +1,7 @@
 # suksleep: design notes
 
 Each design failure met while building the macro, with its cause and fix, and what each bench
-costs. Figures name the run that made them; all are from schematics (no block is drawn yet).
+costs. Figures name the run that made them and say what it simulated.
 
 ## Failures, causes and fixes
 
@@ -1034,3 +1034,59 @@ at tt and at sf (5.6 and 5.7 core-minutes on a loaded machine, 1.65 s a sample).
   starting ngspice and expanding the kit's devices and in the measurement after each run,
   about 145 core-minutes; the macro benches at every corner add about 70. Cutting the function
   cycle further loses the read's decision (above), and the samples' counts are locked.
+
+### Aging over a mission profile (DR-25, DR-29, DR-30)
+
+The aged row used to shift both pull-ups and both pull-downs, which is the case of data that
+toggles. Calibration words are held, so a cell storing 1 stresses only the pull-up on its Q side
+(NBTI) and the pull-down on its QB side (PBTI), and both weaken the lobe that guards the stored
+value. aged_rsnm_m5s now takes that static case (the mirror image, Q at 0, has the same margin)
+and the toggled case is printed beside it. The static shift breaks the mirror, so the aged cell's
+sensitivities come from thirteen runs of its own, all six devices. Model bench, ss, `signoff sim
+signoff/suksleep.toml model --corner ss --samples 0` (commit 7c032c5): lobes 425.44 and 300.63 mV,
+mean - 5 sigma 238.53 mV (static) against 289.31 mV (toggled). Least over the corners: 177.4 mV
+static at sf (docs/model.md).
+
+The check against transistors uses the sample runs that model_rsnm_error already makes at ss.
+Each sample's cell is measured again with the static shifts added to its own draw, and the mean
+of the 200 is compared with the model's aged mean from the nominal run (goal
+aged_model_error_mv, within 10 mV). The model's mean and the samples' mean differ by a constant
+in every sample, so the goal is the same figure as a per-sample difference, without rerunning the
+aged model in each sample. `signoff sim signoff/suksleep.toml model --corner ss --samples 200 -j 6`
+(7c032c5 before the aged sample was limited to ss): samples' mean 301.00 mV, model 300.63 mV,
+so -0.37 mV. The aged butterfly adds about 0.2 s to each of the 200 samples at ss.
+
+The mission-profile mode (suksleep/aging.py) follows the plan's law. D is calibrated at
+1.98 V, 125 C, 1e6 s, so dVth = D t_eq^n with AF the drift's acceleration at a fixed time
+(DR-29; the unit tests hold 55.42 mV for 1e6 s at 1.8 V, 85 C). Each sleep phase's stress is the
+clamped VVDD from a hold operating point at that phase's VDD and temperature at the run's
+process corner (DR-30; 1.318 to 1.385 V at sf for the profile's 1.8 V phases). The pass gate on
+the 0 side is stressed only while its word line is high. That duty is 1e5 reads/s x 1.075 ns /
+16 rows, 6.7e-6, whose sixth root still gives 0.14 of the DC drift (20.1 mV at end of life). The
+word line's time high, 1.075 ns, is the access bench's new wl_high_ns at ss (`signoff sim
+signoff/suksleep.toml access --corner ss`, 1.07382 and 1.07519 ns at -40 and 125 C).
+
+What the profile shows (`make aging`, model):
+- The 500 hours at 1.98 V, 125 C are 71 % of the life's equivalent time (1.8e6 of 2.54e6 s),
+  and the parked phases 0.15 %. The drift comes from the hot, high-line driving.
+- The least read SNM mean - 5 sigma after 15 years is 158.3 mV at sf, 1.62 V, 125 C, static data
+  (226.8 mV fresh). The aging bench holds it in CI at sf at both ends (aging_eol_rsnm_m5s >= 50 mV).
+- With toggled data the read margin at sf rises slightly over life (226.8 to 238.7 mV at 125 C),
+  while at ss it falls (324.3 to 292.9 mV). The runs at each point simulate the aged cell
+  directly, not a linear step from the fresh one; which device's drift raises it at sf was not
+  separated.
+- The clamp saves little here. Asleep at VDD the pull-up drifts 133.4 mV in place of 128.6 mV,
+  and the read margin would reach 50 mV after about 2,500 years in place of 3,160 (sf, 125 C).
+  Both lives are far outside the law's calibration and only say that the read margin is not
+  what ends the macro's life.
+
+Failure met:
+- **One write sweep of the aged cell fell back to a transient operating point.** sf, -40 C, 10
+  years, static data, the pull-down of the 1 side moved -1 sigma. The sweep from the stored-1
+  state at 1.62 V failed dynamic and true gmin stepping and source stepping at its start, and
+  ngspice solved it by a transient operating point, which suksleep.measure.check_log refuses
+  (a bistable cell may settle anywhere). itl1, itl2, gmin, gminsteps, srcsteps, reltol, abstol,
+  vntol and the sweep's step (1, 2.5 and 3 mV) were tried in a copy of the deck, and none
+  avoided it. The write margin at that one point is left out of docs/aging.md and listed there as
+  a miss, with the combined yield that needs it. The points on either side (5 and 15 years)
+  solve, and their write margins are 628 and 642 mV against a 150 mV limit.
