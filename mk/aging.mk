@@ -12,4 +12,4 @@ aging: all
 	  signoff sim signoff/suksleep.toml aging --corner $$c --samples 0 --at temp=$$t --out $$out > $$out.log 2>&1 || exit 1; \
 	  python3 -m suksleep.aging table $$(ls -d $$out/spec/aging/*) $(AGING_OUT)/tables'
 	python3 -m suksleep.aging report $(AGING_OUT)/tables/*.json docs/aging.md
-	python3 scripts/plot_aging.py $(AGING_OUT)/tables/plot.json docs/img/aging_rsnm.png
+	python3 scripts/plot_aging.py $(AGING_OUT)/plot.json docs/img/aging_rsnm.png

@@ -236,13 +236,14 @@ def report(paths: list[Path], out: Path) -> int:
         for t, p in missed:
             for k, why in sorted(p["misses"].items()):
                 L.append(f"- {_where(t)}, {p['years']} years, {p['data']} data, {k}: {why.split(': ', 1)[-1]}")
-    L += ["", "Mean and sigma of the read SNM, static data (mV):", "",
-          "| corner | " + " | ".join(f"{y} years" for y in ag.POINTS_YEARS) + " |",
-          "|---|" + "---|" * len(ag.POINTS_YEARS)]
+    L += ["", "Mean / sigma of each margin (mV):", "",
+          "| corner | years | data | read SNM | write margin | hold SNM |", "|---|---|---|---|---|---|"]
     for t in tables:
-        L.append(f"| {_where(t)} | " + " | ".join(
-            f"{point(t, y, 'static')['rsnm']['mean']:.1f} / {point(t, y, 'static')['rsnm']['sigma']:.2f}"
-            for y in ag.POINTS_YEARS) + " |")
+        for y in ag.POINTS_YEARS:
+            for data in ("static", "toggled"):
+                p = point(t, y, data)
+                L.append(f"| {_where(t)} | {y} | {data} | " + " | ".join(
+                    f"{p[k]['mean']:.1f} / {p[k]['sigma']:.2f}" if k in p else "miss" for k in ("rsnm", "wm", "hsnm")) + " |")
     e = point(w, end, "static")
     L += ["", "## End of life", "",
           f"The least read SNM mean - 5 sigma after {end:g} years is {e['rsnm']['m5s']:.1f} mV, at {_where(w)}, static",
@@ -258,10 +259,10 @@ def report(paths: list[Path], out: Path) -> int:
     L += ["", "The drift law is calibrated at one point and extrapolated; a life far beyond the profile's",
           "says only that the read margin is not what ends it.", ""]
     out.write_text("\n".join(L))
-    # the plot's data, beside the tables
+    # the plot's data, in the folder above the tables
     series = {"where": _where(w), "years": list(ag.POINTS_YEARS),
               "static": [point(w, y, "static")["rsnm"]["m5s"] for y in ag.POINTS_YEARS],
               "toggled": [point(w, y, "toggled")["rsnm"]["m5s"] for y in ag.POINTS_YEARS]}
-    (paths[0].parent / "plot.json").write_text(json.dumps(series, indent=1))
+    (paths[0].parent.parent / "plot.json").write_text(json.dumps(series, indent=1))
     print(f"aging report: {out}", flush=True)
     return 0

@@ -128,6 +128,12 @@ temperature, the Monte Carlo and the plots; every run recorded in docs/char.md):
     make model-table
     make datasheet   # DS_OUT=build/ds, JOBS=3 runs at once by default
 
+The model's aging mode over the mission profile (suksleep/mission_profile.toml, an assumed
+automotive life of 15 years): every point of life at every corner, written to docs/aging.md and
+docs/img/aging_rsnm.png (about 2 minutes on 6 cores):
+
+    make aging       # AGING_OUT=build/aging, JOBS=3 runs at once by default
+
 ## Layout of the repository
 
 - `cells/`: xschem schematics and symbols, one block a file, every one kept by hand. The
@@ -149,8 +155,11 @@ temperature, the Monte Carlo and the plots; every run recorded in docs/char.md):
 - `suksleep/model.py`: the margin-and-yield model and its command bench (`model` in
   `signoff/parts/model.toml`): lobes linear in the six devices' Vth shifts, sensitivities from
   Vth-shift runs of the cell at the run's corner, sigmas from the kit's mismatch expression;
-  read, write and hold margins, the 272-cell yield, the aged read SNM. `make model-table` writes
-  `docs/model.md`.
+  read, write and hold margins, the 272-cell yield, the combined yield of the 256 array cells,
+  the aged read SNM for static and toggled data. `make model-table` writes `docs/model.md`.
+- `suksleep/aging.py`, `suksleep/aging_table.py`: the model's aging mode (the drift law over
+  the mission profile `suksleep/mission_profile.toml`) and its command bench (`aging` in
+  `signoff/parts/aging.toml`); `make aging` writes `docs/aging.md`.
 - `signoff/`: the configuration (`suksleep.toml`, its parts, the locked limits' copy) and
   `pending`.
 - `tests/`: pytest tests, `tests/cases/` (inputs written here), `tests/faults/` (planted faults).

@@ -283,9 +283,10 @@ sigma agrees within 9.4 mV at 125 C and within 16.4 mV at -40 C (the model's cla
 from its own column asleep, with the column mux and periphery header on its bit lines as in the
 hold bench; its hold sigma is up to 28 % below the samples' at fs, -40 C). The model's yield of all 272 cells at mean - 5 sigma is 0.997 to 0.998 (read) and 0.9997 to 0.9998
 (write); at the specification's margins (50 and 150 mV) no cell fails within the
-double's precision. Aged read SNM (pull-up |Vth| +110 mV, pull-down Vth +125 mV), mean - 5
-sigma: 289.3 mV at ss (stretch row aged_rsnm_m5s, at least 20 mV; 324.8 mV unaged), least
-234.1 mV at sf (docs/model.md). The histogram below carries the model's normal at tt (mean
+double's precision. Aged read SNM (pull-up |Vth| +110 mV, pull-down Vth +125 mV on the devices that
+a stored value stresses), mean - 5 sigma: 238.5 mV at ss (stretch row aged_rsnm_m5s, at least
+20 mV; 324.8 mV unaged), least 177.4 mV at sf; with the shifts on both halves (data that toggles)
+289.3 mV at ss (docs/model.md). The aging section below follows these drifts through a life. The histogram below carries the model's normal at tt (mean
 365.1 mV, sigma 9.13 mV; `make datasheet-plots` reads them from `make model-table`'s tt run).
 
 The read butterfly and the write-margin sweep are the nominal cell at tt, 1.8 V, 27 C
@@ -313,6 +314,54 @@ missed at -40 C as in CI). At -40 C the clamped level rests on the simulator's g
 hold SNM errs on the safe side). The plot is that tt run's sample 1 at -40 C (VVDD_clamp
 1.240 V, hold SNM 458.7 mV), drawn by scripts/plot_datasheet.py from the sample's
 hsnm_q.dat and hsnm_qb.dat.
+
+## Aging over the mission profile
+
+Calibration words are written once and then held for the vehicle's life, so each cell's
+pull-up on its 1 side (NBTI) and pull-down on its 0 side (PBTI) carry the bias-temperature
+stress, and both weaken the read margin's guarding lobe. The model's aging mode
+(suksleep/aging.py, `make aging`, docs/aging.md) gives every figure of this section from the
+**model**: the schematic cell with each point's mean drifts applied, its sensitivities from its
+own runs, and the kit's mismatch widened by the drift's trap-number spread.
+
+The drift is dVth = D t_eq^n with n = 1/6. D is set by the specification's 110 mV (pull-up) and
+125 mV (pull-down) after 1e6 s at 1.98 V and 125 C. Each phase's equivalent time is weighted by
+the drift's acceleration, exp(beta (V - 1.98 V)) exp(-(Ea/k)(1/T - 1/398 K)) to the sixth power,
+with beta = 2 /V, Ea = 0.1 eV and a trap factor of 2. These three values are assumptions of the
+project, with their reasons in suksleep/aging.py. The profile is an assumption too
+(suksleep/mission_profile.toml):
+
+| phase | mode | hours in 15 years | VDD (V) | temp (C) | cell supply at sf (V) |
+|---|---|---|---|---|---|
+| drive: cold start, mild, warm, hot | active, 1e5 reads/s | 100, 2,400, 7,000, 2,000 | 1.8 | -40, 25, 85, 105 | 1.8 |
+| drive, hot at high line | active, 1e5 reads/s | 500 | 1.98 | 125 | 1.98 |
+| parked: cold, mild, summer, hot soak | sleep (clamped) | 4,000, 74,000, 35,000, 5,000 | 1.8 | -40, 25, 50, 85 | 1.318 to 1.385 |
+| unpowered | off | 1,490 | 0 | 25 | 0 |
+
+The 500 hot, high-line hours make 71 % of the life's equivalent stress and the parked hours
+0.15 %. After 15 years the pull-up of the 1 side has drifted 128.6 mV, the pull-down of the 0
+side 146.1 mV, and the pass gate of the 0 side 20.1 mV (its word line's duty is 6.7e-6).
+
+![Read SNM mean - 5 sigma through life at sf, 1.62 V, 125 C (model)](img/aging_rsnm.png)
+
+| figure, static data (model) | fresh | after 15 years | limit |
+|---|---|---|---|
+| read SNM mean - 5 sigma, sf, 1.62 V, 125 C (the least) | 226.8 mV | 158.3 mV | >= 50 mV |
+| read SNM mean - 5 sigma, sf, 1.62 V, -40 C | 253.6 mV | 167.3 mV | >= 50 mV |
+| write margin mean - 5 sigma, fs, 1.62 V, 125 C (the least) | 429.5 mV | 410.7 mV | >= 150 mV |
+| hold SNM mean - 5 sigma, sf, 1.62 V, -40 C (the least) | 296.4 mV | 241.8 mV | >= 80 mV |
+| yield of the 256 array cells, read, write and hold combined, every corner | 1 - 2.6e-63 or better | 1 - 6.8e-40 or better | (a normal tail this deep says only that no cell is expected to fail) |
+
+The CI rows aging_eol_rsnm_m5s (sf at both temperature ends, at least 50 mV) and aged_rsnm_m5s
+hold these figures, and the aged cell's Monte Carlo checks the model. At ss the 200 samples
+aged by the specification's static drifts have a read-SNM mean of 301.00 mV, against the model's
+300.63 mV. With data that toggles, the read margin at sf after 15 years is 237.9 mV at -40 C and
+238.7 mV at 125 C. At the rate of this profile, the static read margin would reach 50 mV after about 3,200
+years at sf, 125 C. The retention clamp cuts the pull-up's drift from 133.4 to 128.6 mV (the same
+life asleep at VDD) and lengthens that life by about a quarter. Since the drift comes from the hot
+driving phases, the clamp's part in aging is small. One write margin of the table (sf, -40 C,
+10 years) is a listed miss, because its sweep's operating point fell back to a transient one
+(docs/design-notes.md).
 
 ## Function
 
