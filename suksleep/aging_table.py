@@ -5,6 +5,7 @@ import datetime
 import json
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,12 +17,14 @@ LIMIT_MV = 50.0            # the specification's read-SNM margin
 LIFE_MAX_YEARS = 1e6
 
 
-def run_files(run: Path) -> tuple[Path, Path]:
-    h, n = run / "header.spice", run / "cells.spice"
-    for f in (h, n):
+def run_files(run: Path) -> tuple[Path, Path, Path]:
+    """The run's header and netlist, and the .spiceinit that signoff's ngspice runs read
+    (OUT/spice/ of the `signoff sim --out OUT` that made run = OUT/spec/aging/CORNER)."""
+    h, n, i = run / "header.spice", run / "cells.spice", run.parent.parent.parent / "spice" / ".spiceinit"
+    for f in (h, n, i):
         if not f.is_file():
             raise MeasureError(f"{f}: missing (a run folder of the aging bench holds it)")
-    return h, n
+    return h, n, i
 
 
 def corner_of(header: Path) -> dict:
@@ -41,11 +44,14 @@ def _fig(m: md.Margin) -> dict:
 
 def table(run: Path, out: Path) -> int:
     run, out = run.resolve(), out.resolve()
-    header, netlist = run_files(run)
+    header, netlist, spiceinit = run_files(run)
     where = corner_of(header)
     tag = f"{where['corner']}_{where['temp']:g}C"
     d = out / tag
     d.mkdir(parents=True, exist_ok=True)
+    # ngspice reads .spiceinit from its working folder: the same settings as signoff's runs
+    # (one thread, HSPICE compatibility), without which the lobes move by 0.1 mV
+    shutil.copyfile(spiceinit, d / ".spiceinit")
     profile = ag.load_profile(ag.PROFILE)
     cell = ag.Cell.from_env(d, str(header), str(netlist))
 
@@ -205,13 +211,13 @@ def report(paths: list[Path], out: Path) -> int:
           "trap-number spread (suksleep/aging.py). Runs: " + "; ".join(runs) + ".", ""]
     L += ["Calibration words are written once and held, so the pull-up on a cell's 1 side and the",
           "pull-down on its 0 side carry the stress for the vehicle's life (static data); data that",
-          "toggles ages both halves by half as much. The drift follows dVth = D t_eq^n with",
+          "toggles ages both halves, each at half the duty. The drift follows dVth = D t_eq^n with",
           f"n = 1/6, D set by {ag.DRIFT_CAL_MV['pu']:g} mV (pull-up) and {ag.DRIFT_CAL_MV['pd']:g} mV (pull-down) after",
           f"1e6 s at {ag.V_REF} V and {ag.T_REF_C:g} C, beta = {ag.BETA_PER_V:g} /V, Ea = {ag.EA_EV:g} eV and k_trap = {ag.K_TRAP:g}",
           "(assumptions of the project, with their reasons in suksleep/aging.py).", ""]
     L += ["## The profile", "",
-          f"The profile is an assumption of the project (suksleep/mission_profile.toml, {profile.title}). A point of life takes the",
-          "same mix of phases. The stress voltage is the cell's supply: VDD while active, the clamped",
+          f"The profile, {profile.title}, is an assumption of the project (suksleep/mission_profile.toml).",
+          "A point of life takes the same mix of phases. The stress voltage is the cell's supply: VDD while active, the clamped",
           f"VVDD asleep; the equivalent time is the stored-1 pull-up's. Stress at {_where(w)}:", "",
           "| phase | mode | hours | VDD (V) | temp (C) | stress (V) | equivalent time at 1.98 V, 125 C (s) |",
           "|---|---|---|---|---|---|---|"]

@@ -7,15 +7,15 @@ trap-number spread (suksleep/aging.py). Runs: `python3 -m suksleep.aging table` 
 
 Calibration words are written once and held, so the pull-up on a cell's 1 side and the
 pull-down on its 0 side carry the stress for the vehicle's life (static data); data that
-toggles ages both halves by half as much. The drift follows dVth = D t_eq^n with
+toggles ages both halves, each at half the duty. The drift follows dVth = D t_eq^n with
 n = 1/6, D set by 110 mV (pull-up) and 125 mV (pull-down) after
 1e6 s at 1.98 V and 125 C, beta = 2 /V, Ea = 0.1 eV and k_trap = 2
 (assumptions of the project, with their reasons in suksleep/aging.py).
 
 ## The profile
 
-The profile is an assumption of the project (suksleep/mission_profile.toml, automotive life, 15 years (assumption)). A point of life takes the
-same mix of phases. The stress voltage is the cell's supply: VDD while active, the clamped
+The profile, automotive life, 15 years, is an assumption of the project (suksleep/mission_profile.toml).
+A point of life takes the same mix of phases. The stress voltage is the cell's supply: VDD while active, the clamped
 VVDD asleep; the equivalent time is the stored-1 pull-up's. Stress at sf, 1.62 V, 125 C:
 
 | phase | mode | hours | VDD (V) | temp (C) | stress (V) | equivalent time at 1.98 V, 125 C (s) |
