@@ -36,15 +36,18 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml) on a clean clone of commit ce9f004 with `../shared` beside it and an empty
-HOME, 8 cores, nothing else running, 2026-12-26: 64.0 minutes (3,842 s; signoff's spec group
-3,726 s, the tt pattern-1 function run 21.2 minutes). suksleep ends SIGNOFF OPEN (spec 82 of 83 items
-passed, the one miss being hold_gmin, which `signoff/pending` lists; the lock, the 21 goals and
-the three planted faults of this configuration passed) and tiles SIGNOFF PASS (DRC, LVS,
-extraction, its rows and the planted layout fault). Every figure in the table below is that run's. The run
-is over the budget, 45 minutes on a machine where the tt pattern-1 run takes about 20 minutes
-(about 48 minutes here): `signoff/pending`, ci_budget, and docs/design-notes.md, which gives each
-bench's core-minutes. Only SIGNOFF PASS is signed off.
+signoff/tiles.toml) on a clean clone of commit 797ac5d with `../shared` beside it and an empty
+HOME, 8 cores, nothing else running, 2026-12-27: 73.8 minutes (4,426 s; signoff's spec group
+4,293 s, the tt pattern-1 function run 27.1 minutes). suksleep ends SIGNOFF OPEN (spec 83 of 84
+items passed, the one miss being hold_gmin, which `signoff/pending` lists; the lock, the 23 goals
+and the three planted faults of this configuration passed) and tiles SIGNOFF PASS (DRC, LVS,
+extraction, its rows and the planted layout fault). Every figure in the table below is that
+run's; each one that the run before it (ce9f004, 64.0 minutes) also made is the same, except
+aged_rsnm_m5s, which now takes static data. The macro benches ran slower on this machine that day
+(the function runs 326 core-minutes against 272 for the same decks). The run is over the budget,
+45 minutes on a machine where the tt pattern-1 run takes about 20 minutes (about 61 minutes
+here): `signoff/pending`, ci_budget, and docs/design-notes.md, which gives each bench's
+core-minutes. Only SIGNOFF PASS is signed off.
 
 What each figure is simulated on:
 
@@ -55,7 +58,8 @@ What each figure is simulated on:
   these rows "schematic";
 - **extracted tile**: the hold bench's column tile, with a schematic bit cell for the butterfly;
 - **schematic**: the cell, sense_amp, sa_offset, ctrl, row_decoder and hdr_drv benches;
-- **model**: suksleep/model.py, from Vth-shift runs of the schematic cell at each corner.
+- **model**: suksleep/model.py, from Vth-shift runs of the schematic cell at each corner;
+  suksleep/aging.py, the same cell aged by the drifts of the mission profile.
 
 Mismatch rows draw 200 fixed-seed samples a corner. Limits are the specification's.
 
@@ -87,7 +91,10 @@ Mismatch rows draw 200 fixed-seed samples a corner. Limits are the specification
 | cell_read_time (project): the cell's read current into 20 fF, 120 mV | 21.4 (ff) to 44.1 ps (fs) | <= 500 ps | every corner | schematic |
 | model_rsnm_error: the model's read-SNM mean less the 200 samples' | -0.537 tt, -0.489 ss, -0.517 ff, -0.475 sf, -0.620 fs mV | within +-10 mV | all five | model against schematic |
 | model_rsnm_m5s (project) | 319.6 tt, 324.8 ss, 272.2 ff, 253.8 sf, 323.2 fs mV | >= 50 mV | all five | model |
-| aged_rsnm_m5s (stretch): pull-up abs(Vth) +110 mV and pull-down Vth +125 mV on both halves | 289.3 mV | >= 20 mV | ss | model |
+| aged_rsnm_m5s (stretch): pull-up abs(Vth) +110 mV on the 1 side and pull-down Vth +125 mV on the 0 side (static data, DR-25); aged_toggled_rsnm_m5s (reported): both halves | 238.5 mV; 289.3 mV | >= 20 mV; none | ss | model |
+| aged cell against transistors (project): 200 samples aged by the static shifts on their own draw, mean, against the model's aged mean (goal aged_model_error_mv) | 301.00 mV against 300.63 mV: -0.37 mV | within +-10 mV | ss | schematic against model |
+| aging_eol_rsnm_m5s (project): read SNM mean - 5 sigma after the 15-year mission profile, static data (docs/aging.md); toggled data beside it (reported) | 167.30 mV at -40 C, 158.39 mV at 125 C; 237.73 and 238.56 mV | >= 50 mV | sf, both ends | model |
+| model_yield256 (reported): yield of the 256 array cells, read, write and hold combined at the specification's limits | 1 to the double's precision at every corner | none | all five | model |
 | sequencer: failures, unknown outputs, setup / hold slack, violations | 0, 0, 3.86 / 0.219 ns, 0 | 0, 0, >= 0, 0 | RTL; flow slow and fast | seq_bench, seq_flow |
 | planted faults | per_hdr_gate_vss (periphery header left on) caught by standby_ua; bitcell_pd_pg_swapped caught by model_rsnm_m5s; wake_seq_skip_t2 caught by seq_failures; clamp_drain_no_contact caught by LVS (tiles) | caught | ff; every corner; RTL; layout | faults 3 of 3, tiles 1 of 1 |
 | col_tile, replica_col: DRC, LVS, extraction; area | clean; 326.2 and 329 um2 | clean | layout | tiles |

@@ -346,22 +346,24 @@ side 146.1 mV, and the pass gate of the 0 side 20.1 mV (its word line's duty is 
 
 | figure, static data (model) | fresh | after 15 years | limit |
 |---|---|---|---|
-| read SNM mean - 5 sigma, sf, 1.62 V, 125 C (the least) | 226.8 mV | 158.3 mV | >= 50 mV |
-| read SNM mean - 5 sigma, sf, 1.62 V, -40 C | 253.6 mV | 167.3 mV | >= 50 mV |
+| read SNM mean - 5 sigma, sf, 1.62 V, 125 C (the least) | 226.9 mV | 158.4 mV | >= 50 mV |
+| read SNM mean - 5 sigma, sf, 1.62 V, -40 C | 253.8 mV | 167.3 mV | >= 50 mV |
 | write margin mean - 5 sigma, fs, 1.62 V, 125 C (the least) | 429.5 mV | 410.7 mV | >= 150 mV |
 | hold SNM mean - 5 sigma, sf, 1.62 V, -40 C (the least) | 296.4 mV | 241.8 mV | >= 80 mV |
-| yield of the 256 array cells, read, write and hold combined, every corner | 1 - 2.6e-63 or better | 1 - 6.8e-40 or better | (a normal tail this deep says only that no cell is expected to fail) |
+| yield of the 256 array cells, read, write and hold combined, every corner | 1 - 2.6e-63 or better | 1 - 5.8e-40 or better | (a normal tail this deep says only that no cell is expected to fail) |
 
 The CI rows aging_eol_rsnm_m5s (sf at both temperature ends, at least 50 mV) and aged_rsnm_m5s
 hold these figures, and the aged cell's Monte Carlo checks the model. At ss the 200 samples
 aged by the specification's static drifts have a read-SNM mean of 301.00 mV, against the model's
-300.63 mV. With data that toggles, the read margin at sf after 15 years is 237.9 mV at -40 C and
-238.7 mV at 125 C. At the rate of this profile, the static read margin would reach 50 mV after about 3,200
+300.63 mV. With data that toggles, the read margin at sf after 15 years is 237.7 mV at -40 C and
+238.6 mV at 125 C. At the rate of this profile, the static read margin would reach 50 mV after about 3,200
 years at sf, 125 C. The retention clamp cuts the pull-up's drift from 133.4 to 128.6 mV (the same
 life asleep at VDD) and lengthens that life by about a quarter. Since the drift comes from the hot
-driving phases, the clamp's part in aging is small. One write margin of the table (sf, -40 C,
-10 years) is a listed miss, because its sweep's operating point fell back to a transient one
-(docs/design-notes.md).
+driving phases, the clamp's part in aging is small. One write margin of the table (ss, -40 C,
+5 years, static data) is a listed miss, because its sweep's operating point fell back to a
+transient one (docs/design-notes.md). The figures are those of `make aging` on commit 044e283;
+the CI run on 797ac5d gives the same end-of-life read margins at sf (158.39 mV at 125 C and
+167.30 mV at -40 C) and the aged cell's Monte Carlo above.
 
 ## Function
 

@@ -1069,10 +1069,10 @@ signoff/suksleep.toml access --corner ss`, 1.07382 and 1.07519 ns at -40 and 125
 What the profile shows (`make aging`, model):
 - The 500 hours at 1.98 V, 125 C are 71 % of the life's equivalent time (1.8e6 of 2.54e6 s),
   and the parked phases 0.15 %. The drift comes from the hot, high-line driving.
-- The least read SNM mean - 5 sigma after 15 years is 158.3 mV at sf, 1.62 V, 125 C, static data
-  (226.8 mV fresh). The aging bench holds it in CI at sf at both ends (aging_eol_rsnm_m5s >= 50 mV).
-- With toggled data the read margin at sf rises slightly over life (226.8 to 238.7 mV at 125 C),
-  while at ss it falls (324.3 to 292.9 mV). The runs at each point simulate the aged cell
+- The least read SNM mean - 5 sigma after 15 years is 158.4 mV at sf, 1.62 V, 125 C, static data
+  (226.9 mV fresh). The aging bench holds it in CI at sf at both ends (aging_eol_rsnm_m5s >= 50 mV).
+- With toggled data the read margin at sf rises slightly over life (226.9 to 238.6 mV at 125 C),
+  while at ss it falls (324.8 to 293.1 mV). The runs at each point simulate the aged cell
   directly, not a linear step from the fresh one; which device's drift raises it at sf was not
   separated.
 - The clamp saves little here. Asleep at VDD the pull-up drifts 133.4 mV in place of 128.6 mV,
@@ -1080,13 +1080,58 @@ What the profile shows (`make aging`, model):
   Both lives are far outside the law's calibration and only say that the read margin is not
   what ends the macro's life.
 
-Failure met:
-- **One write sweep of the aged cell fell back to a transient operating point.** sf, -40 C, 10
-  years, static data, the pull-down of the 1 side moved -1 sigma. The sweep from the stored-1
-  state at 1.62 V failed dynamic and true gmin stepping and source stepping at its start, and
-  ngspice solved it by a transient operating point, which suksleep.measure.check_log refuses
-  (a bistable cell may settle anywhere). itl1, itl2, gmin, gminsteps, srcsteps, reltol, abstol,
-  vntol and the sweep's step (1, 2.5 and 3 mV) were tried in a copy of the deck, and none
-  avoided it. The write margin at that one point is left out of docs/aging.md and listed there as
-  a miss, with the combined yield that needs it. The points on either side (5 and 15 years)
-  solve, and their write margins are 628 and 642 mV against a 150 mV limit.
+Failures met:
+- **The table's first runs lacked signoff's ngspice settings.** `make aging` ran ngspice itself,
+  without the `.spiceinit` that signoff gives its runs (one thread, `ngbehavior=hsa`), so its
+  end-of-life read margin at sf, 125 C came out 158.27 mV against the CI bench's 158.39 mV for
+  the same deck (every lobe about 0.1 mV lower). Fix: the table copies the run's `.spiceinit`
+  into its folder; after it, the table's figures at sf equal the CI bench's to 0.1 mV, and its
+  fresh read margins equal the model bench's (253.8 mV at sf, 324.8 mV at ss).
+- **One write sweep of the aged cell falls back to a transient operating point.** With
+  signoff's settings it is ss, -40 C, 5 years, static data (without them it was sf, -40 C, 10
+  years). In the case first met, the sweep with the pull-down of the 1 side moved -1 sigma
+  failed dynamic and true gmin stepping and source stepping at its start, and ngspice solved it
+  by a transient operating point, which suksleep.measure.check_log refuses (a bistable cell may
+  settle anywhere). itl1, itl2, gmin, gminsteps, srcsteps, reltol, abstol, vntol and the sweep's
+  step (1, 2.5 and 3 mV) were tried in a copy of the deck, and none avoided it. The write margin
+  at that point is left out of docs/aging.md and listed there as a miss, with the combined
+  yield that needs it. The points on either side solve, and their write margins are about
+  490 to 495 mV against a 150 mV limit.
+
+### CI run on 797ac5d (the aging rows)
+
+`bash .ci/run` on a clean clone of 797ac5d, `../shared` beside it, empty HOME, 8 cores, nothing
+else running (2026-12-27): 73.8 minutes (4,426 s; spec group 4,293 s, faults 99 s). suksleep
+SIGNOFF OPEN (spec 83 of 84, hold_gmin listed; goals 23 of 23; faults 3 of 3), tiles SIGNOFF PASS,
+pytest 124 passed. Of the 1,427 figures, the 1,415 that the run on ce9f004 also made are equal to
+it, except aged_rsnm_m5s (289.31 to 238.53 mV, now static data). The new ones: aged_rsnm_mc_mean
+301.0039 mV, aged_rsnm_model_mean 300.63 mV (goal aged_model_error_mv -0.374 mV),
+aged_toggled_rsnm_m5s 289.31 mV, aging_eol_rsnm_m5s 167.30 and 158.39 mV (sf, -40 and 125 C),
+aging_eol_toggled_rsnm_m5s 237.73 and 238.56 mV, model_yield256 1 at every corner.
+
+Core-minutes from the runs' own file times:
+
+| bench | runs | core-minutes | longest run (min) | time-out (min) |
+|---|---|---|---|---|
+| function | 12 | 326.1 | 32.5 | 110 |
+| hold | 2,001 | 72.7 | 0.15 | 30 |
+| access | 8 | 29.7 | 4.2 | 20 |
+| model | 1,005 | 29.1 | 0.23 | 30 |
+| cell | 1,205 | 27.6 | 0.03 | 30 |
+| wake | 5 | 19.5 | 4.3 | 20 |
+| power | 5 | 14.8 | 3.1 | 15 |
+| sa_offset | 400 | 12.2 | 0.04 | 30 |
+| sense_amp | 5 | 11.8 | 2.5 | 30 |
+| ctrl | 5 | 6.0 | 1.3 | 30 |
+| row_decoder, standby, seq_flow, hdr_drv, seq_bench | 13 | 6.3 | 1.7 (standby) | 10 (seq_flow) to 30 |
+| aging | 2 | 0.2 | 0.12 | 30 |
+| all | | 556.1 | | |
+
+The aging rows cost 0.2 core-minutes and the aged samples at ss none that shows (model 29.1
+core-minutes against 29.2). The run is nevertheless 9.5 minutes longer than the one on ce9f004,
+because the macro benches ran slower that day on the same decks: the tt pattern-1 run took 27.1
+minutes against 21.2, the function rows 326 core-minutes against 272, access 29.7 against 25.1,
+while the small runs (hold, cell, model) cost the same. Scaled to a machine where the tt
+pattern-1 run takes 20 minutes, the run would take about 54 minutes against the budget's 45
+(about 60 for the run on ce9f004). The longest function run, 32.5 minutes here, is about 24 on
+such a machine, under half its 110-minute time-out on one twice as slow.
