@@ -1072,9 +1072,14 @@ What the profile shows (`make aging`, model):
 - The least read SNM mean - 5 sigma after 15 years is 158.4 mV at sf, 1.62 V, 125 C, static data
   (226.9 mV fresh). The aging bench holds it in CI at sf at both ends (aging_eol_rsnm_m5s >= 50 mV).
 - With toggled data the read margin at sf rises slightly over life (226.9 to 238.6 mV at 125 C),
-  while at ss it falls (324.8 to 293.1 mV). The runs at each point simulate the aged cell
-  directly, not a linear step from the fresh one; which device's drift raises it at sf was not
-  separated.
+  while at ss it falls (324.8 to 293.1 mV). The toggled drifts of one role at a time at sf,
+  125 C, end of life (a script on the aging bench's cell, 2026-12-27, model) separate it: read
+  SNM mean 272.6 mV fresh, 297.4 mV with the pull-downs' +130.2 mV alone, 254.6 mV with the
+  pull-ups' +114.5 mV alone, 278.8 mV with the pass gates' +17.9 mV alone, 286.6 mV with all. At
+  sf the strong nfets put each inverter's trip point low; raising both pull-downs' threshold
+  moves it up toward mid-supply by more than it raises the read disturb, and that outweighs the
+  weaker pull-ups. Static data raises only one pull-down, whose side's read disturb then rises,
+  so its margin falls.
 - The clamp saves little here. Asleep at VDD the pull-up drifts 133.4 mV in place of 128.6 mV,
   and the read margin would reach 50 mV after about 2,500 years in place of 3,160 (sf, 125 C).
   Both lives are far outside the law's calibration and only say that the read margin is not
