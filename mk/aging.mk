@@ -3,6 +3,7 @@
 # signoff's header and netlist of each; then the whole table on each (suksleep/aging_table.py),
 # docs/aging.md and docs/img/aging_rsnm.png (needs matplotlib).
 AGING_OUT ?= build/aging
+JOBS ?= 3
 AGING_POINTS ?= tt:27 ss:-40 ff:125 sf:-40 fs:125 sf:125
 .PHONY: aging
 aging: all

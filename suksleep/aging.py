@@ -269,13 +269,7 @@ def sleep_points(profile: Profile) -> list[tuple[float, float]]:
 
 def kit_tox(model: str, kit: Path | None = None) -> tuple[float, float]:
     """(toxe, epsrox) of the first BSIM4 card inside the kit's subcircuit `model`."""
-    kit = kit or md._kit_dir()
-    text = (kit / "models_fet.spice").read_text(errors="replace").lower()
-    m = re.search(rf"^\.subckt\s+{re.escape(model.lower())}\s", text, re.M)
-    if not m:
-        raise MeasureError(f"{model}: no such subcircuit in the kit's models")
-    end = text.find("\n.ends", m.start())
-    body = text[m.start():end if end > 0 else len(text)]
+    body = md.kit_subckt(model, kit or md.kit_dir())
     t = re.search(r"\btoxe\s*=\s*([0-9.eE+-]+)", body)
     e = re.search(r"\bepsrox\s*=\s*([0-9.eE+-]+)", body)
     if not t:
@@ -307,13 +301,13 @@ class Cell:
     eta: dict
 
     @classmethod
-    def from_env(cls, d: Path, header: str, netlist: str) -> "Cell":
+    def load(cls, d: Path, header: str, netlist: str) -> "Cell":
         root = Path.cwd()
         src = root / "benches" / "lib" / "cell_fixture.spice"
         if not src.is_file():
             raise MeasureError(f"{src}: missing (run from the project's root)")
-        mf = md._header_param(header, "mismatch_factor")
-        if md._header_param(header, "mc_mm_switch") != 0.0:
+        mf = md.header_param(header, "mismatch_factor")
+        if md.header_param(header, "mc_mm_switch") != 0.0:
             raise MeasureError("the aging mode runs with mismatch off (its spread is the model's)")
         devs = md.cell_devices(netlist)
         sigma = {k: md.kit_vth_sigma(dv.model, dv.w, dv.l, dv.mult, mf) for k, dv in devs.items()}
@@ -396,7 +390,7 @@ def phase_teq(profile: Profile, stress_v: list[float]) -> list[float]:
 def bench() -> int:
     d, header, netlist = _env()
     profile = load_profile(PROFILE)
-    cell = Cell.from_env(d, header, netlist)
+    cell = Cell.load(d, header, netlist)
     clamp = cell.clamp_levels(sleep_points(profile))
     stress_v = phase_stress(profile, clamp)
     print_phases(profile, stress_v, phase_teq(profile, stress_v))

@@ -53,7 +53,7 @@ def table(run: Path, out: Path) -> int:
     # (one thread, HSPICE compatibility), without which the lobes move by 0.1 mV
     shutil.copyfile(spiceinit, d / ".spiceinit")
     profile = ag.load_profile(ag.PROFILE)
-    cell = ag.Cell.from_env(d, str(header), str(netlist))
+    cell = ag.Cell.load(d, str(header), str(netlist))
 
     # the clamp levels: each sleep phase's, and the corner's own for the hold margin
     print(f"aging table {tag}: clamp levels", flush=True)

@@ -166,7 +166,7 @@ def margin(snm0: tuple[float, float], sens: dict[str, tuple[float, float]],
 KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
 
 
-def _kit_dir() -> Path:
+def kit_dir() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MeasureError("PDK_ROOT is not set")
@@ -202,16 +202,23 @@ def _assignments(text: str) -> dict[str, str]:
 
 
 @functools.lru_cache(maxsize=None)
-def kit_mismatch_terms(model: str, kit: Path | None = None) -> tuple[dict[str, str], str, dict[str, float]]:
-    """From the kit's continuous models: the subcircuit `model`'s own parameters, its device's
-    delvto expression, and the global mismatch coefficients (sw_mm_*)."""
-    kit = kit or _kit_dir()
+def kit_subckt(model: str, kit: Path | None = None) -> str:
+    """The text (lower case) of the subcircuit `model` in the kit's continuous fet models."""
+    kit = kit or kit_dir()
     text = (kit / "models_fet.spice").read_text(errors="replace").lower()
     m = re.search(rf"^\.subckt\s+{re.escape(model.lower())}\s", text, re.M)
     if not m:
         raise MeasureError(f"{model}: no such subcircuit in the kit's models")
     end = text.find("\n.ends", m.start())
-    lines = _spice_lines_text(text[m.start():end if end > 0 else len(text)] + "\n.ends\n")
+    return text[m.start():end if end > 0 else len(text)]
+
+
+@functools.lru_cache(maxsize=None)
+def kit_mismatch_terms(model: str, kit: Path | None = None) -> tuple[dict[str, str], str, dict[str, float]]:
+    """From the kit's continuous models: the subcircuit `model`'s own parameters, its device's
+    delvto expression, and the global mismatch coefficients (sw_mm_*)."""
+    kit = kit or kit_dir()
+    lines = _spice_lines_text(kit_subckt(model, kit) + "\n.ends\n")
     i0 = 0
     params: dict[str, str] = {}
     delvto = None
@@ -405,13 +412,12 @@ def plan(devs: dict[str, Device], sigma: dict[str, float], sample: bool, full: b
     return runs
 
 
-def aged_shifts(data: str = "static", pu_mv: float = None, pd_mv: float = None) -> dict[str, float]:
+def aged_shifts(data: str = "static") -> dict[str, float]:
     """delvto shifts (V) of the aged cell. Static data holds Q at 1: the pull-up on Q's side and
     the pull-down on QB's side carry the stress (the mirror image, Q at 0, has the same margin).
     Toggled data ages both halves alike. In the kit's BSIM4 a positive delvto lowers a pfet's
     |Vth| (the model's vth0 is negative), so the pull-ups' |Vth| rises by a negative delvto."""
-    pu = -(AGED_PU_MV if pu_mv is None else pu_mv) * 1e-3
-    pd = (AGED_PD_MV if pd_mv is None else pd_mv) * 1e-3
+    pu, pd = -AGED_PU_MV * 1e-3, AGED_PD_MV * 1e-3
     if data == "static":
         return {"pu1": pu, "pd2": pd}
     if data == "toggled":
@@ -590,7 +596,7 @@ rfqb fqb xc.qb 1e15
 _CLAMP = re.compile(r"^vvdd_clamp_v\s*=\s*(\S+)\s*$", re.M)
 
 
-def _header_param(header: str, name: str) -> float:
+def header_param(header: str, name: str) -> float:
     m = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text(), re.I | re.M)
     if not m:
         raise MeasureError(f"{header}: no .param {name}")
@@ -609,8 +615,8 @@ def bench() -> int:
     if not fixture_src.is_file():
         raise MeasureError(f"{fixture_src}: missing (run from the project's root)")
     fixture = fixture_src.read_text().replace("$ROOT", str(root))
-    sample = _header_param(env["HEADER"], "mc_mm_switch") != 0.0
-    mf = _header_param(env["HEADER"], "mismatch_factor")
+    sample = header_param(env["HEADER"], "mc_mm_switch") != 0.0
+    mf = header_param(env["HEADER"], "mismatch_factor")
     devs = cell_devices(env["NETLIST"])
     sigma = {k: kit_vth_sigma(dv.model, dv.w, dv.l, dv.mult, mf) for k, dv in devs.items()}
     full = not sample   # write margin and the aged cell in the nominal run only

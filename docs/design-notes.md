@@ -1086,6 +1086,12 @@ What the profile shows (`make aging`, model):
   what ends the macro's life.
 
 Failures met:
+- **The first `make aging` found no header.** The table wrote each sleep phase's header into
+  its folder and named it by a relative path, but ngspice runs in that folder, so the
+  `.include` missed it. Fix: the table resolves its run and output folders to absolute paths.
+- **A second `make aging` read its own plot data as a table.** The report wrote plot.json
+  among the tables, and the next report's `tables/*.json` took it in and stopped ("no
+  phases"). Fix: the plot data goes in the folder above the tables.
 - **The table's first runs lacked signoff's ngspice settings.** `make aging` ran ngspice itself,
   without the `.spiceinit` that signoff gives its runs (one thread, `ngbehavior=hsa`), so its
   end-of-life read margin at sf, 125 C came out 158.27 mV against the CI bench's 158.39 mV for
@@ -1139,4 +1145,7 @@ minutes against 21.2, the function rows 326 core-minutes against 272, access 29.
 while the small runs (hold, cell, model) cost the same. Scaled to a machine where the tt
 pattern-1 run takes 20 minutes, the run would take about 54 minutes against the budget's 45
 (about 60 for the run on ce9f004). The longest function run, 32.5 minutes here, is about 24 on
-such a machine, under half its 110-minute time-out on one twice as slow.
+such a machine, under half its 110-minute time-out on one twice as slow. Twice as slow as this
+machine, though, it would take 65 minutes, more than half of 110, so the function time-out is
+now 130 minutes (four times 32.5). Access (4.2 minutes) and wake (4.3) stay under half of their
+20 minutes at twice this machine's times, and power (3.1 of 15) as well.
