@@ -1149,3 +1149,17 @@ such a machine, under half its 110-minute time-out on one twice as slow. Twice a
 machine, though, it would take 65 minutes, more than half of 110, so the function time-out is
 now 130 minutes (four times 32.5). Access (4.2 minutes) and wake (4.3) stay under half of their
 20 minutes at twice this machine's times, and power (3.1 of 15) as well.
+
+### CI run on 8cdb892 (after the review)
+
+`bash .ci/run` on a clean clone of 8cdb892, the same way (2026-12-27): 73.3 minutes (4,398 s;
+spec group 4,245 s, faults 121 s), tt pattern-1 run 24.0 minutes, pytest 124 passed, suksleep
+SIGNOFF OPEN (spec 83 of 84, hold_gmin listed; goals 23 of 23; faults 3 of 3), tiles SIGNOFF
+PASS. All 1,427 figures equal those of the run on 797ac5d. Core-minutes 548.1: function 302.0,
+hold 76.0, model 32.0, access 31.0, cell 27.9, wake 22.9, power 17.4, sa_offset 13.4, sense_amp
+11.7, ctrl 6.4, the rest 7.5 (aging 0.3). Longest runs: function 29.2 of 130 minutes, access 4.8
+of 20, wake 4.7 of 20, power 3.7 of 15, sense_amp 2.5 of 30, standby 2.0 of 15. Each is under
+half its time-out at twice these times, but access (9.6 of 10) and power (7.4 of 7.5) only just.
+A slower day like that of the run on 797ac5d could take them over, and their time-outs were not
+raised in this change. Scaled to a machine where the tt pattern-1 run takes 20 minutes, the run
+would take about 61 minutes against the budget's 45.
