@@ -10,13 +10,14 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
 all: netlist seq-netlist
 
 # The tests: the Python measurements' own tests, then the sign-off of every configuration in
-# signoff/ (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in
-# signoff/pending, which is printed first).
+# signoff/, all at once (scripts/signoff_all.sh: the drawn ones beside the models one), each
+# log printed whole when its run ends (only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
+# failure is listed in signoff/pending, which is printed first).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	python3 -m pytest -q tests
 	@echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending
-	@for cfg in $(CONFIGS); do echo "---- signoff run $$cfg"; signoff run $$cfg || exit 1; done
+	sh scripts/signoff_all.sh $(CONFIGS)
 
 # The main job: the typical-corner function bench (checkerboard), printing each word written
 # and read back as the run reaches it (scripts/main.sh follows the bench's log).

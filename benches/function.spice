@@ -25,7 +25,7 @@ Rguard guard 0 1k
 * (docs/design-notes.md, the function bench's cost). gminfactor 2: dynamic gmin stepping found
 * the sleep point at sf, -40 C only with steps of at most 2.
 .option gmin=1e-15 klu bypass=1 gminfactor=2 reltol=3e-3 chgtol=1e-15 trtol=14
-.save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk)
+.save v(q3) v(q2) v(q1) v(q0) v(ready) v(clk) v(xdut.sae)
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 
 .control
@@ -43,6 +43,9 @@ set acc_bits = 0
 set acc_expected = 0
 set win_points = 1000
 set win_step = 0
+set win_reads = 0
+set win_nosae = 0
+let stopped = 0
 
 * ---- schedules: one entry a cycle; exp = word expected at the next rising edge, -1 none
 let nmax = 160
@@ -96,42 +99,68 @@ while run <= runs
   let ncyc = 0
   if pattern = 4
     if run = 1
-      * cycle 0 fast wake; 1-64 read all; 65 read word 5 on the SLEEP edge; 66 headers open;
-      * 67 fast wake; 68 write word 9 (inverted) on the SLEEP edge; 69 sleep; 70 fast wake;
-      * 71-73 read words 9, 8, 10
+      * cycle 0 fast wake; 1 read word 0 (the first read after the wake); 2-5 write the one-hot
+      * words (below); 6-69 read all; 70 read word 5 on the SLEEP edge; 71 headers open; 72 fast
+      * wake; 73 write word 9 (inverted) on the SLEEP edge; 74 sleep; 75 fast wake; 76-78 read
+      * words 9, 8, 10; 79-81 read words 0, 5, 15.
+      * The one-hot words 0001, 0010, 0100, 1000 go to words 0, 5, 10 and 15 (rows 0-3, columns
+      * 0-3; each held 1010): no exchange or reversal of the data bits maps all four onto
+      * themselves, so a data bit wired to another bit's column reads wrong (DR-34); they are
+      * read back in the read-all, early in the run, and again after the two sleeps that follow
       let w = 0
       while w < 64
-        let ce[w + 1] = 1
-        let ad[w + 1] = w
-        let ex[w + 1] = ap[w]
+        let ce[w + 6] = 1
+        let ad[w + 6] = w
+        let ex[w + 6] = ap[w]
         let w = w + 1
       end
-      let ce[65] = 1
-      let ad[65] = 5
-      let sl[65] = 1
-      let ex[65] = ap[5]
-      let sl[66] = 1
-      let ce[68] = 1
-      let we[68] = 1
-      let ad[68] = 9
-      let dd[68] = 15 - ap[9]
-      let sl[68] = 1
-      let sl[69] = 1
-      let ce[71] = 1
-      let ad[71] = 9
-      let ex[71] = 15 - ap[9]
-      let ce[72] = 1
-      let ad[72] = 8
-      let ex[72] = ap[8]
+      let ce[1] = 1
+      let ad[1] = 0
+      let ex[1] = ap[0]
+      let k = 0
+      while k < 4
+        let ce[k + 2] = 1
+        let we[k + 2] = 1
+        let ad[k + 2] = 5 * k
+        let dd[k + 2] = w8[k]
+        let ex[5 * k + 6] = w8[k]
+        let k = k + 1
+      end
+      let ce[70] = 1
+      let ad[70] = 5
+      let sl[70] = 1
+      let ex[70] = w8[1]
+      let sl[71] = 1
       let ce[73] = 1
-      let ad[73] = 10
-      let ex[73] = ap[10]
+      let we[73] = 1
+      let ad[73] = 9
+      let dd[73] = 15 - ap[9]
+      let sl[73] = 1
+      let sl[74] = 1
+      let ce[76] = 1
+      let ad[76] = 9
+      let ex[76] = 15 - ap[9]
+      let ce[77] = 1
+      let ad[77] = 8
+      let ex[77] = ap[8]
+      let ce[78] = 1
+      let ad[78] = 10
+      let ex[78] = w8[2]
+      let ce[79] = 1
+      let ad[79] = 0
+      let ex[79] = w8[0]
+      let ce[80] = 1
+      let ad[80] = 5
+      let ex[80] = w8[1]
+      let ce[81] = 1
+      let ad[81] = 15
+      let ex[81] = w8[3]
       let mc[1] = 1
-      let mc[65] = 1
-      let mc[71] = 1
-      let mc[72] = 1
-      let mc[73] = 1
-      let ncyc = 74
+      let mc[70] = 1
+      let mc[76] = 1
+      let mc[77] = 1
+      let mc[78] = 1
+      let ncyc = 82
     else
       * soft wake from the DC sleep operating point: edges 0-3 stage the fingers, READY
       * on the falling edge after edge 3; 4-67 read all
@@ -260,10 +289,21 @@ while run <= runs
     source $ROOT/benches/lib/readback.ngs
     source $ROOT/benches/lib/window.ngs
     let rb0 = rb1
+    * a wrong bit fails every row of the run whatever follows: the run stops at the end of the
+    * stretch that read it, and prints what it compared so far
+    if $acc_errors > 0
+      let stopped = run
+      let rb0 = ncyc
+    end
   end
-  if time[length(time) - 1] < tstop - 1e-12
-    echo "function: the transient ended before its stop time"
-    quit 1
+  if stopped > 0
+    echo "function: stopped in run $&run after cycle $&rb1 of $&ncyc, with bits read wrong; the reads after it were not made"
+    let run = runs
+  else
+    if time[length(time) - 1] < tstop - 1e-12
+      echo "function: the transient ended before its stop time"
+      quit 1
+    end
   end
   let run = run + 1
 end
@@ -274,6 +314,11 @@ if reads <> expected_reads
   echo "function: $&reads reads compared of $&expected_reads"
   quit 1
 end
+let wreads = $win_reads
+if wreads <> reads
+  echo "function: $&wreads sensing windows measured of $&reads reads"
+  quit 1
+end
 if reads < 1
   echo "function: no word was read back"
   quit 1
@@ -282,6 +327,7 @@ echo "errors = $acc_errors"
 echo "reads = $acc_reads"
 echo "bits = $acc_bits"
 echo "sense_points = $win_points"
+echo "sense_no_sae = $win_nosae"
 let sense_step_ps = $win_step * 1e12
 echo "sense_step_ps = $&sense_step_ps"
 .endc
