@@ -347,7 +347,7 @@ class Cell:
             else:
                 fixture = self.fixture
             try:
-                md.run_ngspice(self.d, tag, md.deck(self.header, self.netlist, fixture, self.devs, runs, False))
+                md.run_ngspice(self.d, tag, md.deck(self.header, self.netlist, fixture, self.devs, runs))
                 out[key] = md.margin_of(self.d, runs, tag, runs[0][1], self.devs, self.sigma, sig_t)[0]
             except MeasureError as e:
                 if misses is None:

@@ -28,15 +28,15 @@ mirror. Data that toggles ages both halves alike; that case (both halves shifted
 mirrored) is printed beside it as aged_toggled_rsnm.
 
 `python3 -m suksleep.model bench` is signoff's command bench `model` (signoff/parts/model.toml):
-one ngspice run in $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. In a mismatch sample
-it also measures that sample's own read SNM, the cell bench's way, and prints rsnm_err_mv, the
-model's mean less that sample's SNM; the row model_rsnm_error takes its mean over 200 samples.
-At the aged row's corner (ss) the sample's cell is then measured again with the static-data
-shifts on top of its own draw (aged_rsnm_sample_mv), for the check of the aged model against
-transistors (aged_rsnm_mc_mean against aged_rsnm_model_mean).
-Every figure printed here is the model's, except rsnm_sample_mv and rsnm_lin_err_mv (the model's
-straight line evaluated at the sample's own threshold shifts, less the sample's SNM: how far the
-sample strays from linear).
+ngspice runs in $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The nominal run prints
+the model's figures: read SNM, write margin, hold SNM at its own column's clamped supply, the aged
+read SNM for both kinds of data, and the combined yield. A mismatch sample runs none of the
+model. The model's read-SNM mean is held against the cell bench's 200-sample mean at the same
+corner (a goal a corner), so a sample measures only the aged row's figure: its own cell with the
+static-data shifts added to its draw, whose read SNM (aged_rsnm_sample_mv) is the transistors'
+side of aged_rsnm_mc_mean, against the nominal run's aged_rsnm_mean_mv. The rows' corners (ss)
+decide where samples run; a sample at another corner (`signoff sim ... --corner tt` without
+--samples 0) measures the same aged cell there, whose model counterpart every nominal run prints.
 """
 from __future__ import annotations
 
@@ -58,7 +58,6 @@ N_ARRAY = 256          # the array alone, for the combined yield
 LIMITS_MV = {"rsnm": 50.0, "wm": 150.0, "hsnm": 80.0}   # the specification's margins, for the yield
 AGED_PU_MV = 110.0     # pull-up |Vth| raised (aged read SNM)
 AGED_PD_MV = 125.0     # pull-down Vth raised
-AGED_CORNER = "ss"     # the aged row's corner, where the samples are aged too
 
 
 # ---- normal arithmetic ------------------------------------------------------------------------
@@ -399,16 +398,15 @@ def shift_keys(devs: dict[str, Device], base: dict[str, float]) -> list[str]:
     return ["pg1", "pd1", "pu1"] if mirrored(devs) and same else sorted(devs)
 
 
-def plan(devs: dict[str, Device], sigma: dict[str, float], sample: bool, full: bool) -> list[tuple[str, str, dict[str, float]]]:
-    """The runs: (tag, kind, shifts). kind: read (a butterfly) or write (two sweeps). Prefixes:
-    none for the read SNM, w the write margin, a the aged cell with static data, t the aged cell
-    with data that toggles."""
+def plan(devs: dict[str, Device], sigma: dict[str, float]) -> list[tuple[str, str, dict[str, float]]]:
+    """The nominal run's runs: (tag, kind, shifts). kind: read (a butterfly) or write (two
+    sweeps). Prefixes: none for the read SNM, w the write margin, a the aged cell with static
+    data, t the aged cell with data that toggles."""
     runs = shifted_runs("", "read", {}, shift_keys(devs, {}), sigma)
-    if full:
-        runs += shifted_runs("w", "write", {}, shift_keys(devs, {}), sigma)
-        for prefix, data in (("a", "static"), ("t", "toggled")):
-            aged = aged_shifts(data)
-            runs += shifted_runs(prefix, "read", aged, shift_keys(devs, aged), sigma)
+    runs += shifted_runs("w", "write", {}, shift_keys(devs, {}), sigma)
+    for prefix, data in (("a", "static"), ("t", "toggled")):
+        aged = aged_shifts(data)
+        runs += shifted_runs(prefix, "read", aged, shift_keys(devs, aged), sigma)
     return runs
 
 
@@ -426,20 +424,12 @@ def aged_shifts(data: str = "static") -> dict[str, float]:
 
 
 def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
-         runs: list[tuple[str, str, dict[str, float]]], sample: bool, aged_sample: bool = False) -> str:
+         runs: list[tuple[str, str, dict[str, float]]]) -> str:
+    """The nominal run's deck: mismatch off, then each of `runs` on the cell."""
     out = ["* suksleep model bench (written by suksleep/model.py): the cell bench's circuit",
            f".include {header}", f".include {netlist}", fixture, ".control",
            "set wr_singlescale", "set wr_vecnames"]
-    if sample:
-        # the sample's own cell, as the cell bench measures it; then its draw, for the straight line
-        out += ["op", _butterfly("smp").rstrip()]
-        out += [f"print {d.probe()}" for d in devs.values()]
-        if aged_sample:
-            # the same sample aged by static data, its shifts on top of its own draw
-            for k, v in aged_shifts("static").items():
-                out += [f"let dv = {devs[k].probe()} + {v!r}", f"alter {devs[k].probe()} = $&dv"]
-            out.append(_butterfly("asmp").rstrip())
-    # mismatch off: the nominal cell (a reset keeps a sample's draw, so this is reversible)
+    # mismatch off: the nominal cell
     out += ["alterparam mc_mm_switch = 0", "reset", "op"]
     for k, d in devs.items():
         out += [f"let nomv = {d.probe()}", f'set nom_{k} = "$&nomv"', f"echo nominal_delvto_{k} = $nom_{k}"]
@@ -453,6 +443,26 @@ def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
                 out.append(_set_shifts(devs, {k: 0.0 for k in shifts}).rstrip())
         else:
             out.append(_write_sweeps(tag, devs, shifts).rstrip())
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def sample_deck(header: str, netlist: str, fixture: str, devs: dict[str, Device]) -> str:
+    """A mismatch sample's deck: each device's delvto with the sample's draw, the static-data
+    shifts added to it, the aged cell's butterfly (the cell bench's), then each device's delvto
+    with mismatch switched off, so that the log shows the draw that was aged and that the sample
+    carried one (sample_values)."""
+    out = ["* suksleep model bench, one mismatch sample (written by suksleep/model.py): the cell",
+           "* bench's circuit, aged by static data on the sample's own draw",
+           f".include {header}", f".include {netlist}", fixture, ".control",
+           "set wr_singlescale", "set wr_vecnames", "op"]
+    out += [f"let dv = {d.probe()}\necho sample_delvto_{k} = $&dv" for k, d in devs.items()]
+    for k, v in aged_shifts("static").items():
+        out += [f"let dv = {devs[k].probe()} + {v!r}", f"alter {devs[k].probe()} = $&dv"]
+    out += [f"let dv = {d.probe()}\necho aged_delvto_{k} = $&dv" for k, d in devs.items()]
+    out.append(_butterfly("asmp").rstrip())
+    out += ["alterparam mc_mm_switch = 0", "reset", "op"]
+    out += [f"let dv = {d.probe()}\necho nominal_delvto_{k} = $&dv" for k, d in devs.items()]
     out += [".endc", ".end", ""]
     return "\n".join(out)
 
@@ -496,21 +506,35 @@ def sensitivities(values: dict[str, tuple[float, float]], devs: dict[str, Device
     return sens
 
 
-_DELVTO = re.compile(r"^@m\.xc\.(\w+)\.m\w+\[delvto\]\s*=\s*(\S+)\s*$")
-_NOMINAL = re.compile(r"^nominal_delvto_(\w+)\s*=\s*(\S+)\s*$")
+_DELVTO = re.compile(r"^(sample|aged|nominal)_delvto_(\w+)\s*=\s*(\S+)\s*$")
+DELVTO_TOL = 1e-5   # V: echo prints six digits (1 uV on a delvto of 150 mV); the shifts are 110 and 125 mV
 
 
-def log_values(log: str) -> tuple[dict[str, float], dict[str, float]]:
-    """Each device's delvto in the sample (by instance name) and nominal (by key), from the log."""
-    smp, nom = {}, {}
+def sample_values(log: str, devs: dict[str, Device]) -> dict[str, dict[str, float]]:
+    """Each device's delvto (V) in the sample's run, by key: its draw (sample), after the static
+    shifts (aged), and with mismatch off (nominal). Fails unless every device has all three, the
+    aged values are the draw plus aged_shifts("static") exactly (within DELVTO_TOL), and the
+    draw differs from nominal on some device (a run without mismatch is no sample)."""
+    vals: dict[str, dict[str, float]] = {"sample": {}, "aged": {}, "nominal": {}}
     for line in log.splitlines():
         m = _DELVTO.match(line.strip())
         if m:
-            smp[m.group(1)] = float(m.group(2))
-        m = _NOMINAL.match(line.strip())
-        if m:
-            nom[m.group(1)] = float(m.group(2))
-    return smp, nom
+            try:
+                vals[m.group(1)][m.group(2)] = float(m.group(3))
+            except ValueError:
+                raise MeasureError(f"not a number: {line.strip()}") from None
+    for what, v in vals.items():
+        if sorted(v) != sorted(devs):
+            raise MeasureError(f"the log gives the {what} delvto of {sorted(v)}, not of {sorted(devs)}")
+    shifts = aged_shifts("static")
+    for k in devs:
+        got = vals["aged"][k] - vals["sample"][k]
+        if abs(got - shifts.get(k, 0.0)) > DELVTO_TOL:
+            raise MeasureError(f"{k}: aged less sample delvto {got * 1e3:.3f} mV, "
+                               f"not the static shift {shifts.get(k, 0.0) * 1e3:.3f} mV")
+    if all(abs(vals["sample"][k] - vals["nominal"][k]) <= DELVTO_TOL for k in devs):
+        raise MeasureError("the sample's delvto equals the nominal one on every device: no mismatch draw")
+    return vals
 
 
 def run_ngspice(d: Path, name: str, text: str) -> str:
@@ -615,52 +639,45 @@ def bench() -> int:
     if not fixture_src.is_file():
         raise MeasureError(f"{fixture_src}: missing (run from the project's root)")
     fixture = fixture_src.read_text().replace("$ROOT", str(root))
-    sample = header_param(env["HEADER"], "mc_mm_switch") != 0.0
-    mf = header_param(env["HEADER"], "mismatch_factor")
     devs = cell_devices(env["NETLIST"])
+    if header_param(env["HEADER"], "mc_mm_switch") != 0.0:
+        return sample_bench(d, env["HEADER"], env["NETLIST"], fixture, devs)
+    mf = header_param(env["HEADER"], "mismatch_factor")
     sigma = {k: kit_vth_sigma(dv.model, dv.w, dv.l, dv.mult, mf) for k, dv in devs.items()}
-    full = not sample   # write margin and the aged cell in the nominal run only
-    runs = plan(devs, sigma, sample, full)
-    # the aged sample only where aged_rsnm_mc_mean takes it
-    aged_sample = sample and os.environ.get("SIGNOFF_CORNER") == AGED_CORNER
-    text = run_ngspice(d, "model", deck(env["HEADER"], env["NETLIST"], fixture, devs, runs, sample, aged_sample))
+    runs = plan(devs, sigma)
+    run_ngspice(d, "model", deck(env["HEADER"], env["NETLIST"], fixture, devs, runs))
 
     mv = 1e3
     for k in sorted(devs):
         print(f"sigma_vth_{k}_mv = {sigma[k] * mv:.3f}")
-    rs, s_read, read_nom = margin_of(d, runs, "", "read", devs, sigma)
+    rs, s_read, _ = margin_of(d, runs, "", "read", devs, sigma)
     report("rsnm", rs, LIMITS_MV["rsnm"] * 1e-3)
     for k in sorted(devs):
         print(f"rsnm_s_lobe1_{k} = {s_read[k][0] + 0.0:.4f}")
         print(f"rsnm_s_lobe2_{k} = {s_read[k][1] + 0.0:.4f}")
-    if sample:
-        smp = min(lobes_of(d, "smp"))
-        print(f"rsnm_sample_mv = {smp * mv:.2f}")
-        print(f"rsnm_err_mv = {(rs.mean - smp) * mv:.3f}")
-        if aged_sample:
-            print(f"aged_rsnm_sample_mv = {min(lobes_of(d, 'asmp')) * mv:.2f}")
-        dsmp, dnom = log_values(text)
-        if sorted(dnom) != sorted(devs) or sorted(dsmp) != sorted(dv.name for dv in devs.values()):
-            raise MeasureError("the log lacks a device's sample or nominal delvto")
-        shift = {k: dsmp[dv.name] - dnom[k] for k, dv in devs.items()}
-        lin = [read_nom[i] + sum(s_read[k][i] * shift[k] for k in devs) for i in (0, 1)]
-        print(f"rsnm_lin_err_mv = {(min(lin) - smp) * mv:.3f}")
-    if full:
-        wm, _, _ = margin_of(d, runs, "w", "write", devs, sigma)
-        report("wm", wm, LIMITS_MV["wm"] * 1e-3)
-        ag, _, _ = margin_of(d, runs, "a", "read", devs, sigma)
-        report("aged_rsnm", ag, None)
-        at, _, _ = margin_of(d, runs, "t", "read", devs, sigma)
-        report("aged_toggled_rsnm", at, None)
+    wm, _, _ = margin_of(d, runs, "w", "write", devs, sigma)
+    report("wm", wm, LIMITS_MV["wm"] * 1e-3)
+    ag, _, _ = margin_of(d, runs, "a", "read", devs, sigma)
+    report("aged_rsnm", ag, None)
+    at, _, _ = margin_of(d, runs, "t", "read", devs, sigma)
+    report("aged_toggled_rsnm", at, None)
 
-        # hold: the clamped supply from one column asleep, then the butterfly there (WL = 0)
-        vc = clamp_level(d, "clamp", env["HEADER"], env["NETLIST"])
-        print(f"hold_vvdd_clamp_v = {vc:.4f}")
-        hruns = shifted_runs("h", "read", {}, shift_keys(devs, {}), sigma)
-        run_ngspice(d, "hold", deck(env["HEADER"], env["NETLIST"], hold_fixture(vc), devs, hruns, False))
-        hs, _, _ = margin_of(d, hruns, "h", "read", devs, sigma)
-        report("hsnm", hs, LIMITS_MV["hsnm"] * 1e-3)
-        print(f"yield256_combined_at_limits = {combined_yield(rs, wm, hs):.9f}")
+    # hold: the clamped supply from one column asleep, then the butterfly there (WL = 0)
+    vc = clamp_level(d, "clamp", env["HEADER"], env["NETLIST"])
+    print(f"hold_vvdd_clamp_v = {vc:.4f}")
+    hruns = shifted_runs("h", "read", {}, shift_keys(devs, {}), sigma)
+    run_ngspice(d, "hold", deck(env["HEADER"], env["NETLIST"], hold_fixture(vc), devs, hruns))
+    hs, _, _ = margin_of(d, hruns, "h", "read", devs, sigma)
+    report("hsnm", hs, LIMITS_MV["hsnm"] * 1e-3)
+    print(f"yield256_combined_at_limits = {combined_yield(rs, wm, hs):.9f}")
+    return 0
+
+
+def sample_bench(d: Path, header: str, netlist: str, fixture: str, devs: dict[str, Device]) -> int:
+    """One mismatch sample: the read SNM of its cell aged by static data on its own draw."""
+    text = run_ngspice(d, "model", sample_deck(header, netlist, fixture, devs))
+    sample_values(text, devs)
+    print(f"aged_rsnm_sample_mv = {min(lobes_of(d, 'asmp')) * 1e3:.2f}")
     return 0
 
 

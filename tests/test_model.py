@@ -1,5 +1,6 @@
 """Tests of suksleep.model: the arithmetic against known answers, both orders of unequal lobes,
-the kit's mismatch expression on a made-up kit (tests/cases/model/kit), and inputs that must fail."""
+the kit's mismatch expression on a made-up kit (tests/cases/model/kit), a mismatch sample's run
+(the aged cell on its own draw) on made-up logs and curves, and inputs that must fail."""
 import math
 import os
 from pathlib import Path
@@ -166,7 +167,8 @@ def test_lopsided_cell_shifts_all_six():
     devs = md.cell_devices(str(CASES / "bitcell_lopsided.spice"))
     assert not md.mirrored(devs)
     sigma = {k: 0.01 for k in devs}
-    tags = [t for t, kind, _ in md.plan(devs, sigma, sample=True, full=False)]
+    # the read SNM's runs (no prefix): the nominal cell and each of the six devices both ways
+    tags = [t for t, kind, _ in md.plan(devs, sigma) if kind == "read" and (t == "nom" or t[:-1] in devs)]
     assert len(tags) == 13 and "pd2p" in tags
 
 
@@ -191,3 +193,114 @@ def test_aged_shifts_signs():
     assert md.aged_shifts() == pytest.approx({"pu1": -0.110, "pd2": 0.125})
     with pytest.raises(MeasureError):
         md.aged_shifts("sometimes")
+
+
+# ---- a mismatch sample: the aged cell on its own draw ---------------------------------------
+
+DRAW = {"pg1": 0.0001, "pd1": 0.0092, "pu1": -0.0391, "pg2": 0.0138, "pd2": 0.0223, "pu2": -0.0244}
+NOMINAL = {"pg1": 0.0404, "pd1": 0.0277, "pu1": -0.0280, "pg2": 0.0404, "pd2": 0.0277, "pu2": -0.0280}
+
+
+def sample_log(draw=DRAW, aged=None, nominal=NOMINAL):
+    """A sample run's log as sample_deck's echo lines write it (with ngspice's own lines)."""
+    aged = aged if aged is not None else {k: v + md.aged_shifts().get(k, 0.0) for k, v in draw.items()}
+    lines = ["Circuit: * suksleep model bench", "Doing analysis at TEMP = -40.000000"]
+    for what, vals in (("sample", draw), ("aged", aged), ("nominal", nominal)):
+        lines += [f"{what}_delvto_{k} = {v:.6g}" for k, v in vals.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_sample_deck_ages_the_draw_then_reads():
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+    text = md.sample_deck("h.spice", "n.spice", "* fixture", devs)
+    alters = [ln for ln in text.splitlines() if ln.startswith("alter @")]
+    # static data: the pull-up on Q's side |Vth| up (delvto down), the pull-down on QB's side up
+    assert alters == [f"alter {devs['pu1'].probe()} = $&dv", f"alter {devs['pd2'].probe()} = $&dv"]
+    assert f"let dv = {devs['pu1'].probe()} + -0.11" in text
+    assert f"let dv = {devs['pd2'].probe()} + 0.125" in text
+    # the draw before the shifts, the butterfly after them, the nominal values last; one
+    # butterfly only (the aged sample's), and no Vth-shift runs of the model
+    i = text.index
+    assert i("echo sample_delvto_pd2") < i("alter @") < i("echo aged_delvto_pd2") < i("dc vfq ")
+    assert i("wrdata asmp_qb.dat") < i("alterparam mc_mm_switch = 0") < i("echo nominal_delvto_pd2")
+    assert text.count("dc vfq ") == 1 and text.count("dc vfqb ") == 1 and "nom_" not in text
+
+
+def test_sample_values_known_answer():
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+    v = md.sample_values(sample_log(), devs)
+    assert v["sample"] == pytest.approx(DRAW)
+    assert v["aged"]["pu1"] == pytest.approx(-0.1491)
+    assert v["aged"]["pd2"] == pytest.approx(0.1473)
+    assert v["nominal"] == pytest.approx(NOMINAL)
+
+
+@pytest.mark.parametrize("aged", [
+    dict(DRAW, pu1=DRAW["pu1"] + 0.110, pd2=DRAW["pd2"] + 0.125),   # pull-up shift of the wrong sign
+    dict(DRAW, pu2=DRAW["pu2"] - 0.110, pd1=DRAW["pd1"] + 0.125),   # the other half aged
+    dict(DRAW, pu1=DRAW["pu1"] - 0.220, pd2=DRAW["pd2"] + 0.250),   # twice the shifts
+    dict(DRAW, pu1=DRAW["pu1"] - 0.110),                            # pull-down not aged
+    DRAW,                                                           # nothing aged
+])
+def test_sample_values_wrong_shifts_fail(aged):
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+    with pytest.raises(MeasureError):
+        md.sample_values(sample_log(aged=aged), devs)
+
+
+def test_sample_values_missing_or_garbled_fail():
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+    log = sample_log()
+    with pytest.raises(MeasureError):   # a device's aged value missing
+        md.sample_values(log.replace("aged_delvto_pg2", "xx"), devs)
+    with pytest.raises(MeasureError):   # no nominal values at all
+        md.sample_values("\n".join(ln for ln in log.splitlines() if not ln.startswith("nominal")), devs)
+    with pytest.raises(MeasureError):   # not a number
+        md.sample_values(log.replace("sample_delvto_pd1 = 0.0092", "sample_delvto_pd1 = 0.0092x"), devs)
+    with pytest.raises(MeasureError):   # no draw: the sample's values are the nominal ones
+        md.sample_values(sample_log(draw=NOMINAL), devs)
+    with pytest.raises(MeasureError):
+        md.sample_values("", devs)
+
+
+def write_butterfly(d, tag, trip_a, trip_b, vdd=1.62):
+    """wrdata files of a butterfly of two ideal step inverters, tripping at trip_a (Q forced, QB
+    read) and trip_b (QB forced, Q read); the smaller square is min(trip_a, vdd - trip_b,
+    vdd - trip_a, trip_b) wide."""
+    s = np.unique(np.concatenate([np.linspace(0.0, vdd, 325), [trip_a, trip_a + 1e-9, trip_b, trip_b + 1e-9]]))
+    for name, trip in (("q", trip_a), ("qb", trip_b)):
+        read = np.where(s < trip + 5e-10, vdd, 0.0)
+        rows = [" v-sweep  v(xc.q)  v(xc.qb)"] + [f" {x:.10e} {x:.10e} {y:.10e}" for x, y in zip(s, read)]
+        (d / f"{tag}_{name}.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("trips", [(0.30, 0.40), (0.40, 0.30)])
+def test_sample_bench_prints_the_aged_read_snm(tmp_path, monkeypatch, capsys, trips):
+    # unequal lobes (0.30 and 0.40 V), both orders: the smaller, 300 mV, is the sample's figure
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+
+    def fake_run(d, name, text):
+        assert name == "model" and "asmp" in text
+        write_butterfly(d, "asmp", *trips)
+        return sample_log()
+
+    monkeypatch.setattr(md, "run_ngspice", fake_run)
+    assert md.sample_bench(tmp_path, "h.spice", "n.spice", "* fixture", devs) == 0
+    out = capsys.readouterr().out
+    assert out.strip().splitlines() == ["aged_rsnm_sample_mv = 300.00"]
+
+
+def test_sample_bench_fails_without_its_curves_or_shifts(tmp_path, monkeypatch, capsys):
+    devs = md.cell_devices(str(CASES / "bitcell.spice"))
+    monkeypatch.setattr(md, "run_ngspice", lambda d, name, text: sample_log())
+    with pytest.raises(MeasureError):   # no asmp_*.dat written
+        md.sample_bench(tmp_path, "h.spice", "n.spice", "* fixture", devs)
+
+    def unaged(d, name, text):
+        write_butterfly(d, "asmp", 0.3, 0.4)
+        return sample_log(aged=DRAW)
+
+    monkeypatch.setattr(md, "run_ngspice", unaged)
+    with pytest.raises(MeasureError):
+        md.sample_bench(tmp_path, "h.spice", "n.spice", "* fixture", devs)
+    assert "aged_rsnm_sample_mv" not in capsys.readouterr().out
