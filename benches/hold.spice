@@ -1,17 +1,12 @@
 * hold bench: one column tile asleep, its clamped virtual supply, and the hold SNM there
-* Supply: the bench's source {vdd} through the package (benches/package.spice; in DC its L is a
-* short and its C open) to die VDD. The tile (cells/col_tile.sch: 16 bit cells, precharge, header,
-* clamp; VVDD inside) sleeps: headers open (EN_B = VDD), WL[15:0] = 0 (held by the always-on WL
-* clamps in the macro), PCH_B = 0 (the bit lines follow VVDD_clamp), every control through 50 ohm.
-* Its bit lines carry the sleeping colmux_wd on input 0, CS[3:0] = 0; inputs 1-3 sit on a 50 ohm
-* source at 1.1 V, a tile-like level (the mux is off, so their level hardly moves input 0). The
-* gated periphery's RDEN, WEN and D are at 0 through 50 ohm, and VDDP hangs on the real per_hdr,
-* opened (ENP_B = VDD).
+* The tile asleep with its load, its .ic and its options are in benches/lib/hold_tile.spice, which
+* the hold_gmin bench includes too.
 * Operating point (DR-6): gmin 1e-15, each cell's low storage node held by .ic (even rows hold 1)
-* while a 20 ps transient solves it (gmin stepping, then source stepping); rerun at gmin 1e-14
-* to show whether VVDD_clamp rests on gmin (gmin_shift_mv); the
-* least |Q - QB| over the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient
-* operating point voids the run (suksleep.measure hold reads run.log for it).
+* while a 20 ps transient solves it (gmin stepping, then source stepping); the least |Q - QB| over
+* the 16 cells, over VVDD_clamp (min_qqb_ratio). A fall-back to a transient operating point voids
+* the run (suksleep.measure hold reads run.log for it). Whether VVDD_clamp rests on gmin (the same
+* point again at gmin 1e-14, gmin_shift_mv) is the hold_gmin bench's, which the one row that reads
+* it runs at tt alone.
 * At -40 C the cells, header and clamp leak femtoamperes and VVDD_clamp does rest on gmin: at tt,
 * 1.62 V it read 1.240, 1.276, 1.286, 1.287 V at gmin 1e-15, 1e-16, 1e-17, 1e-18. Below 1e-16
 * the direct solve fails for some mismatch samples at ss, -40 C (all five tried failed at 1e-17
@@ -19,14 +14,8 @@
 * source stepping failed for one sample in four at ss, -40 C (the transient fall-back left the
 * tile metastable at VVDD 0.91 V) where 1e-15 converged. So 1e-15: the cold VVDD_clamp reads
 * about 50 to 90 mV low (a lower supply, so the hold SNM there errs on the safe side), and the
-* gmin_shift_mv row stays open at -40 C. At 125 C the shift is microvolts.
-* itl1 = 2000: with the default 100 the direct Newton solve gave up at -40 C even for the
-* nominal cell, and dynamic gmin stepping, which drops a nodeset, left all 16 cells metastable
-* (the cells are now held by .ic, which it keeps).
-* klu: chosen when the butterfly was a DC sweep, each point a full operating point of the tile,
-* which KLU halved (checked against the sparse solver at ff, 1.62 V, 125 C: the same
-* VVDD_clamp, leakage and hsnm_mv); kept for the operating points and the ramps, not timed
-* again without it.
+* hold_gmin row stays open at -40 C. At 125 C the shift is tens of microvolts (0.13 mV at most
+* in five samples at ss).
 * Hold SNM: one more bit cell, xh, its VVDD and bit lines from 50 ohm sources set to the
 * VVDD_clamp just found, its n-well on die VDD, WL = 0; a butterfly with loop-breaking sources
 * as in the cell bench; suksleep.measure takes the smaller lobe (hsnm_mv). Its leakage at that
@@ -35,32 +24,7 @@
 * The butterfly's curves are slow ramps in a transient (below), 101 points 12.5 mV apart at
 * 1.25 V: a DC sweep in 20 mV steps met every point at -40 C with gmin stepping (about 100 s a
 * sample at ff, -40 C; the ramp takes about 6 s).
-.include $ROOT/benches/package.spice
-* col_tile and replica_col come extracted from their layout, in signoff's cells.spice
-.include $ROOT/build/netlist/colmux_wd.spice
-.include $ROOT/build/netlist/per_hdr.spice
-.option gmin=1e-15 itl1=2000 itl2=200 klu
-vsup vsrc 0 {vdd}
-
-* sleep controls
-vzero z_s 0 0
-vhi h_s 0 {vdd}
-rwl z_s wl 50
-rpch z_s pchb 50
-rcs z_s cs 50
-rctl z_s ctl 50
-ren h_s enb 50
-renp h_s enpb 50
-
-* the tile, asleep
-xt bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pchb enb enb enb enb vdd 0 col_tile
-
-* its load: the sleeping column mux and write driver, behind the opened periphery header
-vmux mux_s 0 1.1
-rmux mux_s blo 50
-rmuxb mux_s blbo 50
-xm blo blo blo bl blbo blbo blbo blb cs cs cs cs ctl ctl ctl pchb sbl sblb vddp vdd 0 colmux_wd
-xph vdd vddp enpb enpb per_hdr
+.include $ROOT/benches/lib/hold_tile.spice
 
 * the hold-SNM cell, at a supply set to VVDD_clamp from the operating point
 vhold vh_s 0 1.1
@@ -78,34 +42,14 @@ vfqb fqb 0 PWL(0 0 1 0)
 rfqb fqb xh.qb 1e15
 
 * pins for the butterfly ramps only: once VVDD_clamp is known, the tile's VVDD and VDDP, whose
-* levels rest on femtoamperes at -40 C, are held at their operating-point values (1e25 ohm during
-* the operating points, 1 ohm during the ramps), so that each time point converges quickly
+* levels rest on femtoamperes at -40 C, are held at their values at the gmin 1e-15 point (1e25 ohm
+* during the operating points, 1 ohm during the ramps), so that each time point converges quickly
 vpinv pinv_s 0 1.1
 rpinv pinv_s xt.vvdd 1e25
 vpinp pinp_s 0 0
 rpinp pinp_s vddp 1e25
 
 .nodeset v(xh.q)=1 v(xh.qb)=0
-* the tile's cells: each low storage node held at 0 V while the tile's operating point is solved
-* (.ic without uic, released at the 20 ps transient's start), even rows holding 1; the nodeset
-* alone did not survive gmin stepping at -40 C and left cells metastable (docs/design-notes.md)
-.ic v(xt.xc[0]_qb)=0
-.ic v(xt.xc[1]_q)=0
-.ic v(xt.xc[2]_qb)=0
-.ic v(xt.xc[3]_q)=0
-.ic v(xt.xc[4]_qb)=0
-.ic v(xt.xc[5]_q)=0
-.ic v(xt.xc[6]_qb)=0
-.ic v(xt.xc[7]_q)=0
-.ic v(xt.xc[8]_qb)=0
-.ic v(xt.xc[9]_q)=0
-.ic v(xt.xc[10]_qb)=0
-.ic v(xt.xc[11]_q)=0
-.ic v(xt.xc[12]_qb)=0
-.ic v(xt.xc[13]_q)=0
-.ic v(xt.xc[14]_qb)=0
-.ic v(xt.xc[15]_q)=0
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -117,34 +61,12 @@ set wr_vecnames
 option gminsteps=1 srcsteps=40
 tran 10p 20p
 let vc = v(xt.vvdd)[0]
-let qqbv = vector(16)
-let qqbv[0] = abs(v("xt.xc[0]_q")[0] - v("xt.xc[0]_qb")[0])
-let qqbv[1] = abs(v("xt.xc[1]_q")[0] - v("xt.xc[1]_qb")[0])
-let qqbv[2] = abs(v("xt.xc[2]_q")[0] - v("xt.xc[2]_qb")[0])
-let qqbv[3] = abs(v("xt.xc[3]_q")[0] - v("xt.xc[3]_qb")[0])
-let qqbv[4] = abs(v("xt.xc[4]_q")[0] - v("xt.xc[4]_qb")[0])
-let qqbv[5] = abs(v("xt.xc[5]_q")[0] - v("xt.xc[5]_qb")[0])
-let qqbv[6] = abs(v("xt.xc[6]_q")[0] - v("xt.xc[6]_qb")[0])
-let qqbv[7] = abs(v("xt.xc[7]_q")[0] - v("xt.xc[7]_qb")[0])
-let qqbv[8] = abs(v("xt.xc[8]_q")[0] - v("xt.xc[8]_qb")[0])
-let qqbv[9] = abs(v("xt.xc[9]_q")[0] - v("xt.xc[9]_qb")[0])
-let qqbv[10] = abs(v("xt.xc[10]_q")[0] - v("xt.xc[10]_qb")[0])
-let qqbv[11] = abs(v("xt.xc[11]_q")[0] - v("xt.xc[11]_qb")[0])
-let qqbv[12] = abs(v("xt.xc[12]_q")[0] - v("xt.xc[12]_qb")[0])
-let qqbv[13] = abs(v("xt.xc[13]_q")[0] - v("xt.xc[13]_qb")[0])
-let qqbv[14] = abs(v("xt.xc[14]_q")[0] - v("xt.xc[14]_qb")[0])
-let qqbv[15] = abs(v("xt.xc[15]_q")[0] - v("xt.xc[15]_qb")[0])
-let qqb = vecmin(qqbv)
+source $ROOT/benches/lib/tile_qqb.ngs
 set vcs = "$&vc"
 set qqbs = "$&qqb"
-option gmin=1e-14
-tran 10p 20p
-let vc14 = v(xt.vvdd)[0]
-option gmin=1e-15
 let vvdd_clamp_v = $vcs
-let gmin_shift_mv = abs(vc14 - $vcs) * 1000
 let min_qqb_ratio = $qqbs / $vcs
-print vvdd_clamp_v gmin_shift_mv min_qqb_ratio
+print vvdd_clamp_v min_qqb_ratio
 alter vhold = $vcs
 alter vpinv = $vcs
 let vp = v(vddp)[0]

@@ -12,8 +12,9 @@ mkdir -p "$out"
 # CORNERS and BENCHES pick a subset, whose rows replace those of docs/crossings.md and leave the rest
 corners=${CORNERS:-"ss_198_125:1.98:125 ff_162_m40:1.62:-40 ff_162_125:1.62:125 tt_162_125:1.62:125
 sf_198_125:1.98:125 fs_198_m40:1.98:-40 ss_rclow:1.62:-40 ff_rchigh:1.98:125"}
-# block: its shortest bench (the macro and ctrl: access)
-benches=${BENCHES:-"cell hold hdr_drv per_hdr sense_amp colmux_wd row_decoder access"}
+# block: its shortest bench (the macro and ctrl: access); hold_gmin beside hold, whose gmin check
+# it holds
+benches=${BENCHES:-"cell hold hold_gmin hdr_drv per_hdr sense_amp colmux_wd row_decoder access"}
 for c in $corners; do
   for b in $benches; do
     echo "$b $c"

@@ -1,6 +1,6 @@
-"""Tests of the macro benches' ngspice measurement scripts (benches/lib/at.ngs, cross.ngs and
-mean.ngs): a known-answer signal on an uneven time step, both edge directions, and garbled
-inputs that must end the run with an error."""
+"""Tests of the benches' ngspice measurement scripts (benches/lib/at.ngs, cross.ngs, mean.ngs,
+window.ngs, guard.ngs and tile_qqb.ngs): a known-answer signal on an uneven time step, both edge
+directions, and garbled inputs that must end the run with an error."""
 import os
 import re
 import shutil
@@ -14,13 +14,17 @@ CASES = ROOT / "tests" / "cases" / "ngs"
 
 
 def run_deck(name, tmp_path):
+    return run_text((CASES / name).read_text(), tmp_path, name)
+
+
+def run_text(text, tmp_path, name="deck.sp"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     # the scripts are sourced by paths relative to the project's root, as signoff's sourcepath holds
     (tmp_path / ".spiceinit").write_text(
         "set num_threads=1\nsetcs sourcepath = ( $sourcepath '%s' )\n" % ROOT)
     deck = tmp_path / name
-    deck.write_text((CASES / name).read_text())
+    deck.write_text(text)
     env = dict(os.environ, HOME=str(tmp_path))
     p = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, env=env,
                        capture_output=True, text=True, timeout=60)
@@ -99,3 +103,40 @@ def test_guard_without_an_access_fails(tmp_path):
     rc, f, log = run_deck("guard_none.sp", tmp_path)
     assert rc != 0
     assert "pairs" not in f
+
+
+def tile_deck(pairs):
+    """A stand-in for the hold tile: cell r's Q and QB as fixed sources inside subcircuit xt
+    (pairs[r] = (Q, QB), or None for a cell whose QB is missing), a 20 ps transient, then
+    benches/lib/tile_qqb.ngs."""
+    lines = ["* stand-in tile for benches/lib/tile_qqb.ngs (tests/test_ngs.py)", ".subckt tile"]
+    for r, pair in enumerate(pairs):
+        q, qb = pair if pair else (1.2, None)
+        lines.append(f"vq{r} xc[{r}]_q 0 {q}")
+        if qb is not None:
+            lines.append(f"vqb{r} xc[{r}]_qb 0 {qb}")
+    lines += [".ends", "xt tile", ".control", "tran 10p 20p",
+              "source benches/lib/tile_qqb.ngs", 'echo "qqb = $&qqb"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("least, other", [(0, 15), (15, 0)])
+def test_tile_qqb_least_pair_both_orders(tmp_path, least, other):
+    # every cell 1.2 V apart, odd rows holding the other state (QB high), except the least
+    # (0.3 V) and the next (0.5 V), in both orders
+    pairs = [(1.2, 0.0) if r % 2 == 0 else (0.0, 1.2) for r in range(16)]
+    pairs[least] = (0.4, 0.7)
+    pairs[other] = (0.9, 0.4)
+    rc, f, log = run_text(tile_deck(pairs), tmp_path)
+    assert rc == 0, log
+    assert f["qqb"] == pytest.approx(0.3, abs=1e-9)
+    assert "Error" not in log, log
+
+
+def test_tile_qqb_missing_pair_fails(tmp_path):
+    # cell 9's QB missing: its `let` fails, and the least of the rest (1.2 V) must not stand
+    pairs = [(1.2, 0.0)] * 16
+    pairs[9] = None
+    rc, f, log = run_text(tile_deck(pairs), tmp_path)
+    assert rc != 0
+    assert "qqb" not in f
