@@ -20,6 +20,7 @@
 * of at most 2.
 .option gmin=1e-15 klu bypass=1 gminfactor=2 chgtol=1e-15
 .save i(lpkg) v(vdd) v(ready) v(xdut.rbl) v(xdut.xrep.vvdd)
+.save v(xdut.en[1])
 .save v(vdd) v(xdut.vddp) v(xdut.xcol[0].vvdd) v(xdut.xcol[0].xc[1]_q) v(xdut.xcol[0].xc[0]_q)
 + v(xdut.xcol[0].vvdd) v(xdut.xcol[1].vvdd) v(xdut.xcol[2].vvdd) v(xdut.xcol[3].vvdd)
 + v(xdut.xcol[4].vvdd) v(xdut.xcol[5].vvdd) v(xdut.xcol[6].vvdd) v(xdut.xcol[7].vvdd)
@@ -102,10 +103,35 @@ while run <= 2
     echo "wake: the transient did not run"
     quit 1
   end
+  if run = 1
+    * EN[1]'s and READY's rises after the wake's edge (50 % of the supply), on the transient's own
+    * time points: EN[1] (finger line 1's and, through ENPM_B, the main periphery header's) is
+    * the time origin of the hdr_drv bench's t_vddp_up_ns, and READY the edge by which that row
+    * wants VDDP up (signoff/parts/periphery.toml, hdr_vddp_up)
+    let t0 = tper
+    let lv = vh / 2
+    let dir = 1
+    let xv = v("xdut.en[1]")
+    source $ROOT/benches/lib/cross.ngs
+    if tx < 0
+      echo "wake: EN[1] never rose after the wake's edge"
+      quit 1
+    end
+    let te = (tx - tper) * 1e9
+    set t_en1 = "$&te"
+    let xv = v(ready)
+    source $ROOT/benches/lib/cross.ngs
+    if tx < 0
+      echo "wake: READY never rose after the wake's edge"
+      quit 1
+    end
+    let te = (tx - tper) * 1e9
+    set t_ready_out = "$&te"
+  end
   if run = 2
     linearize i(lpkg)
   else
-    linearize i(lpkg) v(vdd) v("xdut.rbl") v("xdut.xrep.vvdd") v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd") v("xdut.bl[0]") v("xdut.blb[0]") v("xdut.bl[1]") v("xdut.blb[1]") v("xdut.bl[2]") v("xdut.blb[2]") v("xdut.bl[3]") v("xdut.blb[3]") v("xdut.bl[4]") v("xdut.blb[4]") v("xdut.bl[5]") v("xdut.blb[5]") v("xdut.bl[6]") v("xdut.blb[6]") v("xdut.bl[7]") v("xdut.blb[7]") v("xdut.bl[8]") v("xdut.blb[8]") v("xdut.bl[9]") v("xdut.blb[9]") v("xdut.bl[10]") v("xdut.blb[10]") v("xdut.bl[11]") v("xdut.blb[11]") v("xdut.bl[12]") v("xdut.blb[12]") v("xdut.bl[13]") v("xdut.blb[13]") v("xdut.bl[14]") v("xdut.blb[14]") v("xdut.bl[15]") v("xdut.blb[15]")
+    linearize i(lpkg) v(vdd) v("xdut.vddp") v("xdut.rbl") v("xdut.xrep.vvdd") v("xdut.xcol[0].vvdd") v("xdut.xcol[1].vvdd") v("xdut.xcol[2].vvdd") v("xdut.xcol[3].vvdd") v("xdut.xcol[4].vvdd") v("xdut.xcol[5].vvdd") v("xdut.xcol[6].vvdd") v("xdut.xcol[7].vvdd") v("xdut.xcol[8].vvdd") v("xdut.xcol[9].vvdd") v("xdut.xcol[10].vvdd") v("xdut.xcol[11].vvdd") v("xdut.xcol[12].vvdd") v("xdut.xcol[13].vvdd") v("xdut.xcol[14].vvdd") v("xdut.xcol[15].vvdd") v("xdut.bl[0]") v("xdut.blb[0]") v("xdut.bl[1]") v("xdut.blb[1]") v("xdut.bl[2]") v("xdut.blb[2]") v("xdut.bl[3]") v("xdut.blb[3]") v("xdut.bl[4]") v("xdut.blb[4]") v("xdut.bl[5]") v("xdut.blb[5]") v("xdut.bl[6]") v("xdut.blb[6]") v("xdut.bl[7]") v("xdut.blb[7]") v("xdut.bl[8]") v("xdut.blb[8]") v("xdut.bl[9]") v("xdut.blb[9]") v("xdut.bl[10]") v("xdut.blb[10]") v("xdut.bl[11]") v("xdut.blb[11]") v("xdut.bl[12]") v("xdut.blb[12]") v("xdut.bl[13]") v("xdut.blb[13]") v("xdut.bl[14]") v("xdut.blb[14]") v("xdut.bl[15]") v("xdut.blb[15]")
   end
   * the peak and read-ready below index the linearized plot as a 50 ps grid: check that it is
   * one (benches/lib/grid.ngs ends the run otherwise, DR-21)
@@ -121,37 +147,78 @@ while run <= 2
     set peak_fast = "$&pk"
     let vs = v("xdut.xcol[15].vvdd")[0]
     set vvdd_start = "$&vs"
-    * read-ready: the last time after the edge that any node lies more than 20 mV from VDD
-    let dev = abs(v(vdd) - v("xdut.xrep.vvdd"))
-    let d1 = abs(v(vdd) - v("xdut.rbl"))
-    let dev = (dev + d1 + abs(dev - d1)) / 2
-    let nodes = 2
+    * read-ready: the last time after the edge that any judged node lies more than 20 mV from
+    * VDD, for each group of nodes and for all of them. Groups: 0, the columns' and the replica's
+    * VVDD (17); 1, the bit lines and RBL (33); 2, VDDP, the gated periphery's supply (DR-35).
+    * Each group's deviation is its nodes' largest, max(a, b) = (a + b + abs(a - b)) / 2.
+    * VDDP is judged only until the clock's falling edge half a cycle after the wake's, the edge
+    * that raises READY: from that edge on, ctrl's clock buffers on VDDP pull it 20 to 24 mV below
+    * VDD for about 50 ps at every clock edge (tt, no access), the periphery at work and within
+    * per_hdr's 50 mV droop budget, not the wake. VDDP still away at that edge prints 999.
+    let dv0 = abs(v(vdd) - v("xdut.xrep.vvdd"))
+    let dv1 = abs(v(vdd) - v("xdut.rbl"))
+    let dv2 = abs(v(vdd) - v("xdut.vddp"))
+    let nodes = 3
     let c = 0
     while c < 16
       let d1 = abs(v(vdd) - v("xdut.xcol[$&c].vvdd"))
       let d2 = abs(v(vdd) - v("xdut.bl[$&c]"))
       let d3 = abs(v(vdd) - v("xdut.blb[$&c]"))
-      let dev = (dev + d1 + abs(dev - d1)) / 2
-      let dev = (dev + d2 + abs(dev - d2)) / 2
-      let dev = (dev + d3 + abs(dev - d3)) / 2
+      let dv0 = (dv0 + d1 + abs(dv0 - d1)) / 2
+      let dv1 = (dv1 + d2 + abs(dv1 - d2)) / 2
+      let dv1 = (dv1 + d3 + abs(dv1 - d3)) / 2
       let nodes = nodes + 3
       let c = c + 1
     end
     set nodes_judged = "$&nodes"
-    let ilast = -1
-    let ix = i0
-    while ix <= i1
-      if dev[ix] > 0.02
-        let ilast = ix
+    * each group's last grid point more than 20 mV away; every group starts away (the sleep
+    * point: VVDD, bit lines and RBL at the clamp level, VDDP near 0 V), so a group that never is
+    * shows a run that did not start asleep, and VVDD or a bit line still away at the run's end
+    * did not settle
+    let gl = vector(3)
+    let ifall = floor(1.5 * tper / 50e-12 + 0.5)
+    let g = 0
+    while g < 3
+      let iend = i1
+      if g = 0
+        let dev = dv0
       end
-      let ix = ix + 1
+      if g = 1
+        let dev = dv1
+      end
+      if g = 2
+        let dev = dv2
+        let iend = ifall
+      end
+      let lim = 0.02
+      source $ROOT/benches/lib/settle.ngs
+      if ilast < i0
+        echo "wake: group $&g of the ready nodes was within 20 mV of VDD at the wake's edge"
+        quit 1
+      end
+      if g < 2
+        if ilast >= i1
+          echo "wake: the fast wake did not settle within the run (group $&g of the ready nodes)"
+          quit 1
+        end
+      end
+      let gl[g] = ilast
+      let g = g + 1
     end
-    if ilast >= i1
-      echo "wake: the fast wake did not settle within the run"
-      quit 1
-    end
-    let tr = ((ilast + 1) * 50e-12 - tper) * 1e9
+    let tr = ((gl[0] + 1) * 50e-12 - tper) * 1e9
+    set t_ready_vvdd = "$&tr"
+    let tr = ((gl[1] + 1) * 50e-12 - tper) * 1e9
+    set t_ready_bl = "$&tr"
+    let tr = ((vecmax(gl) + 1) * 50e-12 - tper) * 1e9
     set t_ready = "$&tr"
+    if gl[2] >= ifall
+      echo "wake: VDDP was not within 20 mV of VDD by the falling edge that raises READY"
+      set t_ready_vddp = "999"
+      set t_ready = "999"
+    else
+      let tr = ((gl[2] + 1) * 50e-12 - tper) * 1e9
+      set t_ready_vddp = "$&tr"
+    end
   else
     set peak_soft = "$&pk"
   end
@@ -170,5 +237,10 @@ echo "peak_soft_ma = $&peak_soft_ma"
 echo "peak_ratio_pct = $&peak_ratio_pct"
 echo "nodes_ready = $nodes_judged"
 echo "t_ready_fast_ns = $t_ready"
+echo "t_ready_vvdd_ns = $t_ready_vvdd"
+echo "t_ready_bl_ns = $t_ready_bl"
+echo "t_ready_vddp_ns = $t_ready_vddp"
+echo "t_en1_ns = $t_en1"
+echo "t_ready_out_ns = $t_ready_out"
 .endc
 .end

@@ -1,6 +1,6 @@
-"""Tests of the macro benches' ngspice measurement scripts (benches/lib/at.ngs, cross.ngs and
-mean.ngs): a known-answer signal on an uneven time step, both edge directions, and garbled
-inputs that must end the run with an error."""
+"""Tests of the macro benches' ngspice measurement scripts (benches/lib/at.ngs, cross.ngs,
+mean.ngs, window.ngs, guard.ngs and settle.ngs): a known-answer signal on an uneven time step,
+both edge directions, and garbled inputs that must end the run with an error."""
 import os
 import re
 import shutil
@@ -99,3 +99,28 @@ def test_guard_without_an_access_fails(tmp_path):
     rc, f, log = run_deck("guard_none.sp", tmp_path)
     assert rc != 0
     assert "pairs" not in f
+
+
+def test_settle_known_answers(tmp_path):
+    rc, f, log = run_deck("settle.sp", tmp_path)
+    assert rc == 0, log
+    # 4 ns on a 50 ps grid: 81 points, the last (4 ns) above the limit
+    assert f["last_all"] == 80
+    # within 0 to 3.2 ns the later excursion ends at 2.85 ns (index 57); the first one, which a
+    # forward search that stopped early would give, ends before 1.5 ns
+    assert f["last_to_3p2"] == 57
+    assert f["last_quiet"] == -1
+    assert f["last_one"] == 10
+    assert "Error" not in log, log
+
+
+def test_settle_window_after_the_vector_fails(tmp_path):
+    rc, f, log = run_deck("settle_outside.sp", tmp_path)
+    assert rc != 0
+    assert "ilast" not in f
+
+
+def test_settle_vector_of_wrong_length_fails(tmp_path):
+    rc, f, log = run_deck("settle_short.sp", tmp_path)
+    assert rc != 0
+    assert "ilast" not in f

@@ -82,7 +82,11 @@ meas tran tfm trig v(enpmb) val=$&v9 fall=1 targ v(enpmb) val=$&v1 fall=1
 meas tran trm trig v(enpmb) val=$&v1 rise=1 td=21n targ v(enpmb) val=$&v9 rise=1 td=21n
 meas tran tfq trig v(qenb) val=$&v9 fall=1 targ v(qenb) val=$&v1 fall=1
 meas tran trq trig v(qenb) val=$&v1 rise=1 td=21n targ v(qenb) val=$&v9 rise=1 td=21n
-meas tran tup trig v(in) val=$&v5 rise=1 targ v(vddp) val=$&v9 rise=1
+* VDDP up: the inputs' 50 % (EN[1]'s rise at hdr_drv's input, as in a fast wake) to the last
+* time VDDP rises through VDD - 20 mV, the level at which the wake bench counts a node ready;
+* 90 % of VDD (160 to 200 mV below it) would leave the periphery slower than its budgets assume
+let vr = vd - 0.02
+meas tran tup trig v(in) val=$&v5 rise=1 targ v(vddp) val=$&vr rise=last
 meas tran ipk max i(vmh) from=2n to=20n
 let t_en0_fall_ns = tf0*1e9
 let t_en0_rise_ns = tr0*1e9
