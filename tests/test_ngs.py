@@ -71,11 +71,18 @@ def test_vector_of_wrong_length_fails(tmp_path):
 def test_window_fewest_points_and_longest_step(tmp_path):
     rc, f, log = run_deck("window.sp", tmp_path)
     assert rc == 0, log
-    # A has 4 points in its window and steps of 250 ps; B has 10 points and one 700 ps step;
-    # the third cycle (1 point) is no access and must not count
+    # read A: 6 points, longest step 200 ps; read B: its window runs to Q's crossing at 42.3 ns,
+    # 4 points (3 if Q were ignored), longest step 400 ps; the cycle that is no read (1 point in
+    # its SAE window) must not count; once in each order
     for order in ("ab", "ba"):
         assert f[f"points_{order}"] == 4
-        assert f[f"step_{order}"] == pytest.approx(0.7e-9, rel=1e-6)
+        assert f[f"step_{order}"] == pytest.approx(0.4e-9, rel=1e-6)
+        assert f[f"reads_{order}"] == 2
+        assert f[f"nosae_{order}"] == 0
+    # a read whose SAE never rises has no window: 0 points, counted apart
+    assert f["points_nosae"] == 0
+    assert f["reads_nosae"] == 2
+    assert f["nosae_nosae"] == 1
     assert "Error" not in log, log
 
 
@@ -88,18 +95,21 @@ def test_window_that_the_transient_cuts_fails(tmp_path):
 def test_guard_corners(tmp_path):
     rc, f, log = run_deck("guard.sp", tmp_path)
     assert rc == 0, log
-    # two accesses of eight corners, a time and a value each, and the pair at 0
-    assert f["pairs"] == 2 * 2 * 8 + 2
-    assert f["t_first"] == pytest.approx(20.8e-9, abs=1e-15)
-    assert f["t_second"] == pytest.approx(21.05e-9, abs=1e-15)
-    assert f["t_last"] == pytest.approx(62.55e-9, abs=1e-15)
-    # each corner is a breakpoint: with a 5 ns step cap the resistive circuit takes 35
-    # points without them
-    assert f["points"] > 50
+    # seven cycles guarded (accesses 1 and 3; SLEEP's change in 6 and the four after it) of ten
+    # corners, a time and a value each, and the pair at 0
+    assert f["pairs"] == 2 * 7 * 10 + 2
+    assert f["t_first"] == pytest.approx(40.8e-9, abs=1e-15)
+    assert f["t_second"] == pytest.approx(41.05e-9, abs=1e-15)
+    assert f["t_last"] == pytest.approx(223.05e-9, abs=1e-15)
+    # none in the slots of cycles 2, 4, 5 (asleep, no access) and 11 (five after the change)
+    assert f["stray"] == 0
+    # each corner is a breakpoint: with a 5 ns step cap the resistive circuit takes 53 points
+    # without them
+    assert f["points"] > 200
     assert "Error" not in log, log
 
 
-def test_guard_without_an_access_fails(tmp_path):
+def test_guard_without_an_access_or_a_change_of_sleep_fails(tmp_path):
     rc, f, log = run_deck("guard_none.sp", tmp_path)
     assert rc != 0
     assert "pairs" not in f

@@ -1,33 +1,75 @@
 * known-answer deck for benches/lib/window.ngs (tests/test_ngs.py)
-* three cycles: two accesses (A: 4 points from 0.9 to 1.9 ns, steps of 250 ps; B: 10 points,
-* then one step of 700 ps), once in each order, and a cycle that is no access (1 point)
+* three cycles, edges at 20, 40 and 60 ns: two reads and a cycle that is no read.
+* Read A: SAE through 0.9 V at 21.4 ns, Q unchanged, so its window is 21.4 to 22.0 ns: 6 points
+* (21.5 to 22.0 ns), longest step 200 ps (21.3 to 21.5 ns, across SAE's crossing).
+* Read B: SAE through 0.9 V at 41.3 ns, a Q bit through 0.9 V at 42.3 ns, later than 41.9 ns, so
+* its window is 41.3 to 42.3 ns: 4 points (41.4, 41.6, 41.8, 42.2 ns), longest step 400 ps
+* (41.8 to 42.2 ns); a window that ignored Q would hold 3 points.
+* The third cycle's SAE pulse has 1 point in its window and must not count.
+* Once in each order (Q0 in the first, Q3 in the second), then with B's SAE never rising.
 v1 a 0 0
 r1 a 0 1k
 .control
 tran 1n 2n
 setplot new
 let tper = 20e-9
-let ce = vector(3)
-let ce[0] = 1
-let ce[1] = 1
-let ce[2] = 0
+let vh = 1.8
+let run = 1
+let ex = vector(3)
+let ex[0] = 5
+let ex[1] = 3
+let ex[2] = -1
 let rb0 = 0
 let rb1 = 3
 
 * A then B
-compose time values 0 10n 20.75n 21n 21.25n 21.5n 21.75n 22n 22.25n 22.5n 22.75n 30n 40.75n 40.85n 40.95n 41.05n 41.15n 41.25n 41.35n 41.45n 41.55n 41.65n 41.75n 41.85n 41.95n 42.65n 42.8n 50n 60.5n 61.5n 63n 70n
+compose time values 0 10n 20.5n 21.3n 21.5n 21.6n 21.7n 21.8n 21.9n 22.0n 22.2n 30n 40.5n 41.2n 41.4n 41.6n 41.8n 42.2n 42.4n 45n 50n 60.5n 61.2n 61.4n 63n 66n 70n
+compose xdut.sae values 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 0 0
+compose q0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8
+let q1 = q0 * 0
+let q2 = q0 * 0
+let q3 = q0 * 0
 set win_points = 1000
 set win_step = 0
+set win_reads = 0
+set win_nosae = 0
 source benches/lib/window.ngs
 echo "points_ab = $win_points"
 echo "step_ab = $win_step"
+echo "reads_ab = $win_reads"
+echo "nosae_ab = $win_nosae"
 
-* B then A
-compose time values 0 10n 20.75n 20.85n 20.95n 21.05n 21.15n 21.25n 21.35n 21.45n 21.55n 21.65n 21.75n 21.85n 21.95n 22.65n 22.8n 30n 40.75n 41n 41.25n 41.5n 41.75n 42n 42.25n 42.5n 42.75n 50n 60.5n 61.5n 63n 70n
+* B then A (the same plot: each compose replaces its vector)
+compose time values 0 10n 20.5n 21.2n 21.4n 21.6n 21.8n 22.2n 22.4n 25n 30n 40.5n 41.3n 41.5n 41.6n 41.7n 41.8n 41.9n 42.0n 42.2n 50n 60.5n 61.2n 61.4n 63n 66n 70n
+compose xdut.sae values 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 0 0
+compose q3 values 0 0 0 0 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8
+let q0 = q3 * 0
+let q1 = q3 * 0
+let q2 = q3 * 0
 set win_points = 1000
 set win_step = 0
+set win_reads = 0
+set win_nosae = 0
 source benches/lib/window.ngs
 echo "points_ba = $win_points"
 echo "step_ba = $win_step"
+echo "reads_ba = $win_reads"
+echo "nosae_ba = $win_nosae"
+
+* A then B, B's SAE never rising: B has no window and counts 0 points
+compose time values 0 10n 20.5n 21.3n 21.5n 21.6n 21.7n 21.8n 21.9n 22.0n 22.2n 30n 40.5n 41.2n 41.4n 41.6n 41.8n 42.2n 42.4n 45n 50n 60.5n 61.2n 61.4n 63n 66n 70n
+compose xdut.sae values 0 0 0 0 1.8 1.8 1.8 1.8 1.8 1.8 1.8 1.8 0 0 0 0 0 0 0 0 0 0 0 1.8 1.8 0 0
+compose q0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+let q1 = q0 * 0
+let q2 = q0 * 0
+let q3 = q0 * 0
+set win_points = 1000
+set win_step = 0
+set win_reads = 0
+set win_nosae = 0
+source benches/lib/window.ngs
+echo "points_nosae = $win_points"
+echo "reads_nosae = $win_reads"
+echo "nosae_nosae = $win_nosae"
 .endc
 .end
