@@ -71,17 +71,20 @@ def test_vector_of_wrong_length_fails(tmp_path):
 def test_window_fewest_points_and_longest_step(tmp_path):
     rc, f, log = run_deck("window.sp", tmp_path)
     assert rc == 0, log
-    # read A: 6 points, longest step 200 ps; read B: its window runs to Q's crossing at 42.3 ns,
-    # 4 points (3 if Q were ignored), longest step 400 ps; the cycle that is no read (1 point in
-    # its SAE window) must not count; once in each order
+    # read A: 6 points; read B: its window runs to Q's crossing at 42.3 ns, 4 points (3 if Q were
+    # ignored), longest step 400 ps; read C: a 600 ps step through SAE's crossing counts 300 ps
+    # (clipped to the window); the cycle that is no read (1 point in its SAE window) must not
+    # count; in both orders of A and B
     for order in ("ab", "ba"):
         assert f[f"points_{order}"] == 4
         assert f[f"step_{order}"] == pytest.approx(0.4e-9, rel=1e-6)
-        assert f[f"reads_{order}"] == 2
+        assert f[f"reads_{order}"] == 3
         assert f[f"nosae_{order}"] == 0
-    # a read whose SAE never rises has no window: 0 points, counted apart
+    # a read whose SAE never rises has no window: 0 points, counted apart; C's clipped step is
+    # then the longest
     assert f["points_nosae"] == 0
-    assert f["reads_nosae"] == 2
+    assert f["step_nosae"] == pytest.approx(0.3e-9, rel=1e-6)
+    assert f["reads_nosae"] == 3
     assert f["nosae_nosae"] == 1
     assert "Error" not in log, log
 
