@@ -2,12 +2,12 @@ Design review
 =============
 
 Every case that the reviews found, in the plan (DR-1 to DR-13), in the first cut (DR-14 to
-DR-21) and in the built macro (DR-22 to DR-31), and the cases of a second review of the plan
-that the design already held. Severity: high where the macro could fail, or a binding row could
-be wrong or go unmeasured; medium where a figure, a check or a cost was wrong; low where a
-report or a document fell short; held where the design already met the case. The figures of the
-runs named here are in README.md (the last CI run) and docs/design-notes.md; what is still open
-is in signoff/pending.
+DR-21), in the built macro (DR-22 to DR-31) and in the aged macro and CI's cost (DR-32 to
+DR-35), and the cases of a second review of the plan that the design already held. Severity:
+high where the macro could fail, or a binding row could be wrong or go unmeasured; medium where
+a figure, a check or a cost was wrong; low where a report or a document fell short; held where
+the design already met the case. The figures of the runs named here are in README.md (the last
+CI run) and docs/design-notes.md; what is still open is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ is in signoff/pending.
      - The cold hold operating point rested on gmin, could be metastable, or fell back silently
      - medium
      - gmin 1e-15 checked at 1e-14; cells held while the point is solved; a fall-back voids the run
-     - hold_qqb; hold_gmin, missed at -40 C (open: the leakage there is below gmin's)
+     - hold_qqb; hold_gmin (its own bench at tt since DR-32), missed at -40 C (open: the leakage there is below gmin's)
    * - DR-7
      - The write driver stayed on through precharge: 3 to 4 pJ a write, a bit line left low
      - high
@@ -62,7 +62,7 @@ is in signoff/pending.
      - Mismatch taken as 20 mV where the kit gives 56 mV at minimum size
      - high
      - Cell at L = 0.30; the model takes the kit's own expression
-     - rsnm, wm and hsnm rows, 200 samples at every corner; model_rsnm_error
+     - rsnm, wm and hsnm rows, 200 samples at every corner; model_rsnm_mean_* and goals model_rsnm_error_*_mv
    * - DR-10
      - The periphery alone leaked 1.6 to 2.5 uA at ff, 125 C
      - high
@@ -127,7 +127,7 @@ is in signoff/pending.
      - CI did not fit a machine half as fast: three function runs cut by their time-out
      - high
      - The address check folded into pattern 4; the function bench at trtol 14 with corners through each access; access, power and wake without the 50 ps cap; time-outs for a machine twice as slow
-     - The CI run, with each bench's core-minutes (docs/design-notes.md); ci_budget in signoff/pending while missed
+     - The CI run, with each bench's core-minutes (docs/design-notes.md); ci_budget in signoff/pending until the CI run on 90c5edf met the budget (DR-32)
    * - DR-23
      - Pattern 4's reads after a mode change expected 0000, so a lost access passed
      - high
@@ -173,6 +173,26 @@ is in signoff/pending.
      - medium
      - row_decoder to be drawn as one flat leaf; not drawn yet
      - signoff/pending
+   * - DR-32
+     - The 45-minute budget was out of reach, and the model bench repeated the cell bench's Monte Carlo
+     - medium
+     - Budget 60 minutes on a machine where the tt pattern-1 run takes 20; the model's agreement is a goal a corner on the cell bench's rsnm_mean_* and the model bench draws samples at ss only (aged check); hold_gmin on its own short bench at tt; the drawn configurations run beside the models one
+     - The CI run's time and each bench's core-minutes (docs/design-notes.md); model_rsnm_mean_* with goals model_rsnm_error_*_mv
+   * - DR-33
+     - function_sense_points counted the guard's own points and missed the read's decision at ss
+     - medium
+     - Each read's window anchored on its own SAE (to 0.6 ns after, or to Q's crossing if later); the longest step there bounded; the guard to 3.05 ns, past Q at ss, and through every change of SLEEP (a time step at the fast wake had flipped a sequencer flop)
+     - function_sense_points (at least 10) and function_sense_step_ps (at most 120 ps) at every corner; the guard's spacing doubled in a copy: 8 points at ss (docs/design-notes.md)
+   * - DR-34
+     - No transistor-level write checked the order of the data bits
+     - high
+     - Pattern 4 writes 0001, 0010, 0100 and 1000 over four words and reads them back at once and after two sleeps, at every corner
+     - Planted fault di_reversed (DI reversed at the top), caught by function_address at tt
+   * - DR-35
+     - Nothing judged when VDDP was back after the header rewire
+     - medium
+     - t_vddp_up_ns measured to VDD - 20 mV (it was 90 % of VDD), bounded at 9 ns: READY's half cycle at 50 MHz less 1 ns for a 45 % clock-high phase; the wake bench counts VDDP among its ready nodes until READY's falling edge
+     - hdr_vddp_up and wake_vddp_ready at every corner; fast_wake_ready_ns
    * - Read on the SLEEP edge
      - A read taken on the SLEEP edge must still be on Q at the next edge, after READY falls
      - held
@@ -190,6 +210,6 @@ is in signoff/pending.
      - Function pattern 4, second transient
    * - Swapped data bits and aliased addresses
      - Checkerboard, all ones and all zeros cannot tell DO[0] from DO[2], nor row 1 from row 3
-     - held
-     - None needed: pattern 4's stored words differ across rows, columns and bits
+     - held on the read side
+     - Pattern 4's stored words differ across rows, columns and bits; the write side was not held (DR-34)
      - Pattern 4 at every corner; row_decoder_one_hot; ctrl_cs_one_hot, ctrl_registers, ctrl_write_column

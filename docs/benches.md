@@ -15,19 +15,29 @@ before the transient goes on. Every figure is read on the transient's own time p
 |---|---|
 | 1 | fast wake, write a checkerboard to all 64 words (word w is 1111 where row + column is odd), read all 64 back |
 | 2, 3 | the same with all ones and all zeros |
-| 4 | from the sleep point holding the address pattern (word A is A[5:2] xor A[1:0] xor 1010): fast wake and read all; a read on a SLEEP edge; a write of 0110 over word 9 on a SLEEP edge, a short sleep, a fast wake and the reads of words 9, 8 and 10; then a second transient from the sleep point: soft wake and read all |
+| 4 | from the sleep point holding the address pattern (word A is A[5:2] xor A[1:0] xor 1010): fast wake, a read of word 0, the one-hot words 0001, 0010, 0100 and 1000 written over words 0, 5, 10 and 15, and read all; a read on a SLEEP edge; a write of 0110 over word 9 on a SLEEP edge, a short sleep, a fast wake and the reads of words 9, 8, 10, 0, 5 and 15; then a second transient from the sleep point: soft wake and read all |
 
 A read in cycle n is sampled 0.25 ns before the next rising edge, as a user's register with
 0.25 ns of setup time takes it. Every read that follows a mode change expects a word other than
 0000 and other than the word read before it, so that a lost access (Q at 0000) or one never
-made (Q unchanged) reads wrong.
+made (Q unchanged) reads wrong. No exchange or reversal of the data bits maps pattern 4's
+one-hot words onto themselves, so its writes check the bits' order from D to the columns.
+
+The transient runs in stretches of eight cycles; after each, the words written and read in it
+are printed and each read's sensing window is measured (benches/lib/window.ngs): from the read's
+own SAE rise through VDD / 2 to 0.6 ns after it, or to Q's last crossing of VDD / 2 if that is
+later. A run stops at the end of the stretch that read a bit wrong, since that bit fails every
+row of the run. The guard (benches/lib/guard.ngs) puts breakpoints 250 ps apart from 0.8 to
+3.05 ns after the edge of every access and of every cycle from a change of SLEEP to four after
+it.
 
 | figure | meaning |
 |---|---|
 | errors | bits read wrong |
 | reads, bits | words and bits compared |
-| sense_points | the fewest time points from 0.9 to 1.9 ns after any access's clock edge |
-| sense_step_ps | the longest time step from 0.8 to 2.6 ns after any access's clock edge |
+| sense_points | the fewest time points in any read's sensing window (0 for a read whose SAE did not rise) |
+| sense_step_ps | the longest stretch of any read's sensing window with no time point inside (each step clipped to the window) |
+| sense_no_sae | reads whose SAE did not rise through VDD / 2 within half a cycle |
 
 ## Access
 
@@ -67,15 +77,37 @@ fingers 1, 2 and 3 on successive edges). No access.
 |---|---|
 | peak_fast_ma, peak_soft_ma | the largest supply current through the package inductor from the wake's edge to the end of the run |
 | peak_ratio_pct | the soft wake's peak over the fast wake's |
-| t_ready_fast_ns | from the fast wake's closing edge until every column's VVDD, the replica's and every bit line stay within 20 mV of the die's VDD |
+| t_ready_fast_ns | from the fast wake's closing edge until every judged node stays within 20 mV of the die's VDD: every column's VVDD, the replica's, RBL and every bit line over the whole run, and VDDP until the falling edge that raises READY (after it, ctrl's clock edges dip VDDP about 20 mV for 50 ps); 999 when VDDP is still away at that edge |
+| t_ready_vvdd_ns, t_ready_bl_ns, t_ready_vddp_ns | the same, for the 17 VVDDs, for the 32 bit lines and RBL, and for VDDP alone |
+| t_en1_ns, t_ready_out_ns | EN[1]'s and READY's 50 % rises after the wake's edge (EN[1] is the hdr_drv bench's time origin) |
 | vvdd_start_v | the far column's VVDD at the wake's start, beside the hold bench's clamped level |
-| nodes_ready | the nodes judged for t_ready_fast_ns |
+| nodes_ready | the nodes judged for t_ready_fast_ns (51) |
 
 ## Standby
 
 The macro asleep with the clock stopped; means over 20 to 60 ns of a transient. The figures
 are in the deck's own header: the supply current and its split into the array, the periphery
 and the always-on cells.
+
+## Hold and hold_gmin
+
+One column tile asleep (benches/lib/hold_tile.spice): headers and the periphery header open,
+word lines and PCH_B at 0, the sleeping colmux_wd on its bit lines, every cell held by .ic while
+a 20 ps transient at gmin 1e-15 solves the point (gmin stepping, then source stepping). The hold
+bench then sets one more bit cell's supply and bit lines to the clamped VVDD and ramps its
+butterfly; hold_gmin solves the same point again at gmin 1e-14 and has no such cell. Both read
+run.log for a transient-op fall-back (suksleep.measure).
+
+| figure | meaning |
+|---|---|
+| vvdd_clamp_v | hold: the tile's VVDD asleep at gmin 1e-15 |
+| min_qqb_ratio | hold: the least abs(Q - QB) over the tile's 16 cells, over VVDD_clamp |
+| cell_leak_na, leak_qqb_ratio | hold: the extra cell's leakage at VVDD_clamp (VVDD pin and both bit lines), and its abs(Q - QB) over its supply |
+| hsnm_mv, hsnm_points | hold: that cell's hold SNM (the smaller lobe) at VVDD_clamp, and the points compared |
+| vvdd_clamp_v, vvdd_clamp_g14_v | hold_gmin: VVDD_clamp at gmin 1e-15 and at 1e-14 |
+| gmin_shift_mv | hold_gmin: how far VVDD_clamp moved between them |
+| min_qqb_ratio, min_qqb_g14_ratio | hold_gmin: the least abs(Q - QB) over VVDD_clamp at each gmin (near 1: both points hold every cell) |
+| log_lines_checked | hold_gmin: run.log lines read |
 
 ## Block benches
 
@@ -125,7 +157,7 @@ and 5 fF of wire on ENP_B; per_hdr's main device and 5 fF on ENPM_B, with VDDP f
 |---|---|
 | t_en0_fall_ns ... t_enpm_fall_ns | each line's closing edge, 90 % to 10 % of the supply |
 | t_en1_rise_ns ... | each line's opening edge, 10 % to 90 % |
-| t_vddp_up_ns | the input's 50 % to VDDP at 90 % |
+| t_vddp_up_ns | the input's 50 % to the last time VDDP rises through VDD - 20 mV |
 | vddp_inrush_ma | the largest supply current |
 
 ## Model and aging
@@ -136,15 +168,17 @@ cell bench's circuit (benches/lib/cell_fixture.spice) with signoff's header and 
 The model bench's nominal run gives the read SNM, the write margin, the hold SNM at its own
 column's clamped supply, and the aged read SNM for static data (the pull-up on the 1 side
 |Vth| +110 mV, the pull-down on the 0 side Vth +125 mV) and for toggled data (both halves).
-A mismatch sample also measures its own read SNM, and at ss that sample aged by static data.
+A mismatch sample runs none of the model: it adds the static-data shifts to its own draw and
+measures that aged cell's read SNM (200 samples at ss, for aged_rsnm_mc_mean). The model's
+agreement with the transistors is the goal a corner between its nominal read-SNM mean
+(model_rsnm_mean_*) and the cell bench's 200-sample mean (rsnm_mean_*).
 
 | figure | meaning |
 |---|---|
 | rsnm_*, wm_*, hsnm_* | the model's read SNM, write margin and hold SNM: lobes, mean, sigma, mean - 5 sigma, yield of 272 cells |
 | aged_rsnm_*, aged_toggled_rsnm_* | the same for the aged cell, static and toggled data |
 | yield256_combined_at_limits | the 256 array cells' yield with read, write and hold at 50, 150 and 80 mV (union bound) |
-| rsnm_sample_mv, rsnm_err_mv | a sample's own read SNM, and the model's mean less it |
-| aged_rsnm_sample_mv | the sample's read SNM with the static shifts on its own draw (ss) |
+| aged_rsnm_sample_mv | a mismatch sample's only figure: its read SNM with the static shifts on its own draw (the row's corner, ss) |
 
 The aging bench turns the mission profile (suksleep/mission_profile.toml) into each stressed
 device's drift after the profile's 15 years and runs the read SNM of the cell aged by it at the

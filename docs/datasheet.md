@@ -18,8 +18,10 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit ce9f004 (2026-12-26, 64.0 minutes; README.md,
-Results, gives its figures). Its circuit is the macro with the main periphery header on a line of its own
+"CI run" is `bash .ci/run` on a clean clone of commit 90c5edf (2026-12-27, 47.0 minutes; README.md,
+Results, gives its figures; each figure of README's table that the run on 8cdb892 also gave is
+the same, but for the sensing-window rows, hold_gmin and the model's agreement, which are
+measured anew). Its circuit is the macro with the main periphery header on a line of its own
 (DR-26) and the sense amplifier's latch NMOS at 4/0.15 (DR-28). "char run" is one of the runs
 outside CI, made by the targets of mk/datasheet.mk and recorded, failures too, in docs/char.md
 with its exact command, date and commit; the char runs date from before those two changes, which
@@ -34,7 +36,7 @@ rtl/wake_seq.sv; `make pins-path` lists what each input reaches (docs/char.md).
 | pin | dir | function |
 |---|---|---|
 | VDD, VSS | supply | one supply; n-wells of the array and the always-on cells on VDD, of the gated periphery (ctrl, decoder, sense amplifiers, write drivers) on VDDP behind the periphery header |
-| CLK | in | the rising edge samples CE, WE, A and D into ctrl's registers and SLEEP (and FAST) into the sequencer's state |
+| CLK | in | the rising edge samples CE, WE, A and D into ctrl's registers and SLEEP (and FAST) into the sequencer's state; high for at least 9 ns at 50 MHz (45 % of the cycle): READY follows the falling edge after a wake, and VDDP is held to be up 1 ns before it (rows hdr_vddp_up and wake_vddp_ready) |
 | CE, WE | in | access enable, taken only while READY = 1 (ctrl registers CE AND READY); WE 1 write, 0 read |
 | A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column; registered |
 | D[3:0] | in | write data, registered |
@@ -81,7 +83,7 @@ rtl/wake_seq.sv.
  state    ASLEEP| AWAKE
  EN,ENP   0000  |1111, 1                          all fingers and the periphery header at once
  READY    __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~   rises at the falling edge after w
- array    ready t_ready after edge w (every VVDD, RBL, bit line within 20 mV)
+ array    ready t_ready after edge w (every VVDD, RBL, bit line within 20 mV; VDDP before READY)
  access   first access sampled at w+1
 
  soft wake (SLEEP = 0, FAST = 0 seen at edge w)
@@ -220,7 +222,10 @@ periphery header had a line of its own (it was on finger line 1) gave 23.4, 27.2
 21.1 % and 3.75, 6.2, 3.3, 6.4 and 3.95 ns (docs/design-notes.md, the header lines).
 
 Read-ready is the time from the wake's closing edge until every column's VVDD, the replica's,
-RBL and every bit line lie within 20 mV of VDD. The plot is the char run `make
+RBL and every bit line lie within 20 mV of VDD, and VDDP does before the falling edge that
+raises READY (VDDP came back 2.05 ns tt, 2.85 ss, 1.85 ff, 2.6 sf and 2.6 ns fs after the
+edge, 1.75 to 3.55 ns before the bit lines: `signoff sim signoff/suksleep.toml wake` at each
+corner, 2026-12-27, commit 2e60440, **extracted** tiles; row wake_vddp_ready, at most 9 ns). The plot is the char run `make
 datasheet-wake` (scripts/wake_wave.sh: `signoff sim signoff/suksleep.toml wake --corner tt
 --samples 0`, 2026-12-26, commit 7249c29, which printed peak_fast_ma 3.9792, peak_soft_ma 0.74106,
 peak_ratio_pct 18.623, t_ready_fast_ns 4.05, as the earlier signoff sim at tt, before the wake
@@ -276,8 +281,9 @@ and the project rows rsnm_mean_sf_hot and rsnm_sigma_sf_hot and the goal rsnm_m5
 it in CI (the same figures in the CI run). Writing is hardest at fs, whose locked corner (125 C) is its worst point.
 
 The model against the transistors: its read-SNM mean lies 0.5 to 0.6 mV below the
-200-sample mean at every corner (the row model_rsnm_error, which the model bench takes on the
-very samples of the cell bench: see README.md for the CI run's figures); its sigma is 2 to 4 %
+200-sample mean at every corner (the goals model_rsnm_error_*_mv, the model's mean less the
+cell bench's 200-sample mean rsnm_mean_* at each corner: see README.md for the CI run's
+figures); its sigma is 2 to 4 %
 below the samples'. Write margin agrees within 5.3 mV at mean - 5 sigma. Hold SNM at mean - 5
 sigma agrees within 9.4 mV at 125 C and within 16.4 mV at -40 C (the model's clamped supply comes
 from its own column asleep, with the column mux and periphery header on its bit lines as in the
@@ -370,10 +376,13 @@ the CI run on 797ac5d gives the same end-of-life read margins at sf (158.39 mV a
 Function bench, CI run, **extracted**: checkerboard, all ones and all zeros written to all 64
 words and read back at tt, the checkerboard at every corner, and at every corner a pattern kept
 through sleep with a fast and a soft wake (pattern 4). Word A holds A[5:2] xor A[1:0] xor 1010
-through sleep and both wakes, so pattern 4's reads also check the decoding and the bit order,
-and every read after a mode change expects a word that a lost access cannot show. 0 bits wrong
-in every run, -40 C included. Each access's sensing window held 18 time points or more (0.9 to
-1.9 ns after the clock edge; the least at ss, pattern 4).
+through sleep and both wakes, and the one-hot words 0001, 0010, 0100 and 1000 are written over
+words 0, 5, 10 and 15 and read back at once and after two sleeps, so pattern 4's reads also check
+the decoding and the order of the data bits from D to the columns and from the columns to Q;
+every read after a mode change expects a word that a lost access cannot show. 0 bits wrong in
+every run, -40 C included. Each read's sensing window (from its SAE's rise through half supply
+to 0.6 ns after it, or to Q's crossing if later) held 13 time points or more (tt and fs) and no
+stretch without a time point longer than 95.3 ps (ss, pattern 4).
 
 ## Area
 

@@ -715,6 +715,9 @@ macro runs beside it put the machine out of memory (above).
   | every word read back after all the writes | patterns 1 (every corner), 2 and 3 (tt). They now start from the address pattern too, so a write lost in pattern 1 shows in 96 of its 256 bits, where the checkerboard start held exactly what pattern 1 writes; between them patterns 2 and 3 see a lost write in every cell, as before |
   | swapped data bits | pattern 4: each pair of bits differs in 32 of the 64 words (DO to Q, every corner); ctrl_registers (DI[3:0] = D); ctrl_write_column (the line pulled follows each bit's data); the SLEEP-edge write of 0110 read back |
 
+  That last row held only on the read side: every word written at transistor level was a
+  palindrome, so DI reversed at the top passed (DR-34; the one-hot writes below).
+
   The row_decoder bench printed decoder_errors before, but no row judged it, so CI never ran
   it; it counts, for each of the 16 row addresses in turn, a selected word line that stays below
   0.9 VDDP, any other that passes 0.1 VDDP in the slot, and every word line or slot not measured,
@@ -1163,3 +1166,235 @@ half its time-out at twice these times, but access (9.6 of 10) and power (7.4 of
 A slower day like that of the run on 797ac5d could take them over, and their time-outs were not
 raised in this change. Scaled to a machine where the tt pattern-1 run takes 20 minutes, the run
 would take about 61 minutes against the budget's 45.
+
+### CI within its budget (DR-32)
+
+- **The model bench repeated the cell bench's Monte Carlo.** The model's agreement with the
+  transistors is now a goal a corner: the model bench's nominal run prints its read-SNM mean
+  (model_rsnm_mean_tt ... _fs, at least 50 mV) and the goal model_rsnm_error_<corner>_mv holds it
+  within 10 mV of the cell bench's 200-sample mean rsnm_mean_<corner> (same cell, corner and
+  seeds). The cell bench already draws those samples, so the model bench's own 1,000 (200 a
+  corner) repeated them. A mismatch sample of the model bench now runs none of the model: it
+  reads its six devices' delvto, adds the static-data shifts (the pull-up on the 1 side |Vth|
+  +110 mV, the pull-down on the 0 side Vth +125 mV), runs the cell bench's butterfly and prints
+  aged_rsnm_sample_mv, the one figure a sample row reads (aged_rsnm_mc_mean, 200 samples at ss,
+  against the nominal run's aged_rsnm_mean_mv by the goal aged_model_error_mv). It fails unless
+  its log shows every device's draw, the shifts on exactly those two devices, and a draw that
+  differs from the nominal cell. Gone from the sample run: its fresh butterfly, rsnm_sample_mv,
+  rsnm_err_mv, rsnm_lin_err_mv and the Vth-shift runs. A sample at another corner (`signoff sim
+  ... model --corner tt` without --samples 0) measures the same aged cell there, whose model
+  counterpart every nominal run prints, so the row's corners in signoff/parts/model.toml alone
+  decide where samples run; before, such a run printed no aged figure and left
+  aged_rsnm_mc_mean unmeasured. Runs (tree of 92d5de9, 2026-12-27; model, and schematic for the
+  samples): `signoff sim signoff/suksleep.toml model --corner C --samples 0 -j 1`: rsnm_mean_mv
+  365.15 tt, 368.48 ss, 320.53 ff, 296.59 sf, 370.29 fs; at ss every figure equals that of
+  789db12 (the nominal deck is unchanged). `signoff sim signoff/suksleep.toml cell --corner tt
+  -j 2`: rsnm_mean 365.69 mV, so model_rsnm_error_tt_mv -0.54 mV. `signoff sim
+  signoff/suksleep.toml model --corner ss -j 2` (200 samples): aged samples' mean 301.00 mV
+  against the model's 300.63 mV, -0.37 mV, as in the CI run on 8cdb892; the aged butterflies of
+  samples 1 to 4 are byte for byte those of the old sample run. Cost: a sample run 0.54 s
+  against 1.36 s (ss) and 1.22 s (tt) before; the bench's runs 1,005 to 205.
+- **The hold bench solved its operating point twice at every corner for a row read at tt.**
+  Each of its 2,001 CI runs (200 samples, five corners, both ends, and ff 125 C for cell_leak)
+  solved the sleeping tile at gmin 1e-15 and again at 1e-14 for gmin_shift_mv, which only
+  hold_gmin reads, at tt. The rerun cost 0.19 s of a run's 1.52 s of ngspice on average (0.85 s
+  of 4.59 at ff, -40 C; 0.04 to 0.07 s at 125 C). Fix: benches/hold_gmin.spice solves the same
+  tile (benches/lib/hold_tile.spice, which both benches include) by the same method at both
+  gmins, with no hold-SNM cell or butterfly, and the row reads it at tt, both ends, mismatch off.
+  200 samples there (400 runs) cost 6.7 core-minutes (214 s on 2 cores), more than the move
+  saves (6.3), and spread the figure little: nominal 54.67 mV at -40 C and 0.027 mV at 125 C;
+  200 samples 51.06 to 55.83 mV (mean 53.55, sigma 0.89) and 0.018 to 0.040 mV. The hold bench's
+  hsnm_mv, vvdd_clamp_v, min_qqb_ratio and cell_leak_na (ff, 1.98 V, 125 C: 0.10745 nA) are
+  unchanged. At -40 C, cell_leak_na (about 5 fA, below ngspice's 1 pA abstol) moved 0.07 % in
+  two ss samples of five, and leak_qqb_ratio up to 3e-4: the leakage op now starts from the
+  1e-15 point; no row reads them there. Times: ngspice run directly on the decks signoff wrote,
+  one thread, CPU time, old and new decks alternated, one sample at each corner and temperature
+  (two at ff -40 C and fs 125 C), on a shared machine. Figures: `signoff sim
+  signoff/suksleep.toml hold_gmin -j 2` (200 samples with the row's samples = 200) and `hold
+  --corner tt|ss --samples 5`, the tree of 7e46e6c, extracted tile. What else in the hold bench
+  only one corner reads: cell_leak_na's operating point (ff 125 C) saved nothing measurable
+  when removed (the butterfly's files byte-identical), and min_qqb_ratio is arithmetic on a point
+  the butterfly needs; both stay.
+- **A missing cell could hide in min |Q - QB|.** The hold bench's vector started as vector(16),
+  whose entries are 0 to 15 V. A `let` that failed (a node missing from the plot) printed an error
+  that check_log does not look for and left its entry above any real |Q - QB|, so the figure
+  stood. Fix: benches/lib/tile_qqb.ngs starts every entry at -1 and ends the run if one is left;
+  tests/test_ngs.py holds the least value at either end, a reversed cell and a missing QB.
+- **The drawn configuration ran after the models one.** `make test` ran the configurations one
+  after another, so tiles.toml's minutes came after the last function run (DR-44). Fix:
+  scripts/signoff_all.sh starts them together, the models one on every core and each drawn one
+  on one core, and prints each log whole when its run ends.
+
+### The sensing window on SAE (DR-33)
+
+- **The window counted the guard's own points.** function_sense_points counted time points from
+  0.9 to 1.9 ns after each access's clock edge, where the guard's corners alone put about 16; at
+  ss, -40 C SAE rises at about 2.0 ns and Q crosses at 2.86 to 2.98 ns, after the window and,
+  for Q, after the guard's last corner (2.55 ns). The longest step was only reported. Fix
+  (benches/lib/window.ngs): each read's window runs from its own SAE's rise through VDD / 2 to
+  0.6 ns after it, or to Q's last crossing if that is later; the bench prints the fewest points
+  in any window (sense_points) and the longest stretch of a window with no time point inside
+  (sense_step_ps, each step clipped to the window), and both are binding project rows
+  (function_sense_points >= 10, function_sense_step_ps <= 120 ps, and their _tt rows for
+  patterns 2 and 3). A read whose SAE never rises counts 0 points and is printed
+  (sense_no_sae); the bench exits with an error unless it measured a window for every read it
+  compared. The guard's corners now run to 3.05 ns after the edge (benches/lib/guard.ngs), past
+  Q's crossing at ss.
+- **Order of events, read from the waveform** (scratch copies of the generated decks saving
+  WL, RBL, SAE, SA/SAB, SBL/SBLB, DO and Q; times after the read's edge). tt (pattern 4, read of
+  word 1 in cycle 7): WL[0] 1.03 ns, RBL below half supply 1.06, SAE 1.32 to 1.39, SA and SAB
+  apart by 3 mV at 1.43 and by 114 mV at 1.50, the latch settled by 1.64, Q unchanged (the same
+  word as before). ss, -40 C (read of word 7 in cycle 13, Q0 falling): WL[1] 1.36 to 1.59 ns, SAE
+  through half supply at 2.00, SA and SAB equal until 2.11 and split 2.18 to 2.30, DO[0] falls
+  2.70 to 2.85, Q0 through half supply at 2.98 ns, 70 ps before the guard's last corner. Steps
+  in that window: 39 ps from SAE's crossing to the next point, then 11 to 86 ps; the latch's
+  regeneration (3 mV to 114 mV in one 66 ps step at tt) is faster than any step, so the rows
+  hold the sign that the input sets at the tail's firing, not the regeneration itself.
+- **Why the step is clipped.** The first version took every step that overlapped the window
+  whole. At ss it then read 142.7 and 148.9 ps where the rest of the run read at most 100 ps:
+  the step that held SAE's own rise (1.896 to 2.039 ns in the read above, SAE from -0.05 to
+  1.12 V, SA and SAB still equal and reset), which counted 143 ps though only its last 39 ps lie
+  in the window. Which step holds SAE's edge depends on where the guard's corners fall, so that
+  figure moved between two runs of the same deck with different guard corners elsewhere (99.8
+  against 142.7 ps at ss). Clipped, it measures the window itself.
+- **The bounds.** At least 10 points: the density of the settings kept in DR-17 (17 points in a
+  1 ns window, one every 59 ps) over the shortest window, 0.6 ns. At most 120 ps: in DR-17's
+  17-cycle runs every setting whose largest step was 142 ps or less read the same words as
+  steps of 20 to 35 ps, and the one with 296 and 327 ps read a word wrong.
+- **Runs.** The CI run on 90c5edf (below): fewest points 13 (tt pattern 4, fs both patterns)
+  to 16 (ff); longest stretch without a point 83.5 (tt pattern 1) to 95.3 ps (ss pattern 4);
+  at tt patterns 2 and 3, 13 and 15 points, 85.5 and 84.4 ps. Before the clip, pattern 4 at each
+  corner (`signoff sim signoff/suksleep.toml function --corner C --at pattern=4`, the tree of
+  main before 90c5edf with the guard through SLEEP's changes, 2026-12-27, seven runs at once,
+  18.7 to 21.6 minutes each): 0 of 544 bits wrong at every corner, fewest points 13 tt, 15 ss,
+  16 ff, 15 sf, 13 fs.
+- **The guard's spacing doubled** (a copy of the tree with gstep 0.5 ns in guard.ngs, corners
+  0.8 to 3.3 ns; outside CI). Pattern 4's first 22 cycles at tt (scratch decks, ngspice run
+  directly, 2026-12-27, unclipped steps): fewest points 17 to 13, longest step 81 to 95 ps, in
+  11,549 Newton iterations against 12,822. The whole of pattern 4 at ss (`signoff sim
+  signoff/suksleep.toml function --corner ss --at pattern=4` in a copy of 90c5edf, and the same
+  at tt; 18.9 and 18.0 minutes, two runs at once): ss 8 points and 158.6 ps, so both rows miss
+  (CI: 15 points, 95.3 ps); tt 12 points and 95.6 ps, both met (CI: 13, 85.6 ps); 0 bits wrong
+  in both. A first copy before the clip gave the same 8 points at ss.
+- **Cost of the longer guard.** The same 22 cycles at tt with the guard ending at 2.55 and at
+  3.05 ns: 12,356 against 12,822 iterations (+3.8 %), 211 against 217 s of analysis.
+
+### A sequencer flop flipped by the time step at the fast wake
+
+- **Symptom.** The planted DI-reversal fault's first run (pattern 4 at tt on a copy with DI
+  reversed at the top) read word 0 as 0000 in cycle 1, the first read after the fast wake,
+  before any write, where DI's order cannot matter, and its cycle-2 write of word 0 did not
+  take: both accesses were lost. The clean tree read both right. The two netlists differ only in
+  which DI net reaches which column mux, and every DI is 0 until cycle 2.
+- **Cause, from the waveform** (scratch decks of both trees, 3 cycles, saving the sequencer's
+  nets). Up to 21.41 ns (1.41 ns after the wake's edge) both runs agree to the printed digit.
+  In the faulted run the next step was 361 ps long, and across it wake_seq's state register bit
+  0 (a sky130_fd_sc_hd__dfrtp_1) went from 0 to 0.97 V and then 1.90 V, with its D at 0, its
+  clock high and steady, and RST_N high. The sequencer read state 111 (ENTER) instead of 110
+  (AWAKE): QEN rose at 21.8 ns, READY did not, the next edge opened the headers, and the macro
+  slept until a second fast wake at the edge after. Through the fast wake's edge the package
+  rings (0.8 GHz) and the bench's trtol 14 had let the step grow to 300 to 380 ps; the Newton
+  solve of that step landed in the flop's other state. The netlist order changed the round-off
+  and so which run met it. The same deck with trtol 7, or with guard corners after the wake's
+  edge, keeps the flop at 0 (at most 12 mV) and reads cycle 1 right. This is also the likely
+  cause of the two writes after the fast wake that were lost with loosened Newton tolerances
+  (above, "Further settings tried on the function bench after the merge").
+- **Fix** (benches/lib/guard.ngs). The guard's corners, 250 ps apart from 0.8 to 3.05 ns, now
+  also follow every edge at which the sequencer changes the headers: the cycle in which SLEEP
+  changes and the four after it (a fast wake's edge, the edge that opens the headers after a
+  SLEEP edge, a soft wake's staging edges). The faulted copy then read cycle 1 right and was
+  caught where the fault acts (below). Cost: pattern 4 gains 9 guarded edges, pattern 1 one.
+
+### Writes that check the data bits' order (DR-34)
+
+- **Symptom.** Every word written at transistor level was a palindrome (0000, 1111, 0110), so a
+  top with DI reversed passed every row; rows.toml and the review table said function_address
+  covered swapped data bits.
+- **Fix.** Pattern 4's first transient now writes the one-hot words 0001, 0010, 0100 and 1000
+  over words 0, 5, 10 and 15 (rows 0 to 3, columns 0 to 3, each holding 1010 from the sleep
+  point) right after the first read of the fast wake, reads them back in the read-all, and
+  again after the two sleeps that follow (82 cycles in place of 74). No exchange or reversal of
+  the four bits maps all four words onto themselves. Every read after a mode change still
+  expects a word that a lost access cannot show (the SLEEP-edge read of word 5 now expects 0010).
+- **The planted fault** tests/faults/di_reversed.patch reverses DI[3:0] at the top's column
+  muxes. function_address is split by corner (function_address at tt, function_address_corners
+  at the other four, the same runs) so that the fault reruns one run, and the function bench
+  stops at the end of the eight-cycle stretch that read a bit wrong (a wrong bit fails every row
+  of the run), so that a caught fault costs minutes. Run (`signoff sim signoff/suksleep.toml
+  function --corner tt --at pattern=4` on a copy with the patch applied and `make all`, the
+  tree of main on 2026-12-27 after the guard's change): word 0 read 1000 for 0001 in cycle 6,
+  errors = 2, the run stopped after cycle 8 of 82 in 103 s; function_tt, function_all and
+  function_address missed. In the CI run on 90c5edf the fault was caught the same way
+  (function_address: 2, at most 0), within the faults' 72 s.
+
+### VDDP after a fast wake (DR-35)
+
+- **t_vddp_up_ns measured to 90 % of VDD.** The hdr_drv bench's figure ran from EN[1]'s rise at
+  hdr_drv's input (50 %) to VDDP at 90 % of VDD, 160 to 200 mV short of the level at which the
+  wake bench counts a node ready, and no row held it. Fix: to the last time VDDP rises through
+  VDD - 20 mV (1.632 ns at tt, against 1.468 ns to 90 %). Waveform at tt (that run's deck with a
+  wrdata of the input, EN_B[1], ENPM_B and VDDP): EN_B[1] falls through 50 % 0.07 ns after the
+  input, ENPM_B through 90 / 50 / 10 % at 0.33 / 0.75 / 2.20 ns; VDDP crosses VDD - 20 mV at
+  1.632 ns, with ENPM_B at 0.39 V, and stays above it.
+- **The bound, 9 ns (row hdr_vddp_up).** EN[1] leaves the sequencer from its rising-edge flop
+  and READY from its falling-edge flop; the wake bench measures READY 9.994 (ff) to 10.053 ns
+  (ss) after EN[1]. From READY's rise ctrl leaves reset, gates CE and iso passes DO to Q, all on
+  VDDP, so VDDP is held to be up by then. The first access is sampled half a cycle later and its
+  word line rises about 1 ns after that, and the sense lines follow VDDP within 0.06 ns (SBL[0]
+  at tt), so nothing of the periphery comes off the half cycle. What does come off: READY
+  follows the falling edge, so the half cycle is the clock's high phase, and 1 ns is kept for a
+  high phase of 45 % of the cycle (the datasheet's CLK pin now says so).
+- **VDDP among the wake bench's ready nodes.** Judged over the whole run, VDDP's last time
+  more than 20 mV from VDD was 50.25 ns at tt. The fast wake's waveforms (a rerun of the run's
+  deck with a wrdata before linearize) show VDDP 20 to 24 mV below VDD for about 50 ps,
+  150 to 200 ps after every clock edge, with no access: ctrl's clock buffers on VDDP, within
+  per_hdr's 50 mV droop budget. VDDP is therefore judged until the falling edge that raises
+  READY (999 if it is still away then), and the other groups over the whole run as before. Row
+  wake_vddp_ready holds it at 9 ns as hdr_vddp_up. The scan is benches/lib/settle.ngs, with
+  known-answer and garbled-input tests in tests/test_ngs.py. Not judged by any row: VDDP's
+  droop during an access (the power bench's droop_mv covers the columns' VVDD only).
+- **Runs** (signoff sim, the tree of 2e60440, 2026-12-27). Wake bench, one corner a run, two at
+  once, extracted tiles: VDDP within 20 mV 2.05 ns tt, 2.85 ss, 1.85 ff, 2.6 sf, 2.6 fs after the
+  edge; t_ready_fast_ns unchanged (4.05, 6.15, 3.6, 6.15, 4.35): the latest node is a bit line at
+  every corner, as before, and VDDP is up 1.75 to 3.55 ns before it; peaks and ratios equal the
+  CI run's. From EN[1], the macro's VDDP is 0.10 to 0.29 ns later than the hdr_drv bench's (1 pF
+  estimated there). hdr_drv bench, schematic: t_vddp_up_ns 1.632 tt, 2.064 ss, 1.433 ff, 1.940
+  sf, 2.079 fs ns; at the eight crossings 1.305 to 2.065 ns (docs/crossings.md still holds the
+  90 % figures until the next `make crossings`). The CI run on 90c5edf gave the same figures.
+- **Cost.** None: both benches already ran at every corner.
+
+### CI run on 90c5edf (DR-32 to DR-35)
+
+`bash .ci/run` on a clean clone of 90c5edf, `../shared` beside it, empty HOME, 8 cores, nothing
+else running (2026-12-27): 47.0 minutes (2,819 s; signoff's spec group 2,733 s, faults 72 s;
+pytest 141 passed; tiles.toml ran beside the models configuration and ended in its first 2
+minutes). suksleep SIGNOFF OPEN (spec 92 of 93, hold_gmin listed; goals 33 of 33; faults 4 of 4),
+tiles SIGNOFF PASS. The tt pattern-1 function run took 17.2 minutes, so on a machine where it
+takes 20 the run would take about 54.6 minutes, within the budget of 60 (the run on 8cdb892:
+73.3 minutes with a 24.0-minute tt pattern-1 run, about 61). The machine ran faster that day
+than on 8cdb892's (its small runs too: a cell-bench run 0.91 s against 1.39 s, the same deck),
+so the saving is best read in tt pattern-1 runs: the whole run's core-minutes were 22.8 of them on 8cdb892 and 20.6
+here, the function runs 12.6 both times (pattern 4's 40 more cycles and the longer guard are
+in the tt pattern-1 run's own time too). Core-minutes from the runs' own file times:
+
+| bench | runs | core-minutes | longest run (min) | time-out (min) |
+|---|---|---|---|---|
+| function | 12 | 217.5 | 21.2 (sf pattern 4) | 130 |
+| hold | 2,001 | 44.0 | 0.10 | 30 |
+| access | 8 | 19.4 | 3.2 | 20 |
+| cell | 1,205 | 18.3 | 0.02 | 30 |
+| wake | 5 | 15.2 | 3.2 | 20 |
+| power | 5 | 11.4 | 2.4 | 15 |
+| sa_offset | 400 | 9.6 | 0.04 | 30 |
+| sense_amp | 5 | 8.6 | 1.8 | 30 |
+| ctrl | 5 | 3.3 | 0.7 | 30 |
+| model | 205 | 2.5 | 0.15 | 30 |
+| row_decoder, standby, seq_flow, hdr_drv, seq_bench, aging, hold_gmin | 17 | 4.7 | 1.3 (standby) | 10 (seq_flow) to 30 |
+| all | | 354.7 | | |
+
+The function runs: tt patterns 1, 2, 3 and 4 17.2, 16.8, 17.1 and 19.8 minutes; ss 17.9 and
+20.8, ff 16.2 and 19.5 (patterns 1 and 4), started at once; sf 18.0 and 21.2, fs 14.7 and 18.3,
+started as the first ones ended (16 to 17 minutes in) and ended by 37.9 minutes; the spec group's
+runs ended at 45.5 minutes. Every run stayed under a quarter of its time-out, so under half of it
+on a machine twice as slow. The faults took 72 s: di_reversed's rerun of pattern 4 at tt stopped
+after cycle 8 of 82 (function_address: 2, at most 0), beside the other three.
