@@ -56,16 +56,22 @@ def test_known_answers(tmp_path):
     assert "Error" not in log, log
 
 
-def test_time_after_the_run_fails(tmp_path):
-    rc, f, log = run_deck("outside.sp", tmp_path)
+# decks that must end the run with an error, and the figure that must then be missing: a time
+# after the run (at.ngs), a vector of the wrong length (cross.ngs), a transient that ends inside
+# a read's window (window.ngs), a schedule with nothing to guard (guard.ngs), a window past the
+# vector and a vector of the wrong length (settle.ngs)
+@pytest.mark.parametrize("deck, figure", [
+    ("outside.sp", "at_2n"),
+    ("short.sp", "tx"),
+    ("window_short.sp", "points_short"),
+    ("guard_none.sp", "pairs"),
+    ("settle_outside.sp", "ilast"),
+    ("settle_short.sp", "ilast"),
+])
+def test_garbled_deck_fails(tmp_path, deck, figure):
+    rc, f, log = run_deck(deck, tmp_path)
     assert rc != 0
-    assert "at_2n" not in f
-
-
-def test_vector_of_wrong_length_fails(tmp_path):
-    rc, f, log = run_deck("short.sp", tmp_path)
-    assert rc != 0
-    assert "tx" not in f
+    assert figure not in f
 
 
 def test_window_fewest_points_and_longest_step(tmp_path):
@@ -89,12 +95,6 @@ def test_window_fewest_points_and_longest_step(tmp_path):
     assert "Error" not in log, log
 
 
-def test_window_that_the_transient_cuts_fails(tmp_path):
-    rc, f, log = run_deck("window_short.sp", tmp_path)
-    assert rc != 0
-    assert "points_short" not in f
-
-
 def test_guard_corners(tmp_path):
     rc, f, log = run_deck("guard.sp", tmp_path)
     assert rc == 0, log
@@ -110,12 +110,6 @@ def test_guard_corners(tmp_path):
     # without them
     assert f["points"] > 200
     assert "Error" not in log, log
-
-
-def test_guard_without_an_access_or_a_change_of_sleep_fails(tmp_path):
-    rc, f, log = run_deck("guard_none.sp", tmp_path)
-    assert rc != 0
-    assert "pairs" not in f
 
 
 def tile_deck(pairs):
@@ -168,13 +162,3 @@ def test_settle_known_answers(tmp_path):
     assert "Error" not in log, log
 
 
-def test_settle_window_after_the_vector_fails(tmp_path):
-    rc, f, log = run_deck("settle_outside.sp", tmp_path)
-    assert rc != 0
-    assert "ilast" not in f
-
-
-def test_settle_vector_of_wrong_length_fails(tmp_path):
-    rc, f, log = run_deck("settle_short.sp", tmp_path)
-    assert rc != 0
-    assert "ilast" not in f
