@@ -180,6 +180,9 @@ while run <= 2
     let g = 0
     while g < 3
       let iend = i1
+      * a group whose vector failed to form leaves dev at this one value, which settle.ngs
+      * refuses (its length is not time's), rather than the previous group's vector
+      let dev = -1
       if g = 0
         let dev = dv0
       end

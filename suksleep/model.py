@@ -432,7 +432,7 @@ def deck(header: str, netlist: str, fixture: str, devs: dict[str, Device],
     # mismatch off: the nominal cell
     out += ["alterparam mc_mm_switch = 0", "reset", "op"]
     for k, d in devs.items():
-        out += [f"let nomv = {d.probe()}", f'set nom_{k} = "$&nomv"', f"echo nominal_delvto_{k} = $nom_{k}"]
+        out += [f"let nomv = {d.probe()}", f'set nom_{k} = "$&nomv"']
     for tag, kind, shifts in runs:
         if kind == "read":
             out.append(_set_shifts(devs, shifts).rstrip() if shifts else "* nominal")

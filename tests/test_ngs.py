@@ -58,12 +58,13 @@ def test_known_answers(tmp_path):
 
 # decks that must end the run with an error, and the figure that must then be missing: a time
 # after the run (at.ngs), a vector of the wrong length (cross.ngs), a transient that ends inside
-# a read's window (window.ngs), a schedule with nothing to guard (guard.ngs), a window past the
-# vector and a vector of the wrong length (settle.ngs)
+# a read's window and a plot without SAE (window.ngs), a schedule with nothing to guard
+# (guard.ngs), a window past the vector and a vector of the wrong length (settle.ngs)
 @pytest.mark.parametrize("deck, figure", [
     ("outside.sp", "at_2n"),
     ("short.sp", "tx"),
     ("window_short.sp", "points_short"),
+    ("window_nosae.sp", "points_ab"),
     ("guard_none.sp", "pairs"),
     ("settle_outside.sp", "ilast"),
     ("settle_short.sp", "ilast"),

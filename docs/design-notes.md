@@ -1279,6 +1279,15 @@ would take about 61 minutes against the budget's 45.
 - **Cost of the longer guard.** The same 22 cycles at tt with the guard ending at 2.55 and at
   3.05 ns: 12,356 against 12,822 iterations (+3.8 %), 211 against 217 s of analysis.
 
+- **A missing SAE vector did not stop the window.** A function run whose deck did not save SAE
+  (a run started before the deck's `.save` line was added, then stopped) printed "Error: RHS
+  v(xdut.sae) invalid" and went on: a `let` that fails keeps the old value, and an `if` on a
+  failed expression is false, so window.ngs's length check passed and every read counted as one
+  whose SAE did not rise. Fix: window.ngs takes SAE's length into a sentinel (-1) first and ends
+  the run unless it equals time's (tests/cases/ngs/window_nosae.sp must fail); the wake bench
+  sets each ready group's vector to a single value before forming it, so that a group that fails
+  to form is refused by settle.ngs instead of judging the group before it.
+
 ### A sequencer flop flipped by the time step at the fast wake
 
 - **Symptom.** The planted DI-reversal fault's first run (pattern 4 at tt on a copy with DI
