@@ -36,15 +36,16 @@ estimates. Each figure below says whether it comes from the extracted tiles or t
 ## Results
 
 "CI run" is `bash .ci/run` (pytest, then `signoff run` on signoff/suksleep.toml and
-signoff/tiles.toml side by side) on a clean clone of commit 90c5edf with `../shared` beside it
-and an empty HOME, 8 cores, nothing else running, 2026-12-27: 47.0 minutes (2,819 s; signoff's
-spec group 2,733 s, its faults 72 s; the tt pattern-1 function run 17.2 minutes). suksleep ends
+signoff/tiles.toml side by side) on a clean clone of commit a8bf518 with `../shared` beside it
+and an empty HOME, 8 cores, nothing else running, 2026-12-27: 48.5 minutes (2,909 s; signoff's
+spec group 2,820 s, its faults 74 s; the tt pattern-1 function run 17.4 minutes). suksleep ends
 SIGNOFF OPEN (spec 92 of 93 items passed, the one miss being hold_gmin, which `signoff/pending`
 lists; the lock, the 33 goals and the four planted faults passed) and tiles SIGNOFF PASS (DRC,
 LVS, extraction, its rows and the planted layout fault). Scaled to a machine where the tt
-pattern-1 run takes 20 minutes, the run takes about 55 minutes, within the budget of 60; each
-bench's core-minutes are in docs/design-notes.md. Every figure in the table below is that run's.
-Only SIGNOFF PASS is signed off.
+pattern-1 run takes 20 minutes, the run takes about 56 minutes, within the budget of 60; each
+bench's core-minutes are in docs/design-notes.md. Every figure in the table below is that run's
+(the run on 90c5edf, before the last review's changes, gave the same). Only SIGNOFF PASS is
+signed off.
 
 What each figure is simulated on:
 

@@ -18,7 +18,7 @@ Every figure names the run that made it and says what it was simulated on:
   come from `make model-table` (docs/model.md; the model bench's nominal runs, `signoff sim
   signoff/suksleep.toml model --samples 0`, 2026-12-26, on the tree of commit d57e8b7).
 
-"CI run" is `bash .ci/run` on a clean clone of commit 90c5edf (2026-12-27, 47.0 minutes; README.md,
+"CI run" is `bash .ci/run` on a clean clone of commit a8bf518 (2026-12-27, 48.5 minutes; README.md,
 Results, gives its figures; each figure of README's table that the run on 8cdb892 also gave is
 the same, but for the sensing-window rows, hold_gmin and the model's agreement, which are
 measured anew). Its circuit is the macro with the main periphery header on a line of its own

@@ -1407,3 +1407,18 @@ started as the first ones ended (16 to 17 minutes in) and ended by 37.9 minutes;
 runs ended at 45.5 minutes. Every run stayed under a quarter of its time-out, so under half of it
 on a machine twice as slow. The faults took 72 s: di_reversed's rerun of pattern 4 at tt stopped
 after cycle 8 of 82 (function_address: 2, at most 0), beside the other three.
+
+### CI run on a8bf518 (after the review of this change)
+
+The same way, on a clean clone of a8bf518 (the sentinels in window.ngs and the wake bench, the
+model's nominal deck without its unread delvto echo, the list of parts not built; 2026-12-27):
+48.5 minutes (2,909 s; spec group 2,820 s, faults 74 s), tt pattern-1 run 17.4 minutes, so about
+55.7 minutes scaled to a 20-minute tt pattern-1 run; pytest 142 passed; the same verdicts, and
+every figure of README's table equal to the run on 90c5edf's (the four faults caught by the same
+items). Core-minutes 367.5: function 229.4 (longest run 23.2 minutes, sf pattern 4, of 130),
+hold 45.9, cell 19.0, access 19.0 (3.3 of 20), wake 15.5 (3.4 of 20), power 12.4 (2.8 of 15),
+sa_offset 9.0, sense_amp 6.9, ctrl 3.3, model 2.3, standby 1.5 (of 15), row_decoder 1.2, seq_flow
+1.1 (of 10), the rest 1.0. The function runs took 15.9 (fs pattern 1) to 23.2 minutes; the last
+ended at 40.6 minutes and the spec group's runs at 47.0. Every run stayed under a fifth of its
+time-out.
+
