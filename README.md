@@ -127,8 +127,9 @@ What the rows hold:
   125 C, not the locked sf corner at -40 C. hold_qqb is the least abs(Q - QB) over VVDD_clamp in
   the hold operating point; hold_gmin is how far VVDD_clamp moves from gmin 1e-15 to 1e-14, on its
   own bench at tt with mismatch off (200 samples of it gave 51.06 to 55.83 mV cold).
-- standby_ua splits into array 0.1071, periphery 0.0004 and always-on 0.0353 uA. wake_ratio_pct is
-  the soft wake's peak supply current through the package over the fast wake's.
+- standby_ua, with A, D, WE and CE low, splits into array 0.1071, periphery 0.0004 and
+  always-on 0.0353 uA. wake_ratio_pct is the soft wake's peak supply current through the
+  package over the fast wake's.
   fast_wake_ready_ns runs from the fast wake's edge until every VVDD, RBL and bit line lies
   within 20 mV of VDD, and VDDP does before READY; wake_vddp_ready is VDDP's own time, and
   hdr_vddp_up the header driver bench's, from EN[1]'s rise to VDDP within 20 mV (1 pF of
