@@ -3,7 +3,8 @@ Design review
 
 Every case that the reviews found, in the plan (DR-1 to DR-13), in the first cut (DR-14 to
 DR-21), in the built macro (DR-22 to DR-31), in the aged macro and CI's cost (DR-32 to DR-35)
-and in the documents (DR-36), and the cases of a second review of the plan that the design
+and in the documents (DR-45; DR-36 to DR-44 belong to parts not built yet, eol_read_path and
+macro_layout in signoff/pending), and the cases of a second review of the plan that the design
 already held. Severity: high where the macro could fail, or a binding row could be wrong or go
 unmeasured; medium where a figure, a check or a cost was wrong; low where a report or a document
 fell short; held where the design already met the case. The figures of the runs named here are
@@ -194,7 +195,7 @@ signoff/pending.
      - medium
      - t_vddp_up_ns measured to VDD - 20 mV (it was 90 % of VDD), bounded at 9 ns: READY's half cycle at 50 MHz less 1 ns for a 45 % clock-high phase; the wake bench counts VDDP among its ready nodes until READY's falling edge
      - hdr_vddp_up and wake_vddp_ready at every corner; fast_wake_ready_ns
-   * - DR-36
+   * - DR-45
      - No document said the inputs' levels while asleep
      - low
      - Datasheet and README: A, D, WE and CE low while asleep; a high pin feeds VDDP through ctrl's registers
