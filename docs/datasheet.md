@@ -37,14 +37,17 @@ rtl/wake_seq.sv; `make pins-path` lists what each input reaches (docs/char.md).
 |---|---|---|
 | VDD, VSS | supply | one supply; n-wells of the array and the always-on cells on VDD, of the gated periphery (ctrl, decoder, sense amplifiers, write drivers) on VDDP behind the periphery header |
 | CLK | in | the rising edge samples CE, WE, A and D into ctrl's registers and SLEEP (and FAST) into the sequencer's state; high for at least 9 ns at 50 MHz (45 % of the cycle): READY follows the falling edge after a wake, and VDDP is held to be up 1 ns before it (rows hdr_vddp_up and wake_vddp_ready) |
-| CE, WE | in | access enable, taken only while READY = 1 (ctrl registers CE AND READY); WE 1 write, 0 read. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake. A high level there feeds the unpowered periphery through ctrl's registers, and the standby current then fails the specification's 2 uA limit. |
-| A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column; registered. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake. A high level there feeds the unpowered periphery through ctrl's registers, and the standby current then fails the specification's 2 uA limit. |
-| D[3:0] | in | write data, registered. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake. A high level there feeds the unpowered periphery through ctrl's registers, and the standby current then fails the specification's 2 uA limit. |
+| CE, WE | in | access enable, taken only while READY = 1 (ctrl registers CE AND READY); WE 1 write, 0 read. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake (the reason is below the table) |
+| A[5:0] | in | A[5:2] row, A[1:0] column; word = 4 * row + column; registered. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake (the reason is below the table) |
+| D[3:0] | in | write data, registered. Hold low while asleep, from the rising edge that opens the headers to the edge that starts a wake (the reason is below the table) |
 | Q[3:0] | out | the last word read (the sense amplifiers' output latches, through iso); held through writes; 0 from the rising edge that opens the headers until READY rises again (Q = DO AND QEN) |
 | SLEEP | in | 1 = standby; the rising edge that sees SLEEP = 1 still takes its access; READY falls on the next falling edge; the next rising edge opens every header; CLK may stop from that second rising edge on. SLEEP = 1 during a soft wake aborts it |
 | FAST | in | read only at the rising edge that starts a wake (SLEEP = 0 while asleep): 1 fast wake, 0 soft wake |
 | RST_N | in | asynchronous reset of the sequencer (active low), to asleep |
 | READY | out | 1 while the array is powered and accesses are taken; launched on CLK's falling edge |
+
+A, D, WE and CE while asleep: a high level on any of them feeds the unpowered periphery through
+ctrl's registers, and the standby current then fails the specification's 2 uA limit.
 
 ## Timing diagram
 
