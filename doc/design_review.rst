@@ -129,7 +129,7 @@ signoff/pending.
      - CI did not fit a machine half as fast: three function runs cut by their time-out
      - high
      - The address check folded into pattern 4; the function bench at trtol 14 with corners through each access; access, power and wake without the 50 ps cap; time-outs for a machine twice as slow
-     - The CI run, with each bench's core-minutes (docs/design-notes.md); ci_budget in signoff/pending until the CI run on 90c5edf met the budget (DR-32; again on a8bf518)
+     - The CI run, with each bench's core-minutes (docs/design-notes.md); ci_budget in signoff/pending until the CI run on 90c5edf met the budget (DR-32; again on a8bf518), and again since the run on e4acdeb (about 60.7 minutes scaled)
    * - DR-23
      - Pattern 4's reads after a mode change expected 0000, so a lost access passed
      - high

@@ -1422,3 +1422,46 @@ sa_offset 9.0, sense_amp 6.9, ctrl 3.3, model 2.3, standby 1.5 (of 15), row_deco
 ended at 40.6 minutes and the spec group's runs at 47.0. Every run stayed under a fifth of its
 time-out.
 
+### CI run on e4acdeb (documents only changed): over the budget by 0.7 minute
+
+The same way, on a clean clone of e4acdeb (the datasheet and README name the inputs' levels
+while asleep; the code is a8bf518's; 2026-12-27, 8 cores, nothing else running): 84.8 minutes
+(5,090 s; spec group 4,921 s, faults 136 s), tt pattern-1 run 27.96 minutes, so about 60.7
+minutes scaled to a 20-minute tt pattern-1 run: over the budget's 60 (signoff/pending:
+ci_budget). pytest 142 passed; the same verdicts (suksleep spec 92 of 93, goals 33 of 33,
+faults 4 of 4; tiles SIGNOFF PASS). Core-minutes from the runs' own file times (each run folder
+from its deck's write to its newest file), 641.6 in all:
+
+| bench | runs | core-minutes | longest run (minutes) | time-out (minutes) |
+|---|---|---|---|---|
+| function | 12 | 372.4 | 38.4 (sf pattern 4) | 130 |
+| hold | 2,001 | 102.3 | 0.20 | 30 |
+| cell | 1,205 | 40.3 | 0.06 | 30 |
+| access | 8 | 34.8 | 4.7 (sf) | 20 |
+| wake | 5 | 19.9 | 4.2 (sf) | 20 |
+| sense_amp | 5 | 18.8 | 3.9 (sf) | 30 |
+| power | 5 | 15.9 | 3.5 (sf) | 15 |
+| sa_offset | 400 | 14.5 | 0.06 | 30 |
+| ctrl | 5 | 8.5 | 1.9 | 30 |
+| model | 205 | 5.2 | 0.28 | 30 |
+| row_decoder, seq_flow, standby, hdr_drv, seq_bench, aging, hold_gmin | 17 | 9.1 | 1.7 (seq_flow, of 10; standby, of 15) | 10 to 30 |
+
+The function runs: tt patterns 1 to 4 27.96, 27.7, 28.09 and 34.01 minutes, ss 29.4 and 34.74,
+ff 26.65 and 32.99 (patterns 1 and 4), started at once; sf 32.22 and 38.44, fs 27.47 and 32.73,
+started 26.7 to 28.1 minutes in, the last ending at 66.1 minutes; wake, power and standby ran
+from 65.2 to 72.0 minutes, sense_amp, ctrl, row_decoder and hdr_drv from 73.5 to 78.8, and five
+access runs from 77.0 to 81.9.
+
+Against a8bf518's run the load slowed the benches unevenly: tt pattern 1 1.61 times, all
+simulation 1.75 times (641.6 against 367.5 core-minutes), hold about 2, sense_amp 2.7 and ctrl
+2.6 times, so scaling by tt pattern 1 alone charges this run more than a8bf518's (55.7): in tt
+pattern-1 runs the whole run's core-minutes were 22.9 here, 21.1 on a8bf518 and 22.8 on 8cdb892
+(about 61 scaled). Alone on the same machine after the run, ngspice on one hold run's deck (ff,
+-40 C, sample 1) took 3.0 to 3.4 s, three tries, against 8 s for that run in the CI run. The run
+on 797ac5d also had a slow tt pattern-1 run (27.1 minutes) but scaled to about 54. The
+time-outs: the longest run, 38.4 minutes of 130, is under half its time-out on a machine twice
+as slow as the budget's reference (27.5 minutes scaled, 55 doubled, against 65), but not on one
+twice as slow as this one (76.9); power's 3.5 of 15 doubles to 7.0 against 7.5, access's 4.7 of
+20 to 9.3 against 10. Nothing was changed to make up for it in this change, which touched
+documents only.
+
