@@ -46,8 +46,11 @@ rtl/wake_seq.sv; `make pins-path` lists what each input reaches (docs/char.md).
 | RST_N | in | asynchronous reset of the sequencer (active low), to asleep |
 | READY | out | 1 while the array is powered and accesses are taken; launched on CLK's falling edge |
 
-A, D, WE and CE while asleep: a high level on any of them feeds the unpowered periphery through
-ctrl's registers, and the standby current then fails the specification's 2 uA limit.
+A, D and WE while asleep: each goes straight into one of ctrl's registers, whose input
+transmission gate's PMOS has its n-well on VDDP, so a high level on any of them feeds the
+unpowered periphery through that junction, and the standby current then fails the
+specification's 2 uA limit. CE reaches only a gate input (the NAND with READY); the standby
+figures are for CE low too, the only level run.
 
 ## Timing diagram
 
