@@ -198,7 +198,7 @@ signoff/pending.
    * - DR-45
      - No document said the inputs' levels while asleep
      - low
-     - Datasheet and README: A, D, WE and CE low while asleep; a high pin feeds VDDP through ctrl's registers
+     - Datasheet and README: A, D, WE and CE low while asleep; a high A, D or WE feeds VDDP through ctrl's registers
      - None: the standby bench holds them low
    * - Read on the SLEEP edge
      - A read taken on the SLEEP edge must still be on Q at the next edge, after READY falls
