@@ -44,10 +44,10 @@ lists; the lock, the 33 goals and the four planted faults passed) and tiles SIGN
 LVS, extraction, its rows and the planted layout fault). Scaled to a machine where the tt
 pattern-1 run takes 20 minutes, the run takes about 56 minutes, within the budget of 60; each
 bench's core-minutes are in docs/design-notes.md. Every figure in the table below is that run's
-(the run on 90c5edf, before the last review's changes, gave the same). A later run of the same
-code (e4acdeb, documents only changed) took 84.8 minutes with the tt pattern-1 run at 27.96,
-about 60.7 scaled, over the budget; `signoff/pending` lists ci_budget. Only SIGNOFF PASS is
-signed off.
+(the run on 90c5edf, before the last review's changes, gave the same). Two later runs of the
+same code (documents only changed) scale to about 60.7 minutes (e4acdeb: 84.8 minutes, tt
+pattern-1 27.96) and 54.9 (c45301d: 93.5 minutes, tt pattern-1 34.06), so the budget is not met
+with margin and `signoff/pending` lists ci_budget. Only SIGNOFF PASS is signed off.
 
 What each figure is simulated on:
 

@@ -1465,3 +1465,23 @@ twice as slow as this one (76.9); power's 3.5 of 15 doubles to 7.0 against 7.5, 
 20 to 9.3 against 10. Nothing was changed to make up for it in this change, which touched
 documents only.
 
+### CI run on c45301d (the change's last commit)
+
+The same way, on a clean clone of c45301d (the datasheet's note on CE, DR-45's wording, the
+e4acdeb run's record; the code is a8bf518's; 2026-12-27, 8 cores, nothing else running): 93.5
+minutes (5,608 s; spec group 5,428 s, faults 147 s), tt pattern-1 run 34.06 minutes, so about
+54.9 minutes scaled to a 20-minute tt pattern-1 run, within the budget's 60; pytest 142
+passed; the same verdicts (suksleep spec 92 of 93, goals 33 of 33, faults 4 of 4; tiles
+SIGNOFF PASS). Core-minutes from the runs' own file times, 709.7 in all (20.8 tt pattern-1
+runs, against 22.9 on e4acdeb and 21.1 on a8bf518): function 432.4 (longest 42.5 minutes, ss
+pattern 4, of 130), hold 96.6, cell 43.7, access 35.6 (longest 5.4, ss -40 C, of 20), wake 23.4
+(4.8 of 20), sense_amp 18.8, sa_offset 18.1, power 17.7 (3.9 of 15), ctrl 8.7, model 5.0,
+row_decoder 3.2, seq_flow 2.4 (of 10), standby 2.0 (of 15), the rest 2.2. The function runs: tt
+patterns 1 to 4 34.06, 33.65, 34.34 and 40.68 minutes, ss 36.62 and 42.52, ff 32.92 and 39.51,
+started at once; sf 34.37 and 39.32, fs 29.65 and 34.75, started 32.9 to 34.3 minutes in, the
+last ending at 73.0 minutes; the spec group's runs ended at 90.4. Scaled to the budget's
+reference every run is under half its time-out on a machine twice as slow (the longest 25.0
+minutes, 50 doubled, against 65; access 3.2, power 2.3); on a machine twice as slow as this
+one, function ss pattern 4 (85.0 against 65), access (10.8 against 10) and power (7.7 against
+7.5) are not. The two runs of the same code today scale to 60.7 and 54.9 minutes, so ci_budget
+stays in signoff/pending until runs meet it with margin.
